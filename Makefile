@@ -1,0 +1,44 @@
+# Newlume: build the scanner netlist, run the unit tests and sign off every configuration.
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all build test unit signoff pending clean
+
+all: build signoff
+
+build: scanner stimulus
+
+# BENCH CLOCKS
+STIMULUS := build/stimulus/clock_scan.spice build/stimulus/clock_active.spice
+
+.PHONY: stimulus
+stimulus: $(STIMULUS)
+
+build/stimulus/clock_scan.spice: tools/clock_pwl.py
+	$(PYTHON) tools/clock_pwl.py $@ --first 0.25e-3 --cycles 35
+
+build/stimulus/clock_active.spice: tools/clock_pwl.py
+	$(PYTHON) tools/clock_pwl.py $@ --first 50e-6 --cycles 34
+
+include rtl/scanner.mk
+
+unit: build/scanner.spice scanner-test
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration runs whole, and the first SIGNOFF FAIL stops the target after all have run.
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "== open items (signoff/pending)"; cat signoff/pending
+
+test: unit signoff
+
+clean:
+	rm -rf build

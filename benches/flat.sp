@@ -1,0 +1,36 @@
+* outputs four pixels from a 0.4 to 4 nA step and from the row ends
+* SUPPLIES
+VSUP vdd 0 {vdd}
+
+* DUT
+.include levels/bench.spice
+
+* STIMULUS
+VLVL lvl 0 1
+.param w0=0.4 w1=0.4 w2=0.4 w3=0.4 w4=0.4 w5=0.4 w6=0.4 w7=0.4
+.param w8=4 w9=4 w10=4 w11=4 w12=4 w13=4 w14=4 w15=4
+
+* DIGITAL INPUTS
+VPD pds 0 0
+RPD pds pd 50
+VRST rsts 0 PWL(0 0 5u 0 5.005u {vdd})
+RRST rsts rst_n 50
+VCLK clks 0 0
+RCLK clks clk 50
+
+* MEASUREMENT
+.control
+set num_threads=1
+save @m.xdut.xro.xsel3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel11.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp11.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel12.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp12.msky130_fd_pr__nfet_01v8[id] v(ph7) v(ph8)
+tran 10u 2m
+let out3 = @m.xdut.xro.xsel3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp3.msky130_fd_pr__nfet_01v8[id]
+let out4 = @m.xdut.xro.xsel4.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp4.msky130_fd_pr__nfet_01v8[id]
+let out11 = @m.xdut.xro.xsel11.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp11.msky130_fd_pr__nfet_01v8[id]
+let out12 = @m.xdut.xro.xsel12.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp12.msky130_fd_pr__nfet_01v8[id]
+meas tran vc7_max max v(ph7) from=1.9m to=2m
+meas tran vc8_max max v(ph8) from=1.9m to=2m
+let vc_max = max(vc7_max, vc8_max)
+echo "vc_max = $&vc_max"
+write flat.raw out3 out4 out11 out12
+.endc
+.end

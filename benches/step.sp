@@ -1,0 +1,46 @@
+* loop stability: 20% uniform light step at 2 nA, and the loop gain of one pixel at 133 pA
+* SUPPLIES
+VSUP vdd 0 {vdd}
+
+* DUT
+.include levels/bench.spice
+
+* STIMULUS
+VLVL lvl 0 PWL(0 2 1m 2 1.001m 2.4)
+
+* DIGITAL INPUTS
+VPD pds 0 0
+RPD pds pd 50
+VRST rsts 0 PWL(0 0 5u 0 5.005u {vdd})
+RRST rsts rst_n 50
+VCLK clks 0 0
+RCLK clks clk 50
+
+* LOOP-GAIN PIXEL
+* The feedback output fb is shorted to c at DC by LBRK and grounded at AC through CBRK, where VRET reads the returned current.
+XBIASL vrl vul vgl vhl vtl vcll vcasl holdl 0 dg0 dg1 dh0 dh1 vdd 0 bias
+XLOOP cl fbl hl outl vrl vul vtl vcll holdl vdd 0 pixel
+XPDL 0 cl sky130_fd_pr__photodiode area=400 perim=80
+IPHL cl 0 DC 133p AC 0
+IINJ 0 cl DC 0 AC 1
+LBRK fbl cl 1e9
+CBRK fbl fbr 1
+VRET fbr 0 0
+XLOAD outl outl 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+CWL hl 0 1f
+
+* MEASUREMENT
+.control
+set num_threads=1
+save v(ph8) i(vret)
+ac dec 20 1 10meg
+let loop = -i(vret)
+write loop.raw loop
+* The break is closed for the transient, where the loop pixel takes no part.
+alter lbrk 1e-9
+alter cbrk 1e-18
+tran 2u 2m
+let vc8 = v(ph8)
+write step.raw vc8
+.endc
+.end

@@ -1,0 +1,212 @@
+.subckt bias vr vu vg vh vt vcl vcas hold pd dg0 dg1 dh0 dh1 vdd vss
+
+* BETA MULTIPLIER
+XMP1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror of the reference, long for low output conductance
+XMP2 nb1 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN1 nb1 nb1 vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide so the pair stays in weak inversion
+XMN2a pbias nb1 nr vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ K = 4 unit copies of MN1
+XMN2b pbias nb1 nr vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMN2c pbias nb1 nr vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMN2d pbias nb1 nr vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XR1 nr nr1 vss sky130_fd_pr__res_high_po w=0.35 l=57  $ sets Iref near 200 nA
+XR2 nr1 nr2 vss sky130_fd_pr__res_high_po w=0.35 l=57
+XR3 nr2 nr3 vss sky130_fd_pr__res_high_po w=0.35 l=57
+XR4 nr3 vss vss sky130_fd_pr__res_high_po w=0.35 l=57
+
+* START-UP
+XMSU1 su1 pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ stack of eight limits the detector to tens of nA
+XMSU2 su2 vss su1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSU3 su3 vss su2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSU4 su4 vss su3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSU5 su5 vss su4 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSU6 su6 vss su5 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSU7 su7 vss su6 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSU8 st vss su7 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSD1 st nb1 vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ copy of MN1, overpowers the stack once the loop runs
+XMSD2 st pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMST1 pbias st sinj vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ injector, microamperes while the loop is off
+XMST2 sinj pdb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ opens the injector in power-down
+
+* POWER-DOWN
+XMPI1 pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ long channel for low leakage
+XMPI2 pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPC1 pbias pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPC2 nb1 pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPC3 pa pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPC4 pb pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPC5 vt pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPC6 vr pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPC7 vu pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPC8 vg pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPC9 vh pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPC10 vcas pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* CODE INVERTERS AND DH DECODER
+XMIDG0P dg0b dg0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMIDG0N dg0b dg0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIDG1P dg1b dg1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMIDG1N dg1b dg1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIDH0P dh0b dh0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMIDH0N dh0b dh0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIDH1P dh1b dh1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMIDH1N dh1b dh1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD0A hsel0 dh1b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD0B hsel0 dh0b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD0C hsel0 dh1b hn0 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD0D hn0 dh0b vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD1A hsel1 dh1b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD1B hsel1 dh0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD1C hsel1 dh1b hn1 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD1D hn1 dh0 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD2A hsel2 dh1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD2B hsel2 dh0b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD2C hsel2 dh1 hn2 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD2D hn2 dh0b vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD3A hsel3 dh1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD3B hsel3 dh0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD3C hsel3 dh1 hn3 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD3D hn3 dh0 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* LEVEL V0 AND CONE REPLICAS
+XMNA pa nb1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 2 nA for four units
+XMPA0 pa pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit leg, 0.54 nA
+XMPA1 pa pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPA2 pa pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPA3 pa pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPR0 vr pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPR1 vr pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPR2 vr pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPR3 vr pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPR4 vr pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRR0 vr vr v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ conveyor copy, Ia each
+XMRR1 vr vr v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRR2 vr vr v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRR3 vr vr v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The g legs are 16% longer than the unit. With 40 mV across it the diffusor in the kit's model carries
+* about 16% more than the ratio of the two saturated replicas, because its source slope is not kT/q.
+XMPG0 vg pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=11.6 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ g unit, trimmed long
+XMPG1 ag1 pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=11.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSG1 vg dg0b ag1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPG2 ag2 pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=11.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPG3 ag2 pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=11.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSG2 vg dg1b ag2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRG0 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diffusor copy, g Ia each
+XMRG1 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRG2 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRG3 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRG4 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRG5 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRG6 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRG7 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRG8 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRG9 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRG10 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRG11 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRG12 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRG13 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRG14 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRG15 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMV0 v0 v0 vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ near 0.3 V at 4 nA
+
+* CLAMP LEVEL
+* VCL is a second copy of the V0 level on its own diode, so that the pixels' clamp currents do not move V0.
+XMPL0 vcl pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ four unit legs, about the current of V0
+XMPL1 vcl pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPL2 vcl pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPL3 vcl pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMVL vcl vcl vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ same as the V0 diode, low impedance for 16 clamps
+
+* LEVEL V1 AND HORIZONTAL-CELL REPLICAS
+XMNB pb nb1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 5 nA
+XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPV v1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ bleed, keeps V1 steady over the DH codes
+XMV1 v1 v1 vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ sets V1 about 0.065 V above V0, so V(H) - V(C) is near 4.5 UT in uniform light
+XMPU vu pb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMRU0 vu vu v1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leak copy, 2.7 nA each
+XMRU1 vu vu v1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPH0 ah0 pb vdd vdd sky130_fd_pr__pfet_01v8 W=6.8 L=8 ad=1.972 as=1.972 pd=14.18 ps=14.18  $ h = 0.7, 3% trim
+XMSH0 vh hsel0 ah0 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPH1 ah1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=8.25 L=8 ad=2.3925 as=2.3925 pd=17.08 ps=17.08  $ h = 0.85, 3% trim
+XMSH1 vh hsel1 ah1 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPH2 ah2 pb vdd vdd sky130_fd_pr__pfet_01v8 W=9.7 L=8 ad=2.813 as=2.813 pd=19.98 ps=19.98  $ h = 1.0, 3% trim
+XMSH2 vh hsel2 ah2 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPH3 ah3 pb vdd vdd sky130_fd_pr__pfet_01v8 W=11.65 L=8 ad=3.3785 as=3.3785 pd=23.88 ps=23.88  $ h = 1.2, 3% trim
+XMSH3 vh hsel3 ah3 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRH0 vh vh v1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ HC diffusor copy
+XMRH1 vh vh v1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* HOLD TIMER
+* After PD release the pixels' cone nodes stay grounded until a bias leg has charged a MOS capacitor past an
+* inverter's threshold, about 100 us, so the bias lines are up before the photodiodes are let go.
+XMPT tcap pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 1 nA, tracks the line legs
+XMTR tcap pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTC vss tcap vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 um2 gate, about 130 fF once inverted
+XMHP hold tcap vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, limits the crowbar current of the slow input
+XMHN hold tcap vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* CASCODE BIAS
+XMPK vcas pb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMKC vcas vcas scas vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of the readout cascode
+XMKB scas scas vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide, holds the mirror VDS at 0.22 to 0.33 V
+
+* TAIL BIAS
+XMNT vt nb1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=3.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 9 nA, Iu near 2 nA so the readout settles within a slot
+XMTT0 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pixel tail copy, 2 nA each
+XMTT1 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTT2 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTT3 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* WIRING
+C0 ag1 vss 2f  $ wire estimate
+C1 ag2 vss 2f  $ wire estimate
+C2 ah0 vss 2f  $ wire estimate
+C3 ah1 vss 2f  $ wire estimate
+C4 ah2 vss 2f  $ wire estimate
+C5 ah3 vss 2f  $ wire estimate
+C6 dg0 vss 2f  $ wire estimate
+C7 dg0b vss 2f  $ wire estimate
+C8 dg1 vss 2f  $ wire estimate
+C9 dg1b vss 2f  $ wire estimate
+C10 dh0 vss 2f  $ wire estimate
+C11 dh0b vss 2f  $ wire estimate
+C12 dh1 vss 2f  $ wire estimate
+C13 dh1b vss 2f  $ wire estimate
+C14 hn0 vss 2f  $ wire estimate
+C15 hn1 vss 2f  $ wire estimate
+C16 hn2 vss 2f  $ wire estimate
+C17 hn3 vss 2f  $ wire estimate
+C18 hsel0 vss 2f  $ wire estimate
+C19 hsel1 vss 2f  $ wire estimate
+C20 hsel2 vss 2f  $ wire estimate
+C21 hsel3 vss 2f  $ wire estimate
+C22 nb1 vss 2f  $ wire estimate
+C23 nr vss 2f  $ wire estimate
+C24 nr1 vss 2f  $ wire estimate
+C25 nr2 vss 2f  $ wire estimate
+C26 nr3 vss 2f  $ wire estimate
+C27 pa vss 2f  $ wire estimate
+C28 pb vss 2f  $ wire estimate
+C29 pbias vss 2f  $ wire estimate
+C30 pd vss 2f  $ wire estimate
+C31 pdb vss 2f  $ wire estimate
+C32 scas vss 2f  $ wire estimate
+C33 sinj vss 2f  $ wire estimate
+C34 st vss 2f  $ wire estimate
+C35 su1 vss 2f  $ wire estimate
+C36 su2 vss 2f  $ wire estimate
+C37 su3 vss 2f  $ wire estimate
+C38 su4 vss 2f  $ wire estimate
+C39 su5 vss 2f  $ wire estimate
+C40 su6 vss 2f  $ wire estimate
+C41 su7 vss 2f  $ wire estimate
+C42 v0 vss 2f  $ wire estimate
+C43 v1 vss 2f  $ wire estimate
+C44 vcas vss 2f  $ wire estimate
+C45 vcl vss 2f  $ wire estimate
+CWTC tcap vss 1f  $ wire estimate
+CWHD hold vss 5f  $ wire estimate
+C46 vg vss 2f  $ wire estimate
+C47 vh vss 2f  $ wire estimate
+C48 vr vss 2f  $ wire estimate
+C49 vt vss 2f  $ wire estimate
+C50 vu vss 2f  $ wire estimate
+.ends

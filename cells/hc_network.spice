@@ -1,0 +1,38 @@
+* HORIZONTAL-CELL DIFFUSOR NETWORK
+.subckt hc_network n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 vh vss
+
+XD0 n0 vh n1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same geometry and gate as the conveyor copy in the bias replica, so its ratio is a current ratio
+XD1 n1 vh n2 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD2 n2 vh n3 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD3 n3 vh n4 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD4 n4 vh n5 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD5 n5 vh n6 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD6 n6 vh n7 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD7 n7 vh n8 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD8 n8 vh n9 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD9 n9 vh n10 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD10 n10 vh n11 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD11 n11 vh n12 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD12 n12 vh n13 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD13 n13 vh n14 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD14 n14 vh n15 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire estimates
+CW0 n0 vss 1f   $ wire estimate
+CW1 n1 vss 1f
+CW2 n2 vss 1f
+CW3 n3 vss 1f
+CW4 n4 vss 1f
+CW5 n5 vss 1f
+CW6 n6 vss 1f
+CW7 n7 vss 1f
+CW8 n8 vss 1f
+CW9 n9 vss 1f
+CW10 n10 vss 1f
+CW11 n11 vss 1f
+CW12 n12 vss 1f
+CW13 n13 vss 1f
+CW14 n14 vss 1f
+CW15 n15 vss 1f
+CWG vh vss 5f   $ wire estimate, gate line along the row
+.ends

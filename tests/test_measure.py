@@ -1,0 +1,185 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "tools"))
+
+import measure  # noqa: E402
+import rawfile  # noqa: E402
+
+
+def run(*words):
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "measure.py"), *map(str, words)], capture_output=True, text=True)
+
+
+# KNOWN ANSWER
+
+@pytest.mark.parametrize("case", ["edge.raw", "edge_ascii.raw"])
+def test_edge_ratio_known_answer(case):
+    done = run("ratio", CASES / case, "--signals", "out8,out7", "--windows", "0.8e-3:1e-3", "--name", "ratio")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "ratio = 1.47"
+
+
+def test_reversed_edge_inverts_ratio():
+    plot = rawfile.read(CASES / "edge.raw")
+    time = plot["time"]
+    bright = measure.window_mean(time, plot["out8"], 0.8e-3, 1e-3)
+    dim = measure.window_mean(time, plot["out7"], 0.8e-3, 1e-3)
+    forward = measure.edge_ratio(bright, dim)
+    reverse = measure.edge_ratio(dim, bright)
+    assert forward == pytest.approx(1.47, rel=1e-3)
+    assert reverse == pytest.approx(1 / 1.47, rel=1e-3)
+    assert forward * reverse == pytest.approx(1.0)
+
+
+def test_window_mean_of_known_ramp():
+    time = np.linspace(0, 1, 11)
+    assert measure.window_mean(time, 2 * time, 0.25, 0.75) == pytest.approx(1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, time, 0.5, 1.5)
+
+
+# WORST-CASE PICKS
+
+@pytest.mark.parametrize("values, largest, expected", [
+    ([1.2, 3.4, 2.2], True, (3.4, 1)),
+    ([3.4, 1.2, 2.2], True, (3.4, 0)),
+    ([1.2, 3.4, 2.2], False, (1.2, 0)),
+    ([3.4, 2.2, 1.2], False, (1.2, 2)),
+])
+def test_worst_in_both_orders(values, largest, expected):
+    assert measure.worst(values, largest) == expected
+
+
+def test_spread_in_both_orders():
+    assert measure.spread_pct([1.0, 1.2]) == pytest.approx(20.0)
+    assert measure.spread_pct([1.2, 1.0]) == pytest.approx(20.0)
+    assert measure.spread_pct([1.47, 1.30, 1.39]) == pytest.approx(100 * (1.47 / 1.30 - 1))
+
+
+def test_rms_known_answer():
+    values = [0.9, 1.1, 0.9, 1.1]
+    assert measure.rms_pct(values) == pytest.approx(10.0)
+
+
+# SETTLING
+
+def settle(name):
+    plot = rawfile.read(CASES / "settling.raw")
+    return measure.settling_time(plot["time"], plot[name], 1e-3, 1e-9) * 1e6
+
+
+def test_settled_before_t0_gives_zero():
+    assert settle("early") == 0.0
+
+
+def test_settles_50_us_after_t0():
+    assert settle("late") == pytest.approx(50.0, abs=1.0)
+
+
+def test_stuck_at_zero_fails():
+    with pytest.raises(measure.MeasureError, match="under half"):
+        settle("stuck")
+    done = run("settle", CASES / "settling.raw", "--signals", "late,stuck", "--t0", "1e-3", "--design", "1e-9", "--name", "time_us")
+    assert done.returncode != 0 and "time_us" not in done.stdout
+
+
+def test_settle_reports_slowest_of_several():
+    done = run("settle", CASES / "settling.raw", "--signals", "early,late", "--t0", "1e-3", "--design", "1e-9", "--name", "time_us")
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert figures["time_us_slowest"] == "1"
+    assert float(figures["time_us"]) == pytest.approx(50.0, abs=1.0)
+
+
+def test_overshoot_known_answer():
+    # a fall from 1.0 to 0.8 that dips to 0.75 first: 25% of the change
+    time = np.array([0.0, 0.2, 0.3, 0.4, 0.6, 1.0])
+    values = np.array([1.0, 1.0, 0.75, 0.8, 0.8, 0.8])
+    assert measure.overshoot_pct(time, values, 0.2) == pytest.approx(25.0)
+    assert measure.overshoot_pct(time, 2 - values, 0.2) == pytest.approx(25.0)
+    assert measure.overshoot_pct(time, np.array([1.0, 1.0, 0.9, 0.8, 0.8, 0.8]), 0.2) == 0.0
+
+
+def test_phase_margin_of_three_equal_poles():
+    # gain 2 around three equal poles: |L| = 1 at w/p = sqrt(2**(2/3) - 1), 67.5 degrees of margin
+    frequency = np.logspace(0, 6, 600)
+    loop = 2 / (1 + 1j * frequency / 1e3) ** 3
+    margin, crossing = measure.phase_margin(frequency, loop)
+    assert crossing == pytest.approx(1e3 * np.sqrt(2 ** (2 / 3) - 1), rel=1e-3)
+    assert margin == pytest.approx(180 - 3 * np.degrees(np.arctan(np.sqrt(2 ** (2 / 3) - 1))), abs=0.05)
+
+
+def test_phase_margin_rejects_positive_feedback_and_low_gain():
+    frequency = np.logspace(0, 6, 100)
+    with pytest.raises(measure.MeasureError, match="sign"):
+        measure.phase_margin(frequency, -2 / (1 + 1j * frequency / 1e3))
+    with pytest.raises(measure.MeasureError, match="never crosses"):
+        measure.phase_margin(frequency, 0.5 / (1 + 1j * frequency / 1e3))
+
+
+def test_first_rise_of_frame_strobe():
+    time = np.linspace(0, 1e-3, 1001)
+    frame = np.where(time < 0.3e-3, 0.0, 1.8)
+    assert measure.first_rise(time, frame) == pytest.approx(0.3e-3, abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.first_rise(time, np.zeros_like(time))
+
+
+def test_settle_takes_the_worse_of_two_records():
+    done = run("settle", CASES / "settling.raw", "--signals", "late", "--t0", "0.2e-3,1e-3", "--until", "0.9e-3,2e-3",
+               "--design", "0.2e-9", "--name", "time_us")
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert float(figures["time_us_0"]) == 0.0
+    assert float(figures["time_us_1"]) == pytest.approx(50.0, abs=1.0)
+    assert float(figures["time_us"]) == pytest.approx(50.0, abs=1.0)
+
+
+# SCANNED FRAME
+
+def scan_figures(bright, dim):
+    outputs = ",".join(f"out{k}" for k in range(16))
+    done = run("scan", CASES / "scan.raw", "--pin", "ipin", "--frame", "frame_v", "--slot", "100e-6", "--bright", bright,
+               "--dim", dim, "--signals", outputs, "--name", "edge_ratio")
+    assert done.returncode == 0, done.stderr
+    return {key: float(value) for key, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
+
+
+def test_scan_known_answer():
+    figures = scan_figures(8, 7)
+    assert figures["edge_ratio"] == pytest.approx(1.5, rel=1e-3)
+    assert figures["error_pct"] == pytest.approx(3.0, abs=0.01)
+    assert figures["worst_pixel"] == 5
+
+
+def test_scan_reversed_edge():
+    assert scan_figures(7, 8)["edge_ratio"] == pytest.approx(1 / 1.5, rel=1e-3)
+
+
+# BROKEN INPUTS
+
+@pytest.mark.parametrize("case, message", [("edge_truncated.raw", "truncated"), ("edge_garbled.raw", "garbled")])
+def test_broken_raw_files_fail(case, message):
+    with pytest.raises(rawfile.RawFileError, match=message):
+        rawfile.read(CASES / case)
+    done = run("ratio", CASES / case, "--signals", "out8,out7", "--windows", "0.8e-3:1e-3", "--name", "ratio")
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert "ratio =" not in done.stdout
+
+
+def test_missing_raw_file_fails():
+    done = run("ratio", CASES / "absent.raw", "--signals", "out8,out7", "--windows", "0:1e-3", "--name", "ratio")
+    assert done.returncode != 0 and "cannot read" in done.stderr
+
+
+def test_missing_vector_fails():
+    done = run("ratio", CASES / "edge.raw", "--signals", "out9,out7", "--windows", "0.8e-3:1e-3", "--name", "ratio")
+    assert done.returncode != 0 and "no vector out9" in done.stderr
