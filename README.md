@@ -46,7 +46,39 @@ sky130_fd_sc_hd cells, and the measurement scripts are Python with numpy.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one run, `signoff run signoff/newlume.toml` of 2026-12-20 on this revision, which
+ends SIGNOFF OPEN: everything that fails is listed in `signoff/pending`. All figures are from the schematic
+(transistors with estimated wire loads), since no block is drawn yet, and the whole-macro benches (scan, active,
+sleep and every static bench) simulate the scanner as synthesised sky130_fd_sc_hd cells. The planted fault
+(cone diffusor gates tied to the HC line) fails the edge row, as it must.
+
+| Row | Limit | Unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | Status |
+|---|---|---|---|---|---|---|
+| Edge ratio, 2:1 step at 2 nA | at least 1.3 |  | 1.385 | 1.36 | 1.382 | met |
+| Flat difference, 0.4 to 4 nA step | at most 15 | % | 4.643 | 4.595 | 4.75 | met |
+| Contrast variation, 0.2 to 20 nA | at most 20 | % | 1.837 | 1.918 | 5.438 | met |
+| Contrast variation, 0.1 to 50 nA (stretch) | at most 20 | % | 2.052 | 2.025 | 7.983 | met (stretch) |
+| Fixed-pattern noise, 1 nA, 20 samples | at most 10 | % | worst 4.327 of 20 |  |  | met |
+| Fixed-pattern noise (stretch) | at most 5 | % | worst 4.327 of 20 |  |  | met (stretch) |
+| Wake-up at 200 pA | at most 500 | us | 1428 | 1532 | 1079 | pending |
+| Power-down current, dark | at most 100 | nA | 0.7879 | 0.5988 | 2.269 | met |
+| Active current, 20 nA | at most 10 | uA | 0.8677 | (tt only) | (tt only) | met |
+| Scanned edge ratio at the pin | at least 1.3 |  | 1.353 | (tt only) | (tt only) | met |
+| Scanned frame error | at most 5 | % | 1.312 | 1.077 | 0.7805 | met |
+| Loop overshoot, 20% step | at most 25 | % | 153.7 | 172.9 | 134.5 | pending |
+| Reference start-up | at most 100 | us | 2.775 | 3.985 | 2.13 | met |
+| Model against transistors | at most 10 | % | not run | not run | not run | pending, not built |
+| Scanner bench failures | at most 0 |  | not run | not run | not run | pending, not built |
+| Scanner unknown outputs after reset | at most 0 |  | not run | not run | not run | pending, not built |
+| Scanner setup slack | at least 0 | ns | not run | not run | not run | pending, not built |
+| Scanner hold slack | at least 0 | ns | not run | not run | not run | pending, not built |
+| Scanner routing violations | at most 0 |  | not run | not run | not run | pending, not built |
+| g and h over all codes (project row) | at most 10 | % | 3.612 | 5.664 | 5.303 | met |
+| Loop phase margin at 133 pA (project row) | at least 60 | deg | 60.88 | 60.61 | 62.68 | met |
+| Recovery after a dark bar (project row) | at most 100 | us | 400.8 | 471 | 216.1 | pending |
+
+Other figures of the same run: the scanner's share of the power-down current is 0.25 to 1.5 nA (sleep bench,
+`scanner_na`), and the reference's start-up branch carries under 1 fA in power-down (`startup_na`).
 
 ## How to run
 
