@@ -46,8 +46,9 @@ sky130_fd_sc_hd cells, and the measurement scripts are Python with numpy.
 
 ## Results
 
-Every figure below is from one run, `signoff run signoff/newlume.toml` of 2026-12-20 on this revision, which
-ends SIGNOFF OPEN: everything that fails is listed in `signoff/pending`. All figures are from the schematic
+Every figure below is from one run: the CI job of 2026-12-20 on this revision (`.ci/run` in a fresh clone with an
+empty HOME, which calls `make test` and so `signoff run signoff/newlume.toml`; 10 min 14 s on 8 cores). It ends
+SIGNOFF OPEN: everything that fails is listed in `signoff/pending`. All figures are from the schematic
 (transistors with estimated wire loads), since no block is drawn yet, and the whole-macro benches (scan, active,
 sleep and every static bench) simulate the scanner as synthesised sky130_fd_sc_hd cells. The planted fault
 (cone diffusor gates tied to the HC line) fails the edge row, as it must.
@@ -76,6 +77,7 @@ sleep and every static bench) simulate the scanner as synthesised sky130_fd_sc_h
 | g and h over all codes (project row) | at most 10 | % | 3.612 | 5.664 | 5.303 | met |
 | Loop phase margin at 133 pA (project row) | at least 60 | deg | 60.88 | 60.61 | 62.68 | met |
 | Recovery after a dark bar (project row) | at most 100 | us | 400.8 | 471 | 216.1 | pending |
+| Readout gain error, 0.05 and 1 nA (project row) | at most 1 | % | 0.4335 | 0.3829 | 0.534 | met |
 
 Other figures of the same run: the scanner's share of the power-down current is 0.25 to 1.5 nA (sleep bench,
 `scanner_na`), and the reference's start-up branch carries under 1 fA in power-down (`startup_na`).
