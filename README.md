@@ -46,8 +46,9 @@ sky130_fd_sc_hd cells, and the measurement scripts are Python with numpy.
 
 ## Results
 
-Every figure below is from one run: the CI job of 2026-12-20 on this revision (`.ci/run` in a fresh clone with an
-empty HOME, which calls `make test` and so `signoff run signoff/newlume.toml`; 10 min 14 s on 8 cores). It ends
+Every figure below is from one run: the CI job of 2026-12-20 (`.ci/run` in a fresh clone with an empty HOME, which
+calls `make test` and so `signoff run signoff/newlume.toml`; 10 min 14 s on 8 cores), on the sources of this
+revision before this table was written in. A second CI run on this revision gave the same figures. It ends
 SIGNOFF OPEN: everything that fails is listed in `signoff/pending`. All figures are from the schematic
 (transistors with estimated wire loads), since no block is drawn yet, and the whole-macro benches (scan, active,
 sleep and every static bench) simulate the scanner as synthesised sky130_fd_sc_hd cells. The planted fault
