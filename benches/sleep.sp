@@ -5,7 +5,7 @@ VSUP vdd 0 {vdd}
 VSUPS vdds 0 {vdd}
 
 * DUT
-.include levels/bench.spice
+.include harness.spice
 
 * STIMULUS
 VLVL lvl 0 0

@@ -3,7 +3,7 @@
 VSUP vdd 0 {vdd}
 
 * DUT
-.include levels/bench.spice
+.include harness.spice
 
 * STIMULUS
 VLVL lvl 0 PWL(0 2 1m 2 1.001m 2.4)

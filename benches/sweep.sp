@@ -3,7 +3,7 @@
 VSUP vdd 0 {vdd}
 
 * DUT
-.include levels/bench.spice
+.include harness.spice
 
 * STIMULUS
 VLVL lvl 0 PWL(0 0.2 4m 0.2 4.01m 2 6m 2 6.01m 20)

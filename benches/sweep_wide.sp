@@ -3,7 +3,7 @@
 VSUP vdd 0 {vdd}
 
 * DUT
-.include levels/bench.spice
+.include harness.spice
 
 * STIMULUS
 VLVL lvl 0 PWL(0 0.1 5m 0.1 5.01m 0.5 7m 0.5 7.01m 2 9m 2 9.01m 10 11m 10 11.01m 50)

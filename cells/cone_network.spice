@@ -17,22 +17,4 @@ XD12 n12 vg n13 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2
 XD13 n13 vg n14 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD14 n14 vg n15 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire estimates
-CW0 n0 vss 1f   $ wire estimate
-CW1 n1 vss 1f
-CW2 n2 vss 1f
-CW3 n3 vss 1f
-CW4 n4 vss 1f
-CW5 n5 vss 1f
-CW6 n6 vss 1f
-CW7 n7 vss 1f
-CW8 n8 vss 1f
-CW9 n9 vss 1f
-CW10 n10 vss 1f
-CW11 n11 vss 1f
-CW12 n12 vss 1f
-CW13 n13 vss 1f
-CW14 n14 vss 1f
-CW15 n15 vss 1f
-CWG vg vss 5f   $ wire estimate, gate line along the row
 .ends

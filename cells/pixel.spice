@@ -7,9 +7,9 @@ XLK m vu h vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  
 
 * feedback mirror, beta = 2
 * The copies drain into fb, which the array joins to c, so that the step bench can open the loop at the cone node.
-XMI m m vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 16 um2 input for 3% mirror spread
-XMC1 fb m vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC2 fb m vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two unit copies give beta = 2 with independent draws
+XMI m m vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 8 um2, the least that keeps the FPN budget, so M stays fast
+XMC1 fb m vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC2 fb m vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two unit copies give beta = 2 with independent draws
 
 * output pair and tail
 XTL tail vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 40 um2, Iu spread 2.5%
@@ -17,20 +17,16 @@ XPC1 out c pc1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 p
 XPC2 pc1 c pc2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPC3 pc2 c pc3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPC4 pc3 c tail vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 34 um2 on C, S_H/S_C near 1100 against the 4.5 UT offset of V(H), K near 4
-XPH vss h tail vdd sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 24 um2, wide and short for the balance K near 4
+XPH vss h tail vdd sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 12 um2, wide and short for the balance K near 4, small so H stays fast
 
 * clamp
 XCL c c vcl vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ diode to the VCL line, narrow and long so it leaks under 1% of x in range
 
-* power-down hold
-* The hold line grounds C in power-down and until the bias lines are up, so that a lit photodiode is never left
-* forward-biased and C starts near its range.
-XHD c hold vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, so its leakage is under 1% of x at 15 pA
+* cone capacitance
+XCAP c vdd c vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ inverted gate on VDD, constant with V(C), makes C the dominant pole
 
-* wire estimates
-CWC c vss 3f   $ wire estimate
-CWH h vss 2f   $ wire estimate
-CWM m vss 2f   $ wire estimate
-CWT tail vss 2f   $ wire estimate
-CWO out vss 2f   $ wire estimate
+* hold
+* The hold line ties C to the clamp level, which the bias grounds in power-down, so a lit photodiode is never
+* left forward-biased and C starts near its range when the hold is released.
+XHD c hold vcl vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, so its leakage is under 1% of x at 15 pA
 .ends

@@ -1,5 +1,5 @@
 * PHOTODIODES, PIN LOAD AND MACRO
-.include newlume.spice
+.include ../cells/newlume.spice
 * Each photocurrent is its weight times the level on node lvl, in nA per volt.
 .param w0=1 w1=1 w2=1 w3=1 w4=1 w5=1 w6=1 w7=1 w8=1 w9=1 w10=1 w11=1 w12=1 w13=1 w14=1 w15=1
 

@@ -1,4 +1,7 @@
 * PIXEL ARRAY
+.include pixel.spice
+.include cone_network.spice
+.include hc_network.spice
 .subckt newlume_array c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 vr vu vg vh vt vcl hold vdd vss
 
 * pixels
