@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: build signoff
 
-build: scanner stimulus
+build: scanner stimulus layout
 
 # BENCH CLOCKS
 STIMULUS := build/stimulus/clock_scan.spice build/stimulus/clock_active.spice
@@ -23,6 +23,16 @@ build/stimulus/clock_active.spice: tools/clock_pwl.py
 	$(PYTHON) tools/clock_pwl.py $@ --first 50e-6 --cycles 34
 
 include rtl/scanner.mk
+
+# ARRAY LAYOUT
+.PHONY: layout
+layout: build/gds/newlume_array.gds
+
+build/gds/newlume_array.gds: layout/newlume_array.py
+	$(or $(PYTHON_EXE),python3) layout/newlume_array.py $@
+
+doc/array_layout.png: build/gds/newlume_array.gds layout/plot_layout.py
+	$(or $(PYTHON_EXE),python3) layout/plot_layout.py $< $@ 1200
 
 unit: build/scanner.spice scanner-test
 	$(PYTHON) -m pytest -q tests

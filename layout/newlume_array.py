@@ -1,0 +1,392 @@
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# DEVICE SIZES
+# W and L in um, as in cells/pixel.spice and the two network files
+SIZES = {
+    "XCV": (1, 8),
+    "XLK": (1, 8),
+    "XMI": (4, 2),
+    "XMC1": (4, 2),
+    "XMC2": (4, 2),
+    "XTL": (4, 10),
+    "XPC1": (0.42, 20),
+    "XPC2": (0.42, 20),
+    "XPC3": (0.42, 20),
+    "XPC4": (0.42, 20),
+    "XPH": (6, 2),
+    "XCL": (0.42, 8),
+    "XCAP": (6, 10),
+    "XHD": (0.42, 8),
+    "XD": (1, 8),  # every cone and HC diffusor
+}
+PIXELS = 16
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "met1_label": (68, 5), "met2_label": (69, 5),
+}
+
+# RULES
+# Lengths in nm, a little above the kit's minimum where that costs nothing.
+CUT = 170  # licon and mcon
+CUT_PITCH = 360
+SOURCE = 305  # diffusion beyond the gate: contact, its space to the gate and its enclosure
+ENDCAP = 150
+REACH = 500  # poly beyond the diffusion on the gate-contact side
+CONTACT_GAP = 250  # poly contact to diffusion
+POLY_SPACE = 250
+DIFF_SPACE = 300
+TAP_GAP = 300  # diffusion to tap
+WELL_GAP = 400  # well edge to tap or p-diffusion, so that the two psdm shapes keep their space
+TAP = 410
+IMPLANT = 150
+PAD = 320  # metal around a via
+BUS_WIDTH = 320
+
+
+def nm(um):
+    return 5 * round(um * 200)
+
+
+def size(name):
+    width, length = SIZES[name]
+    return nm(width), nm(length)
+
+
+# DRAWING
+
+
+def put(cell, layer, box):
+    cell.shapes(cell.layout().layer(*LAYERS[layer])).insert(box)
+    return box
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    return put(cell, layer, db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def spot(x, y, side):
+    return db.Box(x - side // 2, y - side // 2, x + side // 2, y + side // 2)
+
+
+def square(cell, layer, x, y, side):
+    return put(cell, layer, spot(x, y, side))
+
+
+def cut_row(cell, layer, x1, x2, y):
+    """Cuts of 170 nm centred along [x1, x2], 60 nm in from its ends, with their bottom at y."""
+    count = max(1, (x2 - x1 - 120 - CUT) // CUT_PITCH + 1)
+    start = (x1 + x2 - (count - 1) * CUT_PITCH - CUT) // 2
+    start -= start % 5
+    for k in range(count):
+        rect(cell, layer, start + k * CUT_PITCH, y, start + k * CUT_PITCH + CUT, y + CUT)
+    return db.Box(start, y, start + (count - 1) * CUT_PITCH + CUT, y + CUT)
+
+
+def via(cell, x, y):
+    square(cell, "met1", x, y, PAD)
+    square(cell, "via", x, y, 150)
+    square(cell, "met2", x, y, PAD)
+
+
+def stack(cell, x, y):
+    """li to met1 at one spot; the li must already be there."""
+    square(cell, "mcon", x, y, CUT)
+    square(cell, "met1", x, y, PAD)
+
+
+def tie(cell, x, y, line):
+    """li at (x, y) to a bias line, by a met1 run where the line's bus lies elsewhere."""
+    stack(cell, x, y)
+    if y != BUS[line]:
+        rect(cell, "met1", x - 130, y, x + 130, BUS[line])
+    via(cell, x, BUS[line])
+
+
+def tap_strip(cell, kind, x1, x2, y, rail=False):
+    rect(cell, "tap", x1, y, x2, y + TAP)
+    rect(cell, "nsdm" if kind == "n" else "psdm", x1 - IMPLANT, y - IMPLANT, x2 + IMPLANT, y + TAP + IMPLANT)
+    cut_row(cell, "licon", x1 + 120, x2 - 120, y + (TAP - CUT) // 2)
+    rect(cell, "li", x1, y, x2, y + TAP)
+    if rail:
+        cut_row(cell, "mcon", x1 + 120, x2 - 120, y + (TAP - CUT) // 2)
+        rect(cell, "met1", x1, y, x2, y + TAP)
+
+
+def transistors(cell, kind, x, y, names, side, gate_y):
+    """Diffusion columns from (x, y) to the right under one gate band, contacted at both ends.
+
+    Returns the bottom and top li pads of each column and the li pad of the gate contact."""
+    length = size(names[0])[1]
+    height = 2 * SOURCE + length
+    pads, left = [], x
+    for name in names:
+        width = size(name)[0]
+        rect(cell, "diff", left, y, left + width, y + height)
+        pad = []
+        for bottom in (y + 60, y + height - 60 - CUT):
+            cuts = cut_row(cell, "licon", left, left + width, bottom)
+            far = y if bottom == y + 60 else y + height
+            pad.append(rect(cell, "li", cuts.left - 80, min(bottom, far), cuts.right + 80, max(bottom + CUT, far)))
+        pads.append(pad)
+        left += width + DIFF_SPACE
+    right = left - DIFF_SPACE
+    rect(cell, "nsdm" if kind == "n" else "psdm", x - IMPLANT, y - IMPLANT, right + IMPLANT, y + height + IMPLANT)
+    low, high = (x - REACH, right + ENDCAP) if side == "left" else (x - ENDCAP, right + REACH)
+    rect(cell, "poly", low, y + SOURCE, high, y + SOURCE + length)
+    contact = x - CONTACT_GAP - CUT if side == "left" else right + CONTACT_GAP
+    cut = rect(cell, "licon", contact, gate_y - CUT // 2, contact + CUT, gate_y + CUT // 2)
+    rect(cell, "npc", cut.left - 100, cut.bottom - 100, cut.right + 100, cut.top + 100)
+    gate = rect(cell, "li", cut.left - 80, cut.bottom - 80, cut.right + 80, cut.top + 80)
+    return pads, gate
+
+
+def center(box):
+    return box.center().x, box.center().y
+
+
+def span(*boxes):
+    return sum(boxes, db.Box())
+
+
+# FLOORPLAN
+# x runs along the row from the left edge of XLK in each pixel, y up from the bottom edge of the array.
+NMOS = ("XLK", "XCV", "XHD", "XCL", "XCAP")
+NMOS_GATE = {"XLK": 1100, "XCV": 1900, "XHD": 2700, "XCAP": 3500, "XCL": 4300}  # above the row's diffusion
+NMOS_LINE = {"XLK": "vu", "XCV": "vr", "XHD": "hold", "XCAP": "vdd_n"}
+MIRROR = ("XMI", "XMC1", "XMC2")  # stacked, drain down
+CHAIN = ("XPC4", "XPC3", "XPC2", "XPC1")
+DIFFUSOR_WIDTH, DIFFUSOR_LENGTH = size("XD")
+DIFFUSOR_SPAN = 2 * SOURCE + DIFFUSOR_LENGTH
+
+
+def height(name):
+    return 2 * SOURCE + size(name)[1]
+
+
+Y_NMOS = TAP + TAP_GAP
+Y_T1 = Y_NMOS + max(height(name) for name in NMOS) + TAP_GAP
+Y_HC = Y_T1 + TAP + 350
+Y_CONE = Y_HC + DIFFUSOR_WIDTH + REACH + POLY_SPACE + ENDCAP
+Y_T2 = Y_CONE + DIFFUSOR_WIDTH + CONTACT_GAP + CUT + 250
+Y_WELL = Y_T2 + TAP + WELL_GAP
+Y_PMOS = Y_WELL + WELL_GAP
+Y_MIRROR = {name: Y_PMOS + sum(height(other) + DIFF_SPACE for other in MIRROR[:k]) for k, name in enumerate(MIRROR)}
+Y_NTAP = Y_MIRROR["XMC2"] + height("XMC2") + TAP_GAP
+Y_TL = Y_NTAP + TAP + TAP_GAP
+Y_PH = Y_PMOS + height("XPC1") + DIFF_SPACE
+WELL_TOP = max(Y_PH + height("XPH"), Y_TL + height("XTL")) + WELL_GAP
+Y_TOP = WELL_TOP + WELL_GAP
+HEIGHT = Y_TOP + TAP
+
+X_NMOS = {}
+x = 0
+for name in NMOS:
+    X_NMOS[name] = x
+    x += size(name)[0] + REACH + POLY_SPACE + ENDCAP
+PITCH = x
+
+H_SPINE = 170  # over the gate contacts of the mirror
+M_SPINE = 755
+C_SPINE = 2355
+X_PMOS = H_SPINE + CUT // 2 + CONTACT_GAP
+X_SUPPLY = X_PMOS + 3300  # the mirror's sources
+X_CHAIN = X_PMOS + max(max(size(name)[0] for name in MIRROR) + ENDCAP, size("XTL")[0] + REACH) + POLY_SPACE + REACH
+assert X_CHAIN + max(size("XPH")[0], 4 * size("XPC1")[0] + 3 * DIFF_SPACE) + ENDCAP + POLY_SPACE + REACH <= PITCH + X_PMOS
+
+BUS = {
+    "vcl": Y_NMOS + 60 + CUT // 2,
+    **{line: Y_NMOS + NMOS_GATE[name] for name, line in NMOS_LINE.items()},
+    "vh": Y_HC + DIFFUSOR_WIDTH + CONTACT_GAP + CUT // 2,
+    "vg": Y_CONE + DIFFUSOR_WIDTH + CONTACT_GAP + CUT // 2,
+    "vdd": Y_NTAP + TAP // 2,
+    "vt": Y_TL + SOURCE + 600,
+}
+
+# DIFFUSOR ROWS
+# Both networks use one cell in one orientation, so their offsets match; each diffusor runs from its
+# pixel's spine to the next pixel's.
+ROWS = (("hc", Y_HC, H_SPINE, "vh", Y_T1), ("cone", Y_CONE, C_SPINE, "vg", Y_T2))
+
+
+# CELLS
+
+
+def pixel_devices(layout):
+    cell = layout.create_cell("pixel_devices")
+    pads = {}
+
+    def draw(kind, x, y, names, side, gate_y):
+        columns, pads[names[0] + ".gate"] = transistors(cell, kind, x, y, names, side, gate_y)
+        pads.update(zip(names, columns))
+
+    for name in NMOS:
+        draw("n", X_NMOS[name], Y_NMOS, [name], "right", Y_NMOS + NMOS_GATE[name])
+    for name in MIRROR:
+        draw("p", X_PMOS, Y_MIRROR[name], [name], "left", Y_MIRROR[name] + height(name) // 2)
+    draw("p", X_PMOS, Y_TL, ["XTL"], "right", BUS["vt"])
+    draw("p", X_CHAIN, Y_PMOS, CHAIN, "left", center(pads["XMC1"][0])[1])
+    draw("p", X_CHAIN, Y_PH, ["XPH"], "left", Y_PH + height("XPH") // 2)
+
+    # well tap and supply
+    tap_strip(cell, "n", X_PMOS, X_PMOS + max(size(name)[0] for name in (*MIRROR, "XTL")), Y_NTAP)
+    put(cell, "li", span(pads["XMC2"][1], pads["XTL"][0]))
+    rect(cell, "met1", X_SUPPLY - 130, center(pads["XMI"][1])[1], X_SUPPLY + 130, BUS["vdd"])
+    for name in ("XMI", "XMC1"):
+        stack(cell, X_SUPPLY, center(pads[name][1])[1])
+    tie(cell, X_SUPPLY, BUS["vdd"], "vdd")
+    return cell, pads
+
+
+def pixel(layout, devices, pads):
+    cell = layout.create_cell("pixel")
+    cell.insert(db.CellInstArray(devices.cell_index(), db.Trans()))
+
+    # horizontal-cell node
+    low = put(cell, "li", span(pads["XLK"][0], pads["XCV"][0], spot(H_SPINE, center(pads["XLK"][0])[1], 330)))
+    gate_x, high = center(pads["XPH.gate"])
+    rect(cell, "met1", H_SPINE - 130, center(low)[1], H_SPINE + 130, high + 130)
+    rect(cell, "met1", H_SPINE - 130, high - 130, gate_x, high + 130)
+    square(cell, "li", H_SPINE, Y_HC + DIFFUSOR_WIDTH // 2, 330)
+    for x, y in ((H_SPINE, center(low)[1]), (H_SPINE, Y_HC + DIFFUSOR_WIDTH // 2), (gate_x, high)):
+        stack(cell, x, y)
+
+    # mirror node
+    low, high = center(pads["XLK"][1])[1], center(pads["XMI"][0])[1]
+    rect(cell, "met1", M_SPINE - 130, low, M_SPINE + 130, high)
+    for y in (low, high):
+        stack(cell, M_SPINE, y)
+    gate, drain = pads["XMI.gate"], pads["XMI"][0]
+    rect(cell, "li", gate.left, drain.bottom, gate.right, pads["XMC2.gate"].top)
+    rect(cell, "li", gate.left, drain.bottom, drain.right, drain.top)
+
+    # cone node
+    cap_bottom, cap_top = pads["XCAP"]
+    rect(cell, "li", cap_bottom.left, cap_bottom.bottom, cap_bottom.left + 230, cap_top.top)
+    low = put(cell, "li", span(pads["XCV"][1], pads["XHD"][1], pads["XCL"][1], db.Box(cap_bottom.left, pads["XCV"][1].bottom, cap_bottom.left + 230, pads["XCV"][1].top)))
+    gate = pads["XCL.gate"]
+    rect(cell, "li", gate.left, gate.bottom, gate.right, low.top)
+    copy, gate = pads["XMC1"][0], pads["XPC4.gate"]
+    rect(cell, "li", copy.left, copy.bottom, gate.right, copy.top)
+    low, high = center(pads["XCV"][1])[1], center(pads["XMC2"][0])[1]
+    rect(cell, "met1", C_SPINE - 130, low, C_SPINE + 130, high)
+    square(cell, "li", C_SPINE, Y_CONE + DIFFUSOR_WIDTH // 2, 330)
+    for y in (low, Y_CONE + DIFFUSOR_WIDTH // 2, center(copy)[1], high):
+        stack(cell, C_SPINE, y)
+
+    # clamp and hold sources
+    put(cell, "li", span(pads["XHD"][0], pads["XCL"][0]))
+    tie(cell, (pads["XHD"][0].right + pads["XCL"][0].left) // 2, BUS["vcl"], "vcl")
+
+    # bias gates
+    for name, line in NMOS_LINE.items():
+        tie(cell, *center(pads[name + ".gate"]), line)
+    tie(cell, *center(pads["XTL.gate"]), "vt")
+
+    # output pair, tail and chain
+    tail, pair = pads["XPC4"][1], pads["XPH"][0]
+    rect(cell, "li", pads["XTL"][1].left, pads["XTL"][1].bottom, tail.right, tail.top)
+    rect(cell, "li", tail.left, tail.bottom, tail.right, pair.top)
+    put(cell, "li", span(pads["XPC4"][0], pads["XPC3"][0]))
+    put(cell, "li", span(pads["XPC3"][1], pads["XPC2"][1]))
+    put(cell, "li", span(pads["XPC2"][0], pads["XPC1"][0]))
+    drain = pads["XPH"][1]
+    rect(cell, "li", drain.left, drain.bottom, drain.right, Y_TOP + TAP)
+    x, y = center(pads["XPC1"][1])
+    stack(cell, x, y)
+    via(cell, x, y)
+    rect(cell, "met2", x - 160, y, x + 160, HEIGHT)
+    return cell
+
+
+def dummy(layout, devices, pads):
+    """The pixel's devices with every NMOS terminal on vss and every PMOS terminal on vdd."""
+    cell = layout.create_cell("pixel_dummy")
+    cell.insert(db.CellInstArray(devices.cell_index(), db.Trans()))
+    rect(cell, "li", pads["XLK"][0].left - 5, 0, pads["XCAP.gate"].right, Y_T1 + TAP)
+    rect(cell, "li", pads["XMI.gate"].left, Y_PMOS, max(pads["XPH"][1].right, pads["XPC1"][1].right), pads["XPH"][1].top)
+    return cell
+
+
+def diffusor(layout):
+    cell = layout.create_cell("diffusor")
+    (pads,), gate = transistors(cell, "n", 0, 0, ["XD"], "right", SOURCE + DIFFUSOR_LENGTH // 2)
+    return cell, pads, gate
+
+
+def array(layout):
+    top = layout.create_cell("newlume_array")
+    devices, pads = pixel_devices(layout)
+    cells = {"pixel": pixel(layout, devices, pads), "dummy": dummy(layout, devices, pads)}
+    unit, ends, gate = diffusor(layout)
+
+    first = 3000
+    slots = range(-1, PIXELS + 1)
+    origin = {slot: first + (slot + 1) * PITCH for slot in slots}
+    left, right = first - 2600, origin[PIXELS] + PITCH + 2300
+
+    # PIXELS
+    for slot in slots:
+        kind = "pixel" if 0 <= slot < PIXELS else "dummy"
+        top.insert(db.CellInstArray(cells[kind].cell_index(), db.Trans(origin[slot], 0)))
+
+    # DIFFUSORS
+    for slot in slots:
+        for network, y, spine, line, tap in ROWS:
+            place = db.Trans(db.Trans.R90, origin[slot] + spine + 430 + DIFFUSOR_SPAN, y)
+            top.insert(db.CellInstArray(unit.cell_index(), place))
+            drawn = [place * box for box in (*ends, gate)]
+            if 0 <= slot < PIXELS - 1:
+                middle = y + DIFFUSOR_WIDTH // 2
+                rect(top, "li", origin[slot] + spine - 165, middle - 165, drawn[1].right, middle + 165)
+                rect(top, "li", drawn[0].left, middle - 165, origin[slot + 1] + spine + 165, middle + 165)
+                tie(top, *center(drawn[2]), line)
+            else:
+                for box in drawn:
+                    rect(top, "li", box.left, min(box.bottom, tap), box.right, max(box.top, tap + TAP))
+
+    # TAPS, WELL AND LINES
+    tap_strip(top, "p", left, right, 0, rail=True)
+    tap_strip(top, "p", left, right, Y_T1)
+    tap_strip(top, "p", left, right, Y_T2)
+    tap_strip(top, "p", left, right, Y_TOP, rail=True)
+    rect(top, "nwell", left, Y_WELL, right, WELL_TOP)
+    for y in BUS.values():
+        rect(top, "met2", left, y - BUS_WIDTH // 2, right, y + BUS_WIDTH // 2)
+
+    # SUPPLY LINKS
+    # The NMOS row's vdd bus and the taps between the rows join the rails at both ends of the row.
+    for ground, supply in ((left + 300, left + 1200), (right - 300, right - 1200)):
+        rect(top, "met1", ground - 250, 0, ground + 250, HEIGHT)
+        for y in (Y_T1, Y_T2):
+            stack(top, ground, y + TAP // 2)
+        rect(top, "met1", supply - 250, BUS["vdd_n"], supply + 250, BUS["vdd"])
+        for line in ("vdd_n", "vdd"):
+            via(top, supply, BUS[line])
+
+    # PORT LABELS
+    def label(text, layer, x, y):
+        top.shapes(layout.layer(*LAYERS[layer])).insert(db.Text(text, x, y))
+
+    for line, y in BUS.items():
+        if line != "vdd_n":
+            label(line, "met2_label", left + 100, y)
+    label("vss", "met1_label", left + 100, TAP // 2)
+    out = center(pads["XPC1"][1])[0]
+    for index in range(PIXELS):
+        label(f"c{index}", "met1_label", origin[index] + C_SPINE, Y_CONE + DIFFUSOR_WIDTH // 2)
+        label(f"out{index}", "met2_label", origin[index] + out, HEIGHT - 200)
+    return top
+
+
+if __name__ == "__main__":
+    layout = db.Layout()
+    layout.dbu = 0.001
+    array(layout)
+    target = Path(sys.argv[1])
+    target.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(target))
