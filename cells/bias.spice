@@ -67,20 +67,20 @@ XMD3C hsel3 dh1 hn3 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436
 XMD3D hn3 dh0 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * LEVEL V0 AND CONE REPLICAS
-XMNA pa nb1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 2 nA for four units
-XMPA0 pa pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit leg, 0.54 nA
+XMNA pa nb1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8  $ about 16 nA for four units, so the legs slew their lines within tens of us
+XMPA0 pa pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit leg, 4.3 nA
 XMPA1 pa pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPA2 pa pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPA3 pa pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPR0 vr pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPR1 vr pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPR2 vr pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPR3 vr pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPR4 vr pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRR0 vr vr v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ conveyor copy, Ia each
-XMRR1 vr vr v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRR2 vr vr v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRR3 vr vr v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPR0 vr pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+XMPR1 vr pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+XMPR2 vr pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+XMPR3 vr pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+XMPR4 vr pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+XMRR0 vr vr v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16  $ conveyor copies at Ia each, 64 of them so VR holds still while 16 cone nodes step
+XMRR1 vr vr v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+XMRR2 vr vr v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+XMRR3 vr vr v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
 * The g legs are 16% longer than the unit. With 40 mV across it the diffusor in the kit's model carries
 * about 16% more than the ratio of the two saturated replicas, because its source slope is not kT/q.
 XMPG0 vg pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=11.6 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ g unit, trimmed long
@@ -89,40 +89,41 @@ XMSG1 vg dg0b ag1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 p
 XMPG2 ag2 pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=11.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPG3 ag2 pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=11.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSG2 vg dg1b ag2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRG0 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diffusor copy, g Ia each
-XMRG1 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRG2 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRG3 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRG4 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRG5 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRG6 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRG7 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRG8 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRG9 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRG10 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRG11 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRG12 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRG13 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRG14 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRG15 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMV0 v0 v0 vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ near 0.3 V at 4 nA
+XMRG0 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ diffusor copy, g Ia each
+XMRG1 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+XMRG2 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+XMRG3 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+XMRG4 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+XMRG5 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+XMRG6 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+XMRG7 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+XMRG8 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+XMRG9 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+XMRG10 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+XMRG11 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+XMRG12 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+XMRG13 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+XMRG14 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+XMRG15 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+XMV0 v0 v0 vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=14  $ near 0.3 V, same current density as the first cut's W=24 diode at 3.6 nA
 
 * CLAMP LEVEL
-* VCL is a second copy of the V0 level on its own diode, so that the pixels' clamp currents do not move V0.
-XMPL0 vcl pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ four unit legs, about the current of V0
-XMPL1 vcl pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPL2 vcl pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPL3 vcl pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMVL vcl vcl vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ same as the V0 diode, low impedance for 16 clamps
+* VCL follows VR through a conveyor copy that carries 1/64 of a unit leg, so it sits where a cone node of a
+* pixel at about 200 pA would sit. The follower sources the photocurrents of the held pixels.
+XMPL0 cld pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit leg
+XMLD cld cld vss vss sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMLS vcl cld vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 1/64 of the unit leg
+XMFL vdd vr vcl vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ conveyor copy
+XMPC11 vcl pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ grounds the held cone nodes in power-down
 
 * LEVEL V1 AND HORIZONTAL-CELL REPLICAS
-XMNB pb nb1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 5 nA
+XMNB pb nb1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8  $ about 5 nA
 XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPV v1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ bleed, keeps V1 steady over the DH codes
-XMV1 v1 v1 vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ sets V1 about 0.065 V above V0, so V(H) - V(C) is near 4.5 UT in uniform light
+XMV1 v1 v1 vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=8  $ sets V1 about 0.065 V above V0, so V(H) - V(C) is near 4.5 UT in uniform light
 XMPU vu pb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMRU0 vu vu v1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leak copy, 2.7 nA each
-XMRU1 vu vu v1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRU0 vu vu v1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ leak copy, 2.7 nA each
+XMRU1 vu vu v1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 XMPH0 ah0 pb vdd vdd sky130_fd_pr__pfet_01v8 W=6.8 L=8 ad=1.972 as=1.972 pd=14.18 ps=14.18  $ h = 0.7, 3% trim
 XMSH0 vh hsel0 ah0 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPH1 ah1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=8.25 L=8 ad=2.3925 as=2.3925 pd=17.08 ps=17.08  $ h = 0.85, 3% trim
@@ -131,29 +132,33 @@ XMPH2 ah2 pb vdd vdd sky130_fd_pr__pfet_01v8 W=9.7 L=8 ad=2.813 as=2.813 pd=19.9
 XMSH2 vh hsel2 ah2 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPH3 ah3 pb vdd vdd sky130_fd_pr__pfet_01v8 W=11.65 L=8 ad=3.3785 as=3.3785 pd=23.88 ps=23.88  $ h = 1.2, 3% trim
 XMSH3 vh hsel3 ah3 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMRH0 vh vh v1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ HC diffusor copy
-XMRH1 vh vh v1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRH0 vh vh v1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ HC diffusor copy
+XMRH1 vh vh v1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+
+* VG PRE-CHARGE
+* VG is slewed by its own 128 replica gates, so it is tied to VR while HOLD is high and then settles from above.
+XMPRE vr hold vg vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * HOLD TIMER
 * After PD release the pixels' cone nodes stay grounded until a bias leg has charged a MOS capacitor past an
 * inverter's threshold, about 100 us, so the bias lines are up before the photodiodes are let go.
-XMPT tcap pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 1 nA, tracks the line legs
+XMPT tcap pb vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ about 2 nA, tracks the line legs
 XMTR tcap pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTC vss tcap vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 um2 gate, about 130 fF once inverted
+XMTC vss tcap vss vss sky130_fd_pr__nfet_01v8 W=6 L=8 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 48 um2 gate, about 400 fF once inverted
 XMHP hold tcap vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, limits the crowbar current of the slow input
 XMHN hold tcap vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CASCODE BIAS
 XMPK vcas pb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMKC vcas vcas scas vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of the readout cascode
-XMKB scas scas vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide, holds the mirror VDS at 0.22 to 0.33 V
+XMKC vcas vcas scas vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8  $ copy of the readout cascode
+XMKB scas scas vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=8  $ wide, holds the mirror VDS at 0.22 to 0.33 V
 
 * TAIL BIAS
-XMNT vt nb1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=3.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 9 nA, Iu near 2 nA so the readout settles within a slot
-XMTT0 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pixel tail copy, 2 nA each
-XMTT1 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMTT2 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMTT3 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNT vt nb1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=3.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=8  $ 9 nA, Iu near 2 nA so the readout settles within a slot
+XMTT0 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8  $ pixel tail copy, 2 nA each
+XMTT1 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+XMTT2 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+XMTT3 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
 
 * WIRING
 C0 ag1 vss 2f  $ wire estimate
@@ -202,6 +207,7 @@ C42 v0 vss 2f  $ wire estimate
 C43 v1 vss 2f  $ wire estimate
 C44 vcas vss 2f  $ wire estimate
 C45 vcl vss 2f  $ wire estimate
+C51 cld vss 2f  $ wire estimate
 CWTC tcap vss 1f  $ wire estimate
 CWHD hold vss 5f  $ wire estimate
 C46 vg vss 2f  $ wire estimate

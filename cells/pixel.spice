@@ -7,9 +7,9 @@ XLK m vu h vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  
 
 * feedback mirror, beta = 2
 * The copies drain into fb, which the array joins to c, so that the step bench can open the loop at the cone node.
-XMI m m vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 8 um2, the least that keeps the FPN budget, so M stays fast
-XMC1 fb m vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMC2 fb m vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two unit copies give beta = 2 with independent draws
+XMI m m vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 um2 for the FPN budget, wide and short so it stays in weak inversion and M stays fast
+XMC1 fb m vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC2 fb m vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two unit copies give beta = 2 with independent draws
 
 * output pair and tail
 XTL tail vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 40 um2, Iu spread 2.5%
@@ -23,7 +23,7 @@ XPH vss h tail vdd sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=1
 XCL c c vcl vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ diode to the VCL line, narrow and long so it leaks under 1% of x in range
 
 * cone capacitance
-XCAP c vdd c vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ inverted gate on VDD, constant with V(C), makes C the dominant pole
+XCAP c vdd c vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 330 fF, gate on VDD so the channel stays inverted and the capacitance does not follow V(C)
 
 * hold
 * The hold line ties C to the clamp level, which the bias grounds in power-down, so a lit photodiode is never
