@@ -18,7 +18,7 @@ SIZES = {
     "XPC4": (0.42, 20),
     "XPH": (6, 2),
     "XCL": (0.42, 8),
-    "XCAP": (6, 10),
+    "XCAP": (4, 10),
     "XHD": (0.42, 8),
     "XD": (1, 8),  # every cone and HC diffusor
 }
@@ -178,8 +178,8 @@ Y_PMOS = Y_WELL + WELL_GAP
 Y_MIRROR = {name: Y_PMOS + sum(height(other) + DIFF_SPACE for other in MIRROR[:k]) for k, name in enumerate(MIRROR)}
 Y_NTAP = Y_MIRROR["XMC2"] + height("XMC2") + TAP_GAP
 Y_TL = Y_NTAP + TAP + TAP_GAP
-Y_PH = Y_PMOS + height("XPC1") + DIFF_SPACE
-WELL_TOP = max(Y_PH + height("XPH"), Y_TL + height("XTL")) + WELL_GAP
+Y_PH = max(Y_PMOS + height("XPC1"), Y_TL + height("XTL")) + DIFF_SPACE
+WELL_TOP = Y_PH + height("XPH") + WELL_GAP
 Y_TOP = WELL_TOP + WELL_GAP
 HEIGHT = Y_TOP + TAP
 
@@ -190,13 +190,13 @@ for name in NMOS:
     x += size(name)[0] + REACH + POLY_SPACE + ENDCAP
 PITCH = x
 
-H_SPINE = 170  # over the gate contacts of the mirror
+H_SPINE = 170  # over the gate contacts of the mirror and XPH
 M_SPINE = 755
 C_SPINE = 2355
 X_PMOS = H_SPINE + CUT // 2 + CONTACT_GAP
 X_SUPPLY = X_PMOS + 3300  # the mirror's sources
 X_CHAIN = X_PMOS + max(max(size(name)[0] for name in MIRROR) + ENDCAP, size("XTL")[0] + REACH) + POLY_SPACE + REACH
-assert X_CHAIN + max(size("XPH")[0], 4 * size("XPC1")[0] + 3 * DIFF_SPACE) + ENDCAP + POLY_SPACE + REACH <= PITCH + X_PMOS
+assert X_PMOS + max(size("XPH")[0], X_CHAIN - X_PMOS + 4 * size("XPC1")[0] + 3 * DIFF_SPACE) + ENDCAP + POLY_SPACE + REACH <= PITCH + X_PMOS
 
 BUS = {
     "vcl": Y_NMOS + 60 + CUT // 2,
@@ -230,7 +230,7 @@ def pixel_devices(layout):
         draw("p", X_PMOS, Y_MIRROR[name], [name], "left", Y_MIRROR[name] + height(name) // 2)
     draw("p", X_PMOS, Y_TL, ["XTL"], "right", BUS["vt"])
     draw("p", X_CHAIN, Y_PMOS, CHAIN, "left", center(pads["XMC1"][0])[1])
-    draw("p", X_CHAIN, Y_PH, ["XPH"], "left", Y_PH + height("XPH") // 2)
+    draw("p", X_PMOS, Y_PH, ["XPH"], "left", Y_PH + height("XPH") // 2)
 
     # well tap and supply
     tap_strip(cell, "n", X_PMOS, X_PMOS + max(size(name)[0] for name in (*MIRROR, "XTL")), Y_NTAP)
@@ -248,12 +248,11 @@ def pixel(layout, devices, pads):
 
     # horizontal-cell node
     low = put(cell, "li", span(pads["XLK"][0], pads["XCV"][0], spot(H_SPINE, center(pads["XLK"][0])[1], 330)))
-    gate_x, high = center(pads["XPH.gate"])
-    rect(cell, "met1", H_SPINE - 130, center(low)[1], H_SPINE + 130, high + 130)
-    rect(cell, "met1", H_SPINE - 130, high - 130, gate_x, high + 130)
+    high = center(pads["XPH.gate"])[1]
+    rect(cell, "met1", H_SPINE - 130, center(low)[1], H_SPINE + 130, high)
     square(cell, "li", H_SPINE, Y_HC + DIFFUSOR_WIDTH // 2, 330)
-    for x, y in ((H_SPINE, center(low)[1]), (H_SPINE, Y_HC + DIFFUSOR_WIDTH // 2), (gate_x, high)):
-        stack(cell, x, y)
+    for y in (center(low)[1], Y_HC + DIFFUSOR_WIDTH // 2, high):
+        stack(cell, H_SPINE, y)
 
     # mirror node
     low, high = center(pads["XLK"][1])[1], center(pads["XMI"][0])[1]
