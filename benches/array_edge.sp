@@ -3,6 +3,8 @@
 VSUP vdd 0 {vdd}
 
 * DUT
+* The bias generator is not a cell of this configuration, so its schematic stays in the deck as part of the
+* fixture, like the photodiodes and the loads. It is signed off with the macro.
 .include ../cells/newlume_array.spice
 .include ../cells/bias.spice
 XARRAY ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 vr vu vg vh vt vcl hold vdd 0 newlume_array
