@@ -16,7 +16,7 @@ SIZES = {
     "XPC2": (0.42, 20),
     "XPC3": (0.42, 20),
     "XPC4": (0.42, 20),
-    "XPH": (6, 2),
+    "XPH": (12, 1),
     "XCL": (0.42, 8),
     "XCAP": (4, 10),
     "XHD": (0.42, 8),
@@ -156,7 +156,7 @@ def span(*boxes):
 # FLOORPLAN
 # x runs along the row from the left edge of XLK in each pixel, y up from the bottom edge of the array.
 NMOS = ("XLK", "XCV", "XHD", "XCL", "XCAP")
-NMOS_GATE = {"XLK": 1100, "XCV": 1900, "XHD": 2700, "XCAP": 3500, "XCL": 4300}  # above the row's diffusion
+NMOS_GATE = {"XLK": 1100, "XCV": 1900, "XHD": 2700, "XCAP": 3500, "XCL": 4300}  # contact heights in the row
 NMOS_LINE = {"XLK": "vu", "XCV": "vr", "XHD": "hold", "XCAP": "vdd_n"}
 MIRROR = ("XMI", "XMC1", "XMC2")  # stacked, drain down
 CHAIN = ("XPC4", "XPC3", "XPC2", "XPC1")
@@ -188,15 +188,14 @@ x = 0
 for name in NMOS:
     X_NMOS[name] = x
     x += size(name)[0] + REACH + POLY_SPACE + ENDCAP
-PITCH = x
 
 H_SPINE = 170  # over the gate contacts of the mirror and XPH
-M_SPINE = 755
-C_SPINE = 2355
+M_SPINE = 755  # drains of XLK and XMI
+C_SPINE = 2355  # over XCV, lands on the drains of XMC1 and XMC2
 X_PMOS = H_SPINE + CUT // 2 + CONTACT_GAP
 X_SUPPLY = X_PMOS + 3300  # the mirror's sources
 X_CHAIN = X_PMOS + max(max(size(name)[0] for name in MIRROR) + ENDCAP, size("XTL")[0] + REACH) + POLY_SPACE + REACH
-assert X_PMOS + max(size("XPH")[0], X_CHAIN - X_PMOS + 4 * size("XPC1")[0] + 3 * DIFF_SPACE) + ENDCAP + POLY_SPACE + REACH <= PITCH + X_PMOS
+PITCH = max(x, max(size("XPH")[0], X_CHAIN - X_PMOS + 4 * size("XPC1")[0] + 3 * DIFF_SPACE) + ENDCAP + POLY_SPACE + REACH)
 
 BUS = {
     "vcl": Y_NMOS + 60 + CUT // 2,
@@ -208,8 +207,8 @@ BUS = {
 }
 
 # DIFFUSOR ROWS
-# Both networks use one cell in one orientation, so their offsets match; each diffusor runs from its
-# pixel's spine to the next pixel's.
+# Both networks use one cell in one orientation, so their offsets match. Each diffusor runs from its
+# pixel's spine to the next pixel's, and the unused ones are tied to the tap beside their row.
 ROWS = (("hc", Y_HC, H_SPINE, "vh", Y_T1), ("cone", Y_CONE, C_SPINE, "vg", Y_T2))
 
 
@@ -323,7 +322,7 @@ def array(layout):
     cells = {"pixel": pixel(layout, devices, pads), "dummy": dummy(layout, devices, pads)}
     unit, ends, gate = diffusor(layout)
 
-    first = 3000
+    first = 3000  # room for the supply links
     slots = range(-1, PIXELS + 1)
     origin = {slot: first + (slot + 1) * PITCH for slot in slots}
     left, right = first - 2600, origin[PIXELS] + PITCH + 2300
