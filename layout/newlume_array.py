@@ -184,10 +184,10 @@ Y_TOP = WELL_TOP + WELL_GAP
 HEIGHT = Y_TOP + TAP
 
 X_NMOS = {}
-x = 0
+NMOS_WIDTH = 0
 for name in NMOS:
-    X_NMOS[name] = x
-    x += size(name)[0] + REACH + POLY_SPACE + ENDCAP
+    X_NMOS[name] = NMOS_WIDTH
+    NMOS_WIDTH += size(name)[0] + REACH + POLY_SPACE + ENDCAP
 
 H_SPINE = 170  # over the gate contacts of the mirror and XPH
 M_SPINE = 755  # drains of XLK and XMI
@@ -195,7 +195,7 @@ C_SPINE = 2355  # over XCV, lands on the drains of XMC1 and XMC2
 X_PMOS = H_SPINE + CUT // 2 + CONTACT_GAP
 X_SUPPLY = X_PMOS + 3300  # the mirror's sources
 X_CHAIN = X_PMOS + max(max(size(name)[0] for name in MIRROR) + ENDCAP, size("XTL")[0] + REACH) + POLY_SPACE + REACH
-PITCH = max(x, max(size("XPH")[0], X_CHAIN - X_PMOS + 4 * size("XPC1")[0] + 3 * DIFF_SPACE) + ENDCAP + POLY_SPACE + REACH)
+PITCH = max(NMOS_WIDTH, max(size("XPH")[0], X_CHAIN - X_PMOS + 4 * size("XPC1")[0] + 3 * DIFF_SPACE) + ENDCAP + POLY_SPACE + REACH)
 
 BUS = {
     "vcl": Y_NMOS + 60 + CUT // 2,
