@@ -17,7 +17,7 @@ XPC1 out c pc1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 p
 XPC2 pc1 c pc2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPC3 pc2 c pc3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPC4 pc3 c tail vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 34 um2 on C, S_H/S_C near 1100 against the 4.5 UT offset of V(H), K near 4
-XPH vss h tail vdd sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 12 um2, wide and short for the balance K near 4, small so H stays fast
+XPH vss h tail vdd sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 12 um2 so H stays fast, wide and short for a large balance K
 
 * clamp
 XCL c c vcl vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ diode to the VCL line, narrow and long so it leaks under 1% of x in range
