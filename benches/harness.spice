@@ -37,14 +37,16 @@ GPH13 ph13 0 lvl 0 {w13*1n}
 GPH14 ph14 0 lvl 0 {w14*1n}
 GPH15 ph15 0 lvl 0 {w15*1n}
 
-* default code DG = 1, DH = 2
-VDG0 dg0s 0 {vdd}
+* code pins, default DG = 1 and DH = 2
+* A bench that sets its own code replaces the code sources cg0 to ch1 after this include.
+.param cg0=1 cg1=0 ch0=0 ch1=1
+VDG0 dg0s 0 {vdd*cg0}
 RDG0 dg0s dg0 50
-VDG1 dg1s 0 0
+VDG1 dg1s 0 {vdd*cg1}
 RDG1 dg1s dg1 50
-VDH0 dh0s 0 0
+VDH0 dh0s 0 {vdd*ch0}
 RDH0 dh0s dh0 50
-VDH1 dh1s 0 {vdd}
+VDH1 dh1s 0 {vdd*ch1}
 RDH1 dh1s dh1 50
 
 * pin held at 0.9 V through 10 kOhm

@@ -19,10 +19,13 @@ RRST rsts rst_n 50
 VCLK clks 0 0
 RCLK clks clk 50
 
+* thermal voltage, for the conveyor headroom
+BUT ut 0 V = 8.617333e-5*(temper + 273.15)
+
 * MEASUREMENT
 .control
 set num_threads=1
-save @m.xdut.xro.xsel0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel8.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp8.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel9.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp9.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel10.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp10.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel11.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp11.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel12.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp12.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel13.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp13.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel14.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp14.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel15.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp15.msky130_fd_pr__nfet_01v8[id] v(ph7) v(ph8) v(xdut.xarray.h7) v(xdut.xarray.h8) v(xdut.xarray.xp7.m) v(xdut.xarray.xp8.m)
+save @m.xdut.xro.xsel0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel8.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp8.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel9.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp9.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel10.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp10.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel11.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp11.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel12.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp12.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel13.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp13.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel14.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp14.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel15.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp15.msky130_fd_pr__nfet_01v8[id] v(ph7) v(ph8) v(xdut.xarray.h7) v(xdut.xarray.h8) v(xdut.xarray.xp7_m) v(xdut.xarray.xp8_m) v(ut)
 tran 5u 4m
 let out0 = @m.xdut.xro.xsel0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp0.msky130_fd_pr__nfet_01v8[id]
 let out1 = @m.xdut.xro.xsel1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp1.msky130_fd_pr__nfet_01v8[id]
@@ -42,16 +45,19 @@ let out14 = @m.xdut.xro.xsel14.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp14
 let out15 = @m.xdut.xro.xsel15.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp15.msky130_fd_pr__nfet_01v8[id]
 meas tran vc7 find v(ph7) at=4m
 meas tran vh7 find v(xdut.xarray.h7) at=4m
-meas tran vm7 find v(xdut.xarray.xp7.m) at=4m
+meas tran vm7 find v(xdut.xarray.xp7_m) at=4m
 meas tran vc8 find v(ph8) at=4m
 meas tran vh8 find v(xdut.xarray.h8) at=4m
-meas tran vm8 find v(xdut.xarray.xp8.m) at=4m
+meas tran vm8 find v(xdut.xarray.xp8_m) at=4m
 echo "vc7 = $&vc7"
 echo "vh7 = $&vh7"
 echo "vm7 = $&vm7"
 echo "vc8 = $&vc8"
 echo "vh8 = $&vh8"
 echo "vm8 = $&vm8"
+meas tran utv find v(ut) at=4m
+let headroom_ut = (vh7 - vc7) / utv
+echo "headroom_ut = $&headroom_ut"
 write wake.raw out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
 .endc
 .end

@@ -1,0 +1,45 @@
+* flat outputs of a 0.4 to 4 nA step at the extreme codes, DG = 0 with DH = 3, then DG = 3 with DH = 0
+* SUPPLIES
+VSUP vdd 0 {vdd}
+
+* DUT
+.include harness.spice
+
+* STIMULUS
+VLVL lvl 0 1
+.param w0=0.4 w1=0.4 w2=0.4 w3=0.4 w4=0.4 w5=0.4 w6=0.4 w7=0.4
+.param w8=4 w9=4 w10=4 w11=4 w12=4 w13=4 w14=4 w15=4
+.param cg0=0 cg1=0 ch0=1 ch1=1
+
+* DIGITAL INPUTS
+VPD pds 0 0
+RPD pds pd 50
+VRST rsts 0 PWL(0 0 5u 0 5.005u {vdd})
+RRST rsts rst_n 50
+VCLK clks 0 0
+RCLK clks clk 50
+
+* MEASUREMENT
+.control
+set num_threads=1
+save @m.xdut.xro.xsel3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel11.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp11.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel12.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp12.msky130_fd_pr__nfet_01v8[id]
+tran 10u 2m
+let out3 = @m.xdut.xro.xsel3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp3.msky130_fd_pr__nfet_01v8[id]
+let out4 = @m.xdut.xro.xsel4.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp4.msky130_fd_pr__nfet_01v8[id]
+let out11 = @m.xdut.xro.xsel11.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp11.msky130_fd_pr__nfet_01v8[id]
+let out12 = @m.xdut.xro.xsel12.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp12.msky130_fd_pr__nfet_01v8[id]
+write extreme_flat_g0h3.raw out3 out4 out11 out12
+alterparam cg0 = 1
+alterparam cg1 = 1
+alterparam ch0 = 0
+alterparam ch1 = 0
+reset
+save @m.xdut.xro.xsel3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel11.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp11.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel12.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp12.msky130_fd_pr__nfet_01v8[id]
+tran 10u 2m
+let out3 = @m.xdut.xro.xsel3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp3.msky130_fd_pr__nfet_01v8[id]
+let out4 = @m.xdut.xro.xsel4.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp4.msky130_fd_pr__nfet_01v8[id]
+let out11 = @m.xdut.xro.xsel11.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp11.msky130_fd_pr__nfet_01v8[id]
+let out12 = @m.xdut.xro.xsel12.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp12.msky130_fd_pr__nfet_01v8[id]
+write extreme_flat_g3h0.raw out3 out4 out11 out12
+.endc
+.end
