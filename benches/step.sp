@@ -32,7 +32,7 @@ CWL hl 0 1f
 * MEASUREMENT
 .control
 set num_threads=1
-save v(ph8) i(vret)
+save v(ph8) i(vret) @m.xloop.xcl.msky130_fd_pr__nfet_01v8[id] @m.xloop.xcv.msky130_fd_pr__nfet_01v8[id]
 ac dec 20 1 10meg
 let loop = -i(vret)
 write loop.raw loop
@@ -40,6 +40,10 @@ write loop.raw loop
 alter lbrk 1e-9
 alter cbrk 1e-18
 tran 2u 2m
+meas tran clamp_a avg @m.xloop.xcl.msky130_fd_pr__nfet_01v8[id] from=1.5m to=2m
+meas tran conveyor_a avg @m.xloop.xcv.msky130_fd_pr__nfet_01v8[id] from=1.5m to=2m
+let clamp_share_pct = 100 * abs(clamp_a / conveyor_a)
+echo "clamp_share_pct = $&clamp_share_pct"
 let vc8 = v(ph8)
 write step.raw vc8
 .endc

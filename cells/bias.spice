@@ -109,11 +109,13 @@ XMV0 v0 v0 vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=
 
 * CLAMP LEVEL
 * VCL follows VR through a conveyor copy that carries 1/64 of a unit leg, so it sits where a cone node of a
-* pixel at about 200 pA would sit. The follower sources the photocurrents of the held pixels.
+* pixel at about 200 pA would sit. The follower sources the photocurrents of the held pixels, and a small
+* diode sinks the clamp currents of pixels whose conveyor has cut off.
 XMPL0 cld pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit leg
 XMLD cld cld vss vss sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMLS vcl cld vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 1/64 of the unit leg
 XMFL vdd vr vcl vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ conveyor copy
+XMVL vcl vcl vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sinks the clamp currents, small so the follower still sets the level
 XMPC11 vcl pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ grounds the held cone nodes in power-down
 
 * LEVEL V1 AND HORIZONTAL-CELL REPLICAS
