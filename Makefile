@@ -45,6 +45,22 @@ signoff: build
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
+# CROSSINGS
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI. One bench runs its
+# corners in turn, since a bench's corner folders share one run folder.
+CROSSINGS := ss_1v62_0c_nominal_rc ff_1v62_70c tt_1v80_27c_high_rc tt_1v80_27c_low_rc ss_1v62_0c_low_rc ff_1v98_70c_high_rc
+CROSSING_BENCHES := edge step codes startup readout sleep
+
+.PHONY: crossings
+crossings: build
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+		( for corner in $(CROSSINGS); do \
+			signoff sim signoff/crossings/newlume_crossings.toml $$bench --corner $$corner; \
+		done > build/crossings/$$bench.log 2>&1 ) & \
+	done; wait
+	@cat $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_BENCHES)))
+
 pending:
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 

@@ -183,3 +183,38 @@ def test_missing_raw_file_fails():
 def test_missing_vector_fails():
     done = run("ratio", CASES / "edge.raw", "--signals", "out9,out7", "--windows", "0.8e-3:1e-3", "--name", "ratio")
     assert done.returncode != 0 and "no vector out9" in done.stderr
+
+
+# LOOP POLES
+
+def three_pole_loop(frequency, gain, taus):
+    s = 2j * np.pi * frequency
+    loop = gain * np.ones_like(s)
+    for tau in taus:
+        loop = loop / (1 + s * tau)
+    return loop
+
+
+def test_loop_poles_known_answer():
+    frequency = np.logspace(0, 7, 141)
+    gain, taus, rms_db = measure.loop_poles(frequency, three_pole_loop(frequency, 2.0, [55e-6, 350e-6, 20e-6]))
+    assert gain == pytest.approx(2.0, rel=1e-3)
+    assert taus == pytest.approx([350e-6, 55e-6, 20e-6], rel=1e-2)
+    assert rms_db < 0.01
+
+
+def test_loop_poles_catch_a_factor_of_two():
+    frequency = np.logspace(0, 7, 141)
+    _, taus, _ = measure.loop_poles(frequency, three_pole_loop(frequency, 2.0, [700e-6, 55e-6, 20e-6]))
+    assert taus[0] == pytest.approx(700e-6, rel=1e-2)
+    assert taus[0] / taus[1] == pytest.approx(700 / 55, rel=1e-2)
+
+
+def test_loop_poles_refuse_a_wrong_sign_and_a_poor_fit():
+    frequency = np.logspace(0, 7, 141)
+    loop = three_pole_loop(frequency, 2.0, [350e-6, 55e-6, 20e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.loop_poles(frequency, -loop)
+    delayed = loop * np.exp(-2j * np.pi * frequency * 200e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_poles(frequency, delayed)

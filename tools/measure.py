@@ -132,6 +132,49 @@ def phase_margin(frequency, loop):
     return float(180 + np.degrees(crossing)), float(np.exp(np.log(frequency[last - 1]) + share * np.log(frequency[last] / frequency[last - 1])))
 
 
+def loop_poles(frequency, loop, top=None):
+    """Gain and three real poles fitted to a loop gain A / ((1 + s t1)(1 + s t2)(1 + s t3)).
+
+    The fit runs on the log of the complex gain from the first point up to `top` hertz (by default the frequency
+    where the gain has fallen to a hundredth). Returns the gain, the time constants from slowest to fastest in
+    seconds, and the rms misfit in dB, which must stay under 1 dB or the loop is not a three-pole loop.
+    """
+    from scipy.optimize import least_squares
+
+    frequency, loop = np.asarray(frequency, dtype=float), np.asarray(loop, dtype=complex)
+    if np.real(loop[0]) <= 0:
+        raise MeasureError(f"the loop gain at {frequency[0]:g} Hz is {loop[0]:.3g}, not positive: the sign is wrong")
+    if top is None:
+        small = np.nonzero(np.abs(loop) < np.abs(loop[0]) / 100)[0]
+        top = frequency[small[0]] if small.size else frequency[-1]
+    keep = frequency <= top
+    if np.count_nonzero(keep) < 8:
+        raise MeasureError("fewer than eight points to fit the loop poles to")
+    omega = 2 * np.pi * frequency[keep]
+    target = np.log(np.abs(loop[keep])) + 1j * np.unwrap(np.angle(loop[keep]))
+
+    def misfit(params):
+        gain, *logs = params
+        model = gain - sum(np.log(1 + 1j * omega * np.exp(log)) for log in logs)
+        error = model - target
+        return np.concatenate([np.real(error), np.imag(error)])
+
+    # several starts spread over the band, since the misfit has local minima
+    span = np.log(1 / omega[[0, -1]])
+    fits = []
+    for slow in np.linspace(span[0], span[1], 6):
+        for spread in (1.0, 2.0, 3.0):
+            start = [np.log(np.abs(loop[0])), slow, slow - spread, slow - 2 * spread]
+            fits.append(least_squares(misfit, start))
+    fit = min(fits, key=lambda result: result.cost)
+    gain, taus = float(np.exp(fit.x[0])), sorted(np.exp(fit.x[1:]), reverse=True)
+    residual = misfit(fit.x)[: len(omega)]
+    rms_db = float(20 / np.log(10) * np.sqrt(np.mean(residual ** 2)))
+    if rms_db > 1:
+        raise MeasureError(f"three real poles fit the loop gain to {rms_db:.2g} dB rms, not within 1 dB")
+    return gain, [float(tau) for tau in taus], rms_db
+
+
 # COMMAND LINE
 
 def _windows(text):
@@ -148,7 +191,7 @@ def _emit(name, value):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=["ratio", "spread", "rms", "settle", "overshoot", "scan", "margin"])
+    parser.add_argument("figure", choices=["ratio", "spread", "rms", "settle", "overshoot", "scan", "margin", "poles"])
     parser.add_argument("raw")
     parser.add_argument("--signals", default="", help="comma-separated vectors")
     parser.add_argument("--windows", default="", help="start:stop[,start:stop...] in seconds")
@@ -180,6 +223,17 @@ def run(options):
         margin, crossing = phase_margin(np.real(plot["frequency"]), signal_complex(plot, names[0]))
         _emit("crossover_hz", crossing)
         _emit(options.name, margin)
+        return
+    if options.figure == "poles":
+        names = options.signals.split(",")
+        if len(names) != 1 or "frequency" not in plot:
+            raise MeasureError("poles takes one loop-gain vector from an AC raw file")
+        gain, taus, rms_db = loop_poles(np.real(plot["frequency"]), signal_complex(plot, names[0]))
+        _emit("loop_dc_gain", gain)
+        for label, tau in zip(("slow", "mid", "fast"), taus):
+            _emit(f"{options.name}_{label}_us", tau * 1e6)
+        _emit(f"{options.name}_ratio_slow_mid", taus[0] / taus[1])
+        _emit("pole_fit_db", rms_db)
         return
     time = signal(plot, "time")
     names = [name for name in options.signals.split(",") if name]
