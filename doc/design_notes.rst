@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut of the macro, with its cause and the fix. Figures are
-from single-bench runs at the corner named (``signoff sim signoff/newlume.toml BENCH --corner CORNER``) unless
-another run is named.
+Each entry is a failure met while building the macro, with its cause and the fix. Figures are from single-bench
+runs at the corner named (``signoff sim signoff/newlume.toml BENCH --corner CORNER``, on a copy of the tree with the
+change applied) unless another run is named. Where a row is still missed, its three recorded attempts are listed
+with their figures.
 
 Pixel and networks
 ------------------
@@ -23,11 +24,27 @@ Pixel and networks
 - **Clamp could not be biased.** A PMOS clamp from C to vss, with its bulk at vdd or at its source, needed a gate
   below vss to conduct at V(C) near 0.5 V. The clamp is now an NMOS diode from C to the VCL level, which the bias
   block makes as a second copy of its V0 level so that clamp currents do not move V0.
-- **Loop overshoot of 155% (open).** After the 20% light step V(C) of pixel 8 first falls 2.5 times its final
-  change. The mirror node M carries three 16 um2 PMOS gates, so M, not C, is the slow node and the cone node takes
-  the step before the feedback does. The AC loop gain of one pixel at 133 pA gives 61 degrees at tt, so the loop
-  does not ring, but the locked overshoot row is missed. Making C dominant needs either much smaller mirror devices,
-  which the fixed-pattern budget forbids, or more capacitance on C, which slows wake-up.
+- **Loop overshoot of 135 to 173% in the first cut (now met).** After the 20% light step V(C) of pixel 8 first
+  fell 2.5 times its final change. The mirror node M carried three 16 um2 PMOS gates, so M and H were as slow as C
+  and the cone node took the step before the feedback did. Three changes were needed:
+
+  1. A 330 fF capacitor on C (an NMOS with its gate on VDD, so the channel stays inverted whatever V(C) is), the
+     mirror at 8 um2 (W=1 L=8) and the H-side pair gate at 12 um2 gave 54.9% at tt. Two causes remained. The W=1
+     L=8 mirror ran in moderate inversion at 0.66 nA (gm/Id fell from 23 to 17.5 per volt between 133 pA and 2 nA),
+     so M did not speed up with the light as C did, and the overshoot grew with the level (5.3% at 133 pA, 16.7% at
+     2 nA, 25.5% at 8 nA for one pixel). The 16 conveyor gates also pulled VR down by 2.5 mV during the step, so 16
+     pixels on one bias read 45.7% where one pixel read 18.7%.
+  2. The replica legs and their level diodes were scaled by 8 together (V0 and V1 stay put), and the mirror was
+     redrawn at the same area as W=4 L=2, which stays in weak inversion: 17.9% at tt, 22.1% at ss, 14.6% at ff.
+     Ideal bias lines gave 12.4% at tt, and only VR mattered (12.3% with VR alone ideal).
+  3. VR got twice the current again (64 conveyor copies): 15.5, 18.6 and 12.9% on the schematic, 16.8, 20.2 and
+     14.2% with the array extracted (tt, ss, ff).
+
+  A larger capacitor (W=6 L=10) gave 9.1% at tt and 12.8% at ss but a wake-up of 486 us, so 330 fF was kept. The
+  step bench now prints the poles fitted to the loop gain at 133 pA and the node time constants from the operating
+  point. At tt the fit gives 334 us for C and a pair of 34 us for M and H (ratio 9.7), and the operating point gives
+  tau_M = 35.6 us and tau_H = 21.7 us. tau_H is 0.61 of tau_M rather than the half the plan asks for, because the
+  H-side pair gate is already at its 12 um2 matching floor; the overshoot row holds with 4.8 points to spare at ss.
 
 Bias
 ----
@@ -44,9 +61,47 @@ Bias
   high at ss, where V0 is 0.33 V. The bench levels now follow V0.
 - **Start-up pull-up too strong.** A single W=0.42 L=20 pull-up gave 0.3 to 0.86 uA into the detector. A stack
   of eight, gated off by PD, gives about 67 nA.
-- **Wake-up of 1.4 ms at 200 pA (open).** After PD release every bias line starts at its rail and is charged by
-  nA legs. The tail line VT alone takes about 300 us into the 16 tails. The wake bench reads 1397 us at tt against
-  500 us. A wake boost on the bias lines is not designed yet.
+- **Wake-up of 1079 to 1532 us in the first cut (now met).** After PD release every bias line started at its rail
+  and was charged by nA legs, VG last (within 5% only at 380 us) because half of its load is its own replica
+  diodes. The hold then released C from 0 V, and the dim cone node overshot to 0.67 V against its final 0.39 V.
+  The repair has four parts. The reference legs of pa and pb carry 8 times their old current (16 and 40 nA) while
+  the PMOS legs keep their size, and the NMOS replicas and level diodes are multiplied by the same factor, so every
+  line slews in tens of microseconds and keeps its level. The tail line has 16 times the bias. VG is tied to VR while
+  HOLD is high and settles from above. During HOLD each cone node is tied to VCL, which now follows VR through a
+  conveyor copy at 1/64 of a unit leg, so C starts where a pixel at about 200 pA sits, and the bias grounds VCL in
+  power-down.
+- **HOLD released before the lines were up.** With the pb leg at 8 times its current the hold timer released C
+  35 us after PD, while VR was at 0.36 V, and C fell to -45 mV. The timer capacitor is three times larger (48 um2).
+  The wake bench then reads 378, 378 and 320 us with the array extracted (tt, ss, ff). What is left is the dim
+  edge pixel's own settling: pixel 7 carries about 21 pA of conveyor current and settles with a time constant of
+  about 300 us, while the 330 fF that the loop row needs sits on its cone node.
+
+- **Edge ratio fell to 1.317 at ss.** The smaller H-side gate and the new mirror moved the pair's balance, and the
+  edge bench read 1.354, 1.317 and 1.356 (tt, ss, ff). The H-side device was redrawn at the same 12 um2 as W=12 L=1,
+  which raises the balance K, and the tail current was doubled so that the outputs stay near 0.2 to 0.3 nA for the
+  readout. The edge bench then read 1.418, 1.414 and 1.413 on the schematic.
+- **Conveyor headroom of 3.55 UT at ss.** V(H) - V(C) of the dim edge pixel was 83.5 mV at 0 C. The V1 diode was
+  cut from 8 to 5 copies, which lifts VU about 12 mV, and the wake bench reads 4.20 UT at ss, 4.40 at tt and 4.75 at
+  ff. It is now the project row ``conveyor_headroom``.
+- **Edge ratio of 1.28 at DG = 3 and DH = 0 (open).** The strongest cone coupling with the weakest HC coupling gives
+  the lowest contrast of the code table. Three attempts, each on the extracted array at tt: the H-side device at
+  W=12 L=1 read 1.280, at W=16 L=1 1.285, and at W=20 L=1 1.288. The pair already runs in its exponential region
+  (outputs near 6% of Iu), so a larger balance only adds its last few percent, and the ratio is the network's own
+  contrast raised to the PMOS slope factor. Reaching 1.3 at this code needs another code table or a steeper output
+  law, which is a change of the plan. DG = 0 with DH = 3 reads 1.515, and both flat rows are met (7.7 and 3.0%).
+- **Clamp current returned into a line that could not sink.** With VCL as a follower the clamps had only 67 pA to
+  sink into, and V(C) of pixel 8 rose to 1.08 V in the 2 nA dark bar whatever the clamp's size (W=2 L=1 read 1.10
+  V). A W=1 L=1 diode on VCL now sinks the clamp currents. A W=24 L=1 diode held V(C) to 0.73 V but pulled VCL down
+  until the clamps carried 4.7% of x at ff 70 C, W=6 L=1 2.1%, W=3 L=1 1.3%, and W=1 L=1 0.76% with a peak of
+  0.82 V. The clamp share is now the project row ``clamp_share`` (at most 1%, every corner).
+- **Dark-bar recovery of 238 us at 2 nA and 763 us at 200 pA (open).** The row asks for 100 us. Three attempts at
+  tt: the clamp into the follower line read 332 and 763 us, a stronger clamp into the same line 320 and 750 us, and
+  the clamp into a sinking line 199 and 749 us with a 4.7% clamp share at ff 70 C, or 238 and 763 us at 0.76% as
+  built. The loop row needs about 560 fF on C, and a dark pixel discharges at I - beta y, about a third of its
+  photocurrent. A clamp that carries 1% of x in normal operation must swing C by ln(170) = 5.1 UT (source-driven) or
+  7.2 UT/kappa (gate-driven) before it can take the 1.7x that the feedback of a dark pixel pushes in. Even the
+  source-driven case leaves 75 fC to discharge, 110 us at 2 nA and ten times that at 200 pA, so the row is out of
+  reach while the loop and clamp-share rows hold.
 
 Readout and scanner
 -------------------
@@ -77,6 +132,11 @@ Readout and scanner
 
 Benches
 -------
+
+- **Extreme-code bench read zero after its second run.** ``reset`` after ``alterparam`` drops the save list, and
+  the device currents of the second run were empty. The save line is given again after the reset.
+- **Wake bench lost its probes on the extracted array.** The extraction flattens the pixel, so ``xp7.m`` becomes
+  ``xp7_m``.
 
 - **All outputs equal in the edge bench.** The shared bench include set every photocurrent weight to 1 after the
   deck had set them, and the last ``.param`` wins. The include now comes before the stimulus in every deck.

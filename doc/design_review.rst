@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan. They
 worked concrete cases through the node equations and the kit's data and reported only faults they could show. A second
-reading of the plan added the last two rows. Every fix below is in the plan and in the circuits, and every covering
+reading of the plan added rows 10 and 11. The first cut was then read as netlists and waveforms, and its repair plan
+was worked through by one more reviewer with a node-equation model and the kit's capacitance and mismatch coefficients,
+which gave rows 12 to 17. Every fix below is in the plan and in the circuits, and every covering
 bench or test exists in the project, met or listed in ``signoff/pending``.
 
 .. list-table::
@@ -63,8 +65,9 @@ bench or test exists in the project, met or listed in ``signoff/pending``.
      - A diffusivity span of h = 0.5 to 4 left most of the 16 codes failing the edge or flat row.
      - medium
      - g = 0.05 to 0.2 and h = 0.7 to 1.2, default DG = 1 and DH = 2.
-     - ``codes`` bench (the g and h that each code gives, every corner). The model sweep of all 16 codes and the
-       edge and flat benches at the extreme codes are listed as not built.
+     - ``codes`` bench (the g and h that each code gives, every corner); ``extreme_edge`` and ``extreme_flat``
+       benches at DG = 0 with DH = 3 and DG = 3 with DH = 0 at tt. The model sweep of all 16 codes is listed as not
+       built.
    * - 8
      - Scanner leakage at ff 70 C (about 40 cells) could reach 19 to 58 nA against a 40 nA budget line.
      - medium
@@ -90,3 +93,48 @@ bench or test exists in the project, met or listed in ``signoff/pending``.
        always powered and PD resets it asynchronously. A header, if it is ever fitted, must hold reset from
        always-powered logic until its rail is up and clamp FRAME low while the rail is off.
      - ``sleep`` bench (scanner share); the scanner Icarus test starts from preset non-zero flop states.
+   * - 12
+     - C was not the dominant pole. The C, H and M poles sat within a factor of two near 1 kHz at 133 pA, and V(C)
+       overshot 135 to 173% after the 20% light step while the phase margin read 60 degrees.
+     - high
+     - 330 fF on C from an NMOS with its gate on VDD, so it does not follow V(C). Mirror devices at 8 um2 drawn wide
+       and short so they stay in weak inversion at 2 nA, H-side pair gate at 12 um2. Replica legs and level diodes
+       scaled together so VR holds still while 16 cone nodes step.
+     - ``step`` bench at every corner: rows ``loop_overshoot`` and ``loop_phase_margin``, with the poles fitted to
+       the loop gain and the node time constants printed.
+   * - 13
+     - Shrinking the mirror to 4 um2 and the H gate to 6 um2 to speed M and H gives 7.8% mean FPN, and all 20 samples
+       stay under 10% only about one time in four.
+     - high
+     - Mirror devices at 8 um2 and the H gate at 12 um2, and the speed comes from C instead.
+     - ``fpn`` bench, 20 fixed-seed samples: row ``fixed_pattern_noise``.
+   * - 14
+     - Capacitance on C slows the recovery from a dark bar, and a clamp diode to a fixed level that is tight enough to
+       help draws 11% of x at 27 C and more when hot.
+     - high
+     - VCL follows VR through a conveyor copy, so the clamp level tracks the cone level over process and
+       temperature, and its share of x is held under 1% at every corner. The clamp is not referred to each pixel's
+       own H. The recovery row is out of reach with the capacitance that row 12 needs (design notes).
+     - ``step`` bench, row ``clamp_share``; ``bar`` bench at 2 nA and 200 pA, row ``bar_recovery`` (pending).
+   * - 15
+     - Holding C at the clamp level through power-down leaves a lit photodiode free to pull C and the undriven clamp
+       line to about -0.2 V at 133 pA and -0.43 V at 20 nA and 0 C.
+     - medium
+     - The hold switch ties C to VCL, and the bias grounds VCL in power-down, so C sits at VSS in power-down and at
+       the clamp level during HOLD after release.
+     - ``sleep_lit`` bench, 20 nA on every pixel in power-down: row ``lit_powerdown_cone`` (at least -0.1 V).
+   * - 16
+     - Scaling replica legs does not speed VG, half of whose load is its own replica diodes, and level diodes left
+       unscaled shift V0 by about 80 mV at ten times the current.
+     - medium
+     - Level diodes scaled with their legs. VG tied to VR during HOLD. C held at VCL during HOLD, so it starts near
+       its level at 200 pA.
+     - ``wake`` bench at every corner: row ``wakeup_time``.
+   * - 17
+     - Extraction and mismatch only lower the edge ratio, which stood at 1.36 to 1.385, and the dim edge pixel's
+       conveyor headroom was 3.6 UT at ss.
+     - medium
+     - H-side pair device at W=12 L=1 and twice the tail current for 1.41 or more on the schematic. V1 raised by
+       about 12 mV.
+     - ``edge`` bench on the extracted array at every corner (row ``edge_ratio``); ``array_edge`` bench of the
+       array configuration (row ``array_edge_ratio``); ``wake`` bench, row ``conveyor_headroom``.

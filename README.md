@@ -24,13 +24,14 @@ sky130_fd_sc_hd cells, and the measurement scripts are Python with numpy.
 
 | Block | File | Contents |
 |---|---|---|
-| pixel | `cells/pixel.spice` | cone conveyor, HC leak, feedback mirror (beta = 2), PMOS output pair with its Iu tail, clamp, power-down hold |
+| pixel | `cells/pixel.spice` | cone conveyor, HC leak, feedback mirror (beta = 2), PMOS output pair with its Iu tail, 330 fF cone capacitor, clamp, hold switch to the clamp level |
 | cone network | `cells/cone_network.spice` | 15 NMOS diffusors between neighbouring cone nodes, gate VG |
 | HC network | `cells/hc_network.spice` | 15 NMOS diffusors between neighbouring HC nodes, gate VH |
-| bias | `cells/bias.spice` | beta multiplier on res_high_po, PD-gated start-up, power-down switches, translinear replicas, DG and DH decode, hold timer |
+| bias | `cells/bias.spice` | beta multiplier on res_high_po, PD-gated start-up, power-down switches, translinear replicas, DG and DH decode, clamp-level follower, VG pre-charge, hold timer |
 | readout | `cells/readout.spice` | 16 steering pairs, dump-line diode, 1:1 low-voltage cascode NMOS mirror to IOUT |
 | scanner | `rtl/scanner.sv` | 4-bit counter, one-hot select, frame strobe, one blank frame after power-down |
-| array, macro | `benches/levels/` | the 16-pixel array and the top level, included by the benches |
+| array | `cells/newlume_array.spice`, `layout/newlume_array.py` | the 16 pixels and both networks; drawn by a klayout.db script with a dummy pixel at each end, and simulated from its extraction in every bench |
+| macro | `cells/newlume.spice` | the top level that joins the array, bias, readout and scanner, included by the benches |
 
 ## Pins
 
