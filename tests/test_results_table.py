@@ -1,0 +1,42 @@
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def table(tmp_path, values):
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "gain"\nfigure = "ac.gain"\nmin = 2\nabout = "Gain"\n')
+    (tmp_path / "config.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n'
+                                          '[[spec]]\nname = "noise"\nfigure = "ac.noise"\nmax = 5\nunit = "%"\nabout = "Noise"\n')
+    (tmp_path / "pending").write_text("# open\nx:spec:noise  not built\n")
+    (tmp_path / "values.csv").write_text(values)
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "results_table.py"), str(tmp_path / "config.toml"),
+                           str(tmp_path / "values.csv"), "--pending", str(tmp_path / "pending")],
+                          capture_output=True, text=True)
+
+
+def test_worst_of_each_corner_and_status(tmp_path):
+    done = table(tmp_path, "row,where,value,unit,netlist\ngain,tt_1v80_27c,2.5,,schematic\n"
+                           "gain,ss_1v62_0c,2.25,,schematic\ngain,ff_1v98_70c,2.75,,schematic\n")
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert lines[2] == "| Gain | at least 2 |  | 2.5 | 2.25 | 2.75 | met |"
+    assert lines[3] == "| Noise | at most 5 | % |  |  |  | pending, not built |"
+
+
+def test_samples_report_their_worst_in_both_orders(tmp_path):
+    for first, second in ((2.1, 3.0), (3.0, 2.1)):
+        done = table(tmp_path, "row,where,value,unit,netlist\n"
+                               f"gain,tt_1v80_27c sample 1,{first},,schematic\ngain,tt_1v80_27c sample 2,{second},,schematic\n")
+        assert done.returncode == 0, done.stderr
+        assert "| worst 2.1 of 2 |" in done.stdout
+
+
+def test_empty_or_missing_values_fail(tmp_path):
+    assert table(tmp_path, "").returncode != 0
+    assert table(tmp_path, "row,where,value,unit,netlist\ngain,tt_1v80_27c,two,,schematic\n").returncode != 0
+    (tmp_path / "values.csv").unlink()
+    again = subprocess.run([sys.executable, str(ROOT / "tools" / "results_table.py"), str(tmp_path / "config.toml"),
+                            str(tmp_path / "values.csv")], capture_output=True, text=True)
+    assert again.returncode != 0

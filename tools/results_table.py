@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""Markdown results table of a signoff run, one row per specification row and one column per corner."""
+
+import argparse
+import csv
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+CORNERS = ["tt_1v80_27c", "ss_1v62_0c", "ff_1v98_70c"]
+
+
+def rows_of(config):
+    """Every [[spec]] row of a configuration and of the files it includes, in order."""
+    data = tomllib.loads(Path(config).read_text())
+    rows = []
+    if "include" in data:
+        rows += rows_of(data["include"])
+    rows += data.get("spec", [])
+    return rows
+
+
+def values_of(path):
+    table = defaultdict(list)
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            table[record["row"]].append((record["where"], float(record["value"]), record["netlist"]))
+    if not table:
+        raise SystemExit(f"results_table: {path} holds no values")
+    return table
+
+
+def cell(records, corner, larger_is_worse):
+    found = [value for where, value, _ in records if where == corner or where.startswith(corner + " sample")]
+    if not found:
+        return ""
+    samples = [where for where, _, _ in records if where.startswith(corner + " sample")]
+    worst = max(found) if larger_is_worse else min(found)
+    return f"worst {worst:.4g} of {len(samples)}" if samples else f"{worst:.4g}"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("config")
+    parser.add_argument("values", help="spec/values.csv of the run")
+    parser.add_argument("--pending", default="signoff/pending")
+    options = parser.parse_args()
+
+    values = values_of(options.values)
+    pending = {line.split()[0].split(":")[-1] for line in Path(options.pending).read_text().splitlines()
+               if line.strip() and not line.startswith("#") and ":spec:" in line.split()[0]}
+    print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Status |")
+    print("|---|---|---|" + "---|" * len(CORNERS) + "---|")
+    for row in rows_of(options.config):
+        name = row["name"]
+        limit = f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
+        records = values.get(name, [])
+        cells = [cell(records, corner, "max" in row) for corner in CORNERS]
+        if not records:
+            status = "pending, not built" if name in pending else "not run"
+        elif name in pending:
+            status = "pending"
+        else:
+            status = "met (stretch)" if row.get("stretch") else "met"
+            if row.get("stretch"):
+                bound = row.get("max", row.get("min"))
+                worst = [value for _, value, _ in records]
+                missed = max(worst) > bound if "max" in row else min(worst) < bound
+                status = "missed (stretch)" if missed else status
+        about = row.get("about", name)
+        print(f"| {about} | {limit} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {status} |")
+
+
+if __name__ == "__main__":
+    main()
