@@ -37,8 +37,8 @@ Pixel and networks
   2. The replica legs and their level diodes were scaled by 8 together (V0 and V1 stay put), and the mirror was
      redrawn at the same area as W=4 L=2, which stays in weak inversion: 17.9% at tt, 22.1% at ss, 14.6% at ff.
      Ideal bias lines gave 12.4% at tt, and only VR mattered (12.3% with VR alone ideal).
-  3. VR got twice the current again (64 conveyor copies): 15.5, 18.6 and 12.9% on the schematic, 16.8, 20.2 and
-     14.2% with the array extracted (tt, ss, ff).
+  3. VR got twice the current again (64 conveyor copies): 15.5, 18.6 and 12.9% on the schematic. With the array
+     extracted the CI run named in the README reads 16.9, 20.4 and 14.3% (tt, ss, ff).
 
   A larger capacitor (W=6 L=10) gave 9.1% at tt and 12.8% at ss but a wake-up of 486 us, so 330 fF was kept. The
   step bench now prints the poles fitted to the loop gain at 133 pA and the node time constants from the operating
@@ -72,7 +72,7 @@ Bias
   power-down.
 - **HOLD released before the lines were up.** With the pb leg at 8 times its current the hold timer released C
   35 us after PD, while VR was at 0.36 V, and C fell to -45 mV. The timer capacitor is three times larger (48 um2).
-  The wake bench then reads 378, 378 and 320 us with the array extracted (tt, ss, ff). What is left is the dim
+  The CI run named in the README reads 378, 378 and 318 us with the array extracted (tt, ss, ff). What is left is the dim
   edge pixel's own settling: pixel 7 carries about 21 pA of conveyor current and settles with a time constant of
   about 300 us, while the 330 fF that the loop row needs sits on its cone node.
 

@@ -45,54 +45,93 @@ sky130_fd_sc_hd cells, and the measurement scripts are Python with numpy.
 | DG[1:0], DH[1:0] | in | cone and HC diffusivity codes, g = 0.05 to 0.2 and h = 0.7 to 1.2 (default DG = 1, DH = 2) |
 | FRAME | out | high while pixel 0 is read |
 
+## Layout
+
+The 16-pixel array (pixels and both diffusor networks) is drawn by `layout/newlume_array.py`, a klayout.db script,
+with a dummy pixel at each end, every cone and HC diffusor in one orientation, the mirror copies stacked beside their
+input and the H-side pair device over the C-side chain. It is 237.4 um by 41.2 um (9778.5 um2, reported only) at a
+pixel pitch of 12.9 um. The bias, readout and scanner are not drawn yet.
+
+![array layout](doc/array_layout.png)
+
 ## Results
 
-Every figure below is from one run: the CI job of 2026-12-20 (`.ci/run` in a fresh clone with an empty HOME, which
-calls `make test` and so `signoff run signoff/newlume.toml`; 10 min 14 s on 8 cores), on the sources of this
-revision before this table was written in. A second CI run on this revision gave the same figures. It ends
-SIGNOFF OPEN: everything that fails is listed in `signoff/pending`. All figures are from the schematic
-(transistors with estimated wire loads), since no block is drawn yet, and the whole-macro benches (scan, active,
-sleep and every static bench) simulate the scanner as synthesised sky130_fd_sc_hd cells. The planted fault
-(cone diffusor gates tied to the HC line) fails the edge row, as it must.
+Every figure below is from one run: the CI job of 2026-12-20 (`.ci/run` in a fresh clone with an empty HOME and an
+unwritable copy of the shared folder beside it, which calls `make test` and so `signoff run` on
+`signoff/newlume.toml` and `signoff/newlume_array.toml`; 8 min 26 s on 8 cores), on the sources of this revision
+before this section was written in. The tables were written from that run's `spec/values.csv` by
+`tools/results_table.py`. The macro ends SIGNOFF OPEN, with everything that fails listed in `signoff/pending`, and
+the drawn array ends SIGNOFF PASS (zero DRC errors in KLayout and Magic, an LVS match, and its edge row on the
+extraction).
+
+In every macro bench the array is simulated from its extraction (Magic, capacitance only), while the bias, readout
+and scanner are simulated from their netlists, so signoff labels the macro's rows "on the schematic". The scanner is
+simulated as synthesised sky130_fd_sc_hd cells. The fixed-pattern row is 20 fixed-seed mismatch samples at tt. Both
+planted faults are caught: the cone diffusor gates tied to the HC line at the macro top fail the edge row, and one HC
+diffusor drawn with its gate on the cone line fails LVS of the array.
 
 | Row | Limit | Unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | Status |
 |---|---|---|---|---|---|---|
-| Edge ratio, 2:1 step at 2 nA | at least 1.3 |  | 1.385 | 1.36 | 1.382 | met |
-| Flat difference, 0.4 to 4 nA step | at most 15 | % | 4.643 | 4.595 | 4.75 | met |
-| Contrast variation, 0.2 to 20 nA | at most 20 | % | 1.837 | 1.918 | 5.438 | met |
-| Contrast variation, 0.1 to 50 nA (stretch) | at most 20 | % | 2.052 | 2.025 | 7.983 | met (stretch) |
-| Fixed-pattern noise, 1 nA, 20 samples | at most 10 | % | worst 4.327 of 20 |  |  | met |
-| Fixed-pattern noise (stretch) | at most 5 | % | worst 4.327 of 20 |  |  | met (stretch) |
-| Wake-up at 200 pA | at most 500 | us | 1428 | 1532 | 1079 | pending |
-| Power-down current, dark | at most 100 | nA | 0.7879 | 0.5988 | 2.269 | met |
-| Active current, 20 nA | at most 10 | uA | 0.8677 | (tt only) | (tt only) | met |
-| Scanned edge ratio at the pin | at least 1.3 |  | 1.353 | (tt only) | (tt only) | met |
-| Scanned frame error | at most 5 | % | 1.312 | 1.077 | 0.7805 | met |
-| Loop overshoot, 20% step | at most 25 | % | 153.7 | 172.9 | 134.5 | pending |
-| Reference start-up | at most 100 | us | 2.775 | 3.985 | 2.13 | met |
-| Model against transistors | at most 10 | % | not run | not run | not run | pending, not built |
-| Scanner bench failures | at most 0 |  | not run | not run | not run | pending, not built |
-| Scanner unknown outputs after reset | at most 0 |  | not run | not run | not run | pending, not built |
-| Scanner setup slack | at least 0 | ns | not run | not run | not run | pending, not built |
-| Scanner hold slack | at least 0 | ns | not run | not run | not run | pending, not built |
-| Scanner routing violations | at most 0 |  | not run | not run | not run | pending, not built |
-| g and h over all codes (project row) | at most 10 | % | 3.612 | 5.664 | 5.303 | met |
-| Loop phase margin at 133 pA (project row) | at least 60 | deg | 60.88 | 60.61 | 62.68 | met |
-| Recovery after a dark bar (project row) | at most 100 | us | 400.8 | 471 | 216.1 | pending |
-| Readout gain error, 0.05 and 1 nA (project row) | at most 1 | % | 0.4335 | 0.3829 | 0.534 | met |
+| Edge contrast ratio, bright-side over dim-side edge pixel, 2:1 step at 2 nA mean | at least 1.3 |  | 1.41 | 1.4 | 1.402 | met |
+| Difference of the outputs four pixels from a 0.4 to 4 nA step and from the row ends | at most 15 | % | 5.204 | 5.563 | 5.008 | met |
+| Variation of the edge contrast ratio over means of 200 pA, 2 nA and 20 nA | at most 20 | % | 2.02 | 2.221 | 5.576 | met |
+| Variation of the edge contrast ratio over means from 100 pA to 50 nA | at most 20 | % | 2.239 | 2.3 | 7.626 | met (stretch) |
+| Fixed-pattern noise, rms over the row as a share of its mean, uniform 1 nA, no trim | at most 10 | % | worst 6.056 of 20 |  |  | met |
+| Fixed-pattern noise, stretch | at most 5 | % | worst 6.056 of 20 |  |  | missed (stretch) |
+| Power-down release until every pixel output is within 5% of its final value, 200 pA | at most 500 | us | 378.4 | 377.7 | 317.8 | met |
+| Supply current in power-down, dark | at most 100 | nA | 0.8552 | 0.6567 | 2.377 | met |
+| Supply current, active, 20 nA mean | at most 10 | uA | 1.308 |  |  | met |
+| Whole macro woken from power-down and scanned: edge contrast ratio read at the output pin, 2:1 step at 2 nA mean | at least 1.3 |  | 1.384 |  |  | met |
+| Scanned frame at 2 nA, 100 us per pixel: largest error of the pin current against each pixel's own output | at most 5 | % | 1.056 | 0.8254 | 0.6011 | met |
+| Stability of the cone, horizontal-cell and mirror loop: overshoot of V(C) of pixel 8 after a 20% uniform light step at 2 nA | at most 25 | % | 16.9 | 20.36 | 14.35 | met |
+| Start-up of the self-biased current reference after a 1 ms supply ramp and after power-down release | at most 100 | us | 2.891 | 4.149 | 2.24 | met |
+| Model against transistors, edge contrast ratio, same corner | at most 10 | % |  |  |  | pending, not built |
+| Scanner self-checking bench failures | at most 0 |  |  |  |  | pending, not built |
+| Scanner outputs unknown after reset | at most 0 |  |  |  |  | pending, not built |
+| Scanner worst setup slack, slow and fast corners | at least 0 | ns |  |  |  | pending, not built |
+| Scanner worst hold slack, slow and fast corners | at least 0 | ns |  |  |  | pending, not built |
+| Scanner routing, DRC and antenna violations | at most 0 |  |  |  |  | pending, not built |
+| Largest error of g over the four DG codes and of h over the four DH codes against their listed values | at most 10 | % | 4.184 | 6.499 | 5.014 | met |
+| Phase margin of the cone, horizontal-cell and mirror loop of one pixel at 133 pA | at least 60 | deg | 102.2 | 101.7 | 102.5 | met |
+| Recovery of pixel 8 to 5% of its output within one scan slot after a 1 ms dark bar, at 2 nA and at 200 pA | at most 100 | us | 762.6 | 732.2 | 671.1 | pending |
+| Readout alone: pin current against the selected pixel's current at 0.05 and 1 nA, settled | at most 1 | % | 0.4335 | 0.3829 | 0.534 | met |
+| Clamp current of a pixel at 133 pA as a share of its conveyor current, settled | at most 1 | % | 0.01454 | 0.0003496 | 0.7612 | met |
+| V(H) - V(C) of the dim edge pixel 7, settled after wake-up at 200 pA, in thermal voltages | at least 4 | UT | 4.402 | 4.198 | 4.749 | met |
+| Lowest cone node voltage in power-down with 20 nA on every pixel | at least -0.1 | V | -0.003297 | -0.00384 | -0.003135 | met |
+| Edge ratio of a 2:1 step at 2 nA, DG = 0 and DH = 3 | at least 1.3 |  | 1.515 |  |  | met |
+| Edge ratio of a 2:1 step at 2 nA, DG = 3 and DH = 0 | at least 1.3 |  | 1.28 |  |  | pending |
+| Flat difference of a 0.4 to 4 nA step, DG = 0 and DH = 3 | at most 15 | % | 7.806 |  |  | met |
+| Flat difference of a 0.4 to 4 nA step, DG = 3 and DH = 0 | at most 15 | % | 3.029 |  |  | met |
 
-Other figures of the same run: the scanner's share of the power-down current is 0.25 to 1.5 nA (sleep bench,
-`scanner_na`), and the reference's start-up branch carries under 1 fA in power-down (`startup_na`).
+The drawn array alone, with the bias schematic, bench photodiodes and a diode load on each output:
+
+| Row | Limit | Unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | Status |
+|---|---|---|---|---|---|---|
+| Edge contrast ratio of the extracted array, bright-side over dim-side edge pixel, 2:1 step at 2 nA mean | at least 1.3 |  | 1.408 | 1.398 | 1.4 | met |
+
+Other figures of the same run, each at tt, ss and ff:
+
+- Loop of one pixel at 133 pA, three real poles fitted to the AC loop gain: DC gain 2.03, 2.01 and 2.03; slow pole
+  (C) 334, 303 and 337 us; the M and H poles fit as a pair at 34, 33 and 34 us. From the operating point, tau_M is
+  35.6, 32.9 and 36.1 us and tau_H 21.7, 20.4 and 21.4 us.
+- Bias lines after PD release, last time more than 2 mV from final: VR 132, 251 and 64 us; VG 157, 291 and 84 us;
+  VU 62, 101 and 41 us; VT 42, 61 and 27 us.
+- Dark bar: peak V(C) of pixel 8 0.82, 0.94 and 0.66 V at 2 nA, and 0.49, 0.50 and 0.44 V at 200 pA.
+- Scanner's share of the power-down current 0.35, 0.25 and 1.52 nA. Settling of the pin after the select edge of
+  pixel 8: 49, 43 and 42 us.
 
 ## How to run
 
-The project needs ngspice, Yosys (with read_slang), Icarus Verilog, Python 3 with numpy, scipy and pytest, the
-sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout with its Python module,
+Python 3 with numpy, scipy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds everything (scanner netlist, bench clocks) and runs `signoff run` on each configuration in `signoff/` |
+| `make` | builds everything (scanner netlist, bench clocks, array layout) and runs `signoff run` on each configuration in `signoff/` |
 | `make test` | builds, runs the measurement tests and the scanner's Icarus test, then runs signoff on each configuration and prints `signoff/pending`; CI (`.ci/run`) calls this |
+| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI (see `doc/crossings.rst`) |
+| `make doc/array_layout.png` | draws the picture of the array layout |
 
 While designing, one bench at one corner is run with `signoff sim signoff/newlume.toml BENCH --corner tt_1v80_27c`.
