@@ -119,7 +119,7 @@ XMVL vcl vcl vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=
 XMPC11 vcl pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ grounds the held cone nodes in power-down
 
 * LEVEL V1 AND HORIZONTAL-CELL REPLICAS
-XMNB pb nb1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8  $ about 5 nA
+XMNB pb nb1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8  $ about 40 nA
 XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPV v1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ bleed, keeps V1 steady over the DH codes
 XMV1 v1 v1 vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=5  $ sets V1 about 0.08 V above V0, so V(H) - V(C) stays above 4 UT at the dim edge pixel
@@ -157,7 +157,7 @@ XMKB scas scas vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.
 
 * TAIL BIAS
 XMNT vt nb1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=3.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=16  $ 144 nA, Iu near 4.5 nA so the outputs stay near 0.3 nA for the readout
-XMTT0 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8  $ pixel tail copy, 2 nA each
+XMTT0 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8  $ pixel tail copies, 4.5 nA each
 XMTT1 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
 XMTT2 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
 XMTT3 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
