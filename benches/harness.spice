@@ -38,7 +38,7 @@ GPH14 ph14 0 lvl 0 {w14*1n}
 GPH15 ph15 0 lvl 0 {w15*1n}
 
 * code pins, default DG = 1 and DH = 2
-* A bench that sets its own code replaces the code sources cg0 to ch1 after this include.
+* A bench that needs another code sets the parameters cg0 to ch1 after this include.
 .param cg0=1 cg1=0 ch0=0 ch1=1
 VDG0 dg0s 0 {vdd*cg0}
 RDG0 dg0s dg0 50

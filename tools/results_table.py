@@ -24,17 +24,17 @@ def values_of(path):
     table = defaultdict(list)
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            table[record["row"]].append((record["where"], float(record["value"]), record["netlist"]))
+            table[record["row"]].append((record["where"], float(record["value"])))
     if not table:
         raise SystemExit(f"results_table: {path} holds no values")
     return table
 
 
 def cell(records, corner, larger_is_worse):
-    found = [value for where, value, _ in records if where == corner or where.startswith(corner + " sample")]
+    found = [value for where, value in records if where == corner or where.startswith(corner + " sample")]
     if not found:
         return ""
-    samples = [where for where, _, _ in records if where.startswith(corner + " sample")]
+    samples = [where for where, _ in records if where.startswith(corner + " sample")]
     worst = max(found) if larger_is_worse else min(found)
     return f"worst {worst:.4g} of {len(samples)}" if samples else f"{worst:.4g}"
 
@@ -56,17 +56,14 @@ def main():
         limit = f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
         records = values.get(name, [])
         cells = [cell(records, corner, "max" in row) for corner in CORNERS]
+        values_seen = [value for _, value in records]
         if not records:
             status = "pending, not built" if name in pending else "not run"
         elif name in pending:
             status = "pending"
         else:
-            status = "met (stretch)" if row.get("stretch") else "met"
-            if row.get("stretch"):
-                bound = row.get("max", row.get("min"))
-                worst = [value for _, value, _ in records]
-                missed = max(worst) > bound if "max" in row else min(worst) < bound
-                status = "missed (stretch)" if missed else status
+            missed = max(values_seen) > row["max"] if "max" in row else min(values_seen) < row["min"]
+            status = ("missed" if missed else "met") + (" (stretch)" if row.get("stretch") else "")
         about = row.get("about", name)
         print(f"| {about} | {limit} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {status} |")
 
