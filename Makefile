@@ -61,6 +61,22 @@ crossings: build
 	done; wait
 	@cat $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_BENCHES)))
 
+# MODEL RECORDS
+# The model bench runs at the three corners, then the model draws the records that CI has no time for. The
+# records and the datasheet's curves are committed with the run they name.
+MODEL_CORNERS := tt_1v80_27c,ss_1v62_0c,ff_1v98_70c
+RUN_NAME = revision $(shell git describe --always --dirty), $(shell date -u +%Y-%m-%d)
+
+.PHONY: model-records plots
+model-records: build
+	signoff sim signoff/newlume.toml model --corner $(MODEL_CORNERS) -j 3 --out build/records/run
+	$(PYTHON) model/records.py build/records/run/spec/model/*/model.json --out doc/records \
+		--run "signoff sim signoff/newlume.toml model, $(RUN_NAME)"
+
+# Curves of the datasheet from the last `make signoff` run and the model records.
+plots:
+	$(PYTHON) tools/datasheet_plots.py build/signoff/newlume doc/records doc
+
 pending:
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 

@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+"""Model bench: block simulations give the node-equation model its parameters at one corner, and the
+model's edge ratio is set beside the transistors' from the edge deck run at the same corner."""
+
+import json
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
+import newlume_model as model  # noqa: E402
+import spice  # noqa: E402
+
+ROOT = spice.ROOT
+STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_MISMATCH = "sky130A/libs.tech/combined/continuous/models_global.spice"
+DEFAULT_DG, DEFAULT_DH = 1, 2
+FPN_SAMPLES, FPN_SEED = 20, 1
+
+
+# KIT AND SCHEMATIC DATA
+
+def kit_coefficient(device):
+    """A_VT of a device in V um, from the kit's global model parameters."""
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_MISMATCH
+    match = re.search(rf"sw_mm_vth0_{device}\s*=\s*([-+0-9.eE]+)", path.read_text())
+    if not match:
+        raise spice.SimulationError(f"no mismatch coefficient for {device} in {path}")
+    return float(match.group(1))
+
+
+def geometry(netlist, subckt, device):
+    """W and L of one device of a subcircuit in a netlist, in um."""
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.lower().split()
+        if fields[:2] == [".subckt", subckt]:
+            inside = True
+        elif inside and fields and fields[0] == ".ends":
+            break
+        elif inside and fields and fields[0] == device.lower():
+            values = dict(field.split("=") for field in fields if "=" in field)
+            return float(values["w"]), float(values["l"])
+    raise spice.SimulationError(f"no device {device} in subcircuit {subckt} of {netlist}")
+
+
+def devices(netlist):
+    nfet = kit_coefficient("sky130_fd_pr__nfet_01v8")
+    pfet = kit_coefficient("sky130_fd_pr__pfet_01v8")
+
+    def sigma(coefficient, subckt, device, series=1):
+        width, length = geometry(netlist, subckt, device)
+        return coefficient / np.sqrt(width * length * series)
+
+    # The diffusors share the conveyor's geometry, and the pair's cone side is four equal devices in series.
+    return model.Devices(
+        conveyor=sigma(nfet, "pixel", "XCV"), leak=sigma(nfet, "pixel", "XLK"),
+        mirror=sigma(pfet, "pixel", "XMI"), tail=sigma(pfet, "pixel", "XTL"),
+        pair_cone=sigma(pfet, "pixel", "XPC1", series=4), pair_hc=sigma(pfet, "pixel", "XPH"),
+        diffusor=sigma(nfet, "pixel", "XCV"))
+
+
+# RUNS
+
+def transistor_edge(env, folder):
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STANDARD_CELLS
+    spice.run(spice.bench_deck("benches/edge.sp", env, extra=[f".include {library}"]), folder, "edge")
+    result = subprocess.run([sys.executable, str(ROOT / "tools/measure.py"), "ratio", str(folder / "edge.raw"),
+                             "--signals", "out8,out7", "--windows", "1.8e-3:2e-3", "--name", "ratio"],
+                            capture_output=True, text=True)
+    match = re.search(r"^ratio = ([-+0-9.eE]+)$", result.stdout, re.M)
+    if result.returncode != 0 or not match:
+        raise spice.SimulationError(f"edge: no ratio measured ({result.stderr.strip()})")
+    return float(match.group(1))
+
+
+def block_runs(env, folder):
+    codes = spice.run(spice.bench_deck("benches/codes.sp", env), folder, "codes")
+    body, count = blocks.pixel_deck()
+    pixel = blocks.read_grid(spice.run(spice.block_deck("pixel block", body, env), folder, "pixel"), count)
+    operating = spice.run(spice.block_deck("pixel noise", blocks.noise_deck(), env), folder, "noise")
+    noise = blocks.noise_figures(folder / "noise.raw")
+    return codes, pixel, operating, noise
+
+
+def parameters(codes, pixel, temp_c):
+    try:
+        g = [codes[f"g_code{code}"] for code in range(4)]
+        h = [codes[f"h_code{code}"] for code in range(4)]
+    except KeyError as error:
+        raise spice.SimulationError(f"codes: no figure {error}") from None
+    fit = blocks.fit_pixel(pixel, temp_c)
+    fields = {key: fit[key] for key in ("beta", "iu", "slope", "balance", "kappa", "eps", "source_slope",
+                                        "clamp_scale", "clamp_level")}
+    return model.Parameters(g=g[DEFAULT_DG], h=h[DEFAULT_DH], **fields), g, h, fit
+
+
+def main():
+    env = spice.environment()
+    folder = Path(env["dir"])
+    temp_c = float(env["temp"])
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        edge_job = pool.submit(transistor_edge, env, folder)
+        codes, pixel, operating, noise = block_runs(env, folder)
+        transistor_ratio = edge_job.result()
+
+    params, g_codes, h_codes, fit = parameters(codes, pixel, temp_c)
+    model_ratio = model.edge_ratio(params)
+    error_pct = 100 * abs(model_ratio / transistor_ratio - 1)
+
+    thermal = blocks.thermal_voltage(temp_c)
+    kappa_p = params.slope / params.source_slope
+    fpn = model.fixed_pattern_noise(params, devices(env["netlist"]), FPN_SAMPLES, FPN_SEED,
+                                    params.kappa, kappa_p, thermal)
+    device_noise, total_noise = noise
+
+    figures = {
+        "edge_ratio": model_ratio,
+        "transistor_edge_ratio": transistor_ratio,
+        "edge_error_pct": error_pct,
+        "flat_difference_pct": model.flat_difference_pct(params),
+        "fpn_mean_pct": float(fpn.mean()),
+        "fpn_worst_pct": float(fpn.max()),
+        "kappa": params.kappa,
+        "iu_na": params.iu * 1e9,
+        "beta": params.beta,
+        "output_slope": params.slope,
+        "output_balance": params.balance,
+        "source_slope": params.source_slope,
+        "conveyor_drain_term": params.eps,
+        "lambda": params.regularization,
+        "pair_fit_rms_pct": 100 * fit["fit_rms"]["pair"],
+        "noise_estimate_device_pa": device_noise * 1e12,
+        "noise_estimate_pa": total_noise * 1e12,
+        "noise_estimate_pct": 100 * total_noise / operating["out_dc"],
+    }
+    figures.update({f"g_code{code}": value for code, value in enumerate(g_codes)})
+    figures.update({f"h_code{code}": value for code, value in enumerate(h_codes)})
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise spice.SimulationError(f"figure {name} is not a number")
+        print(f"{name} = {value:.6g}")
+
+    record = {"corner": env["corner"], "temp_c": temp_c, "parameters": asdict(params),
+              "g_codes": g_codes, "h_codes": h_codes, "fit": fit, "figures": figures}
+    (folder / "model.json").write_text(json.dumps(record, indent=1, default=float))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, model.ModelError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,169 @@
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import blocks  # noqa: E402
+import newlume_model as model  # noqa: E402
+import spice  # noqa: E402
+
+DEFAULT = model.Parameters(g=0.1, h=1.0, beta=2.0, iu=4e-9, slope=0.7, balance=4.0)
+
+
+# NODE EQUATIONS
+
+def test_uniform_light_gives_the_balanced_output_at_any_level():
+    for level in (0.2e-9, 2e-9, 20e-9):
+        result = model.solve(np.full(16, level), DEFAULT)
+        assert np.allclose(result["x"], level / 3, rtol=1e-9)
+        assert np.allclose(result["out"], 4e-9 / 5, rtol=1e-9)
+
+
+def test_isolated_pixels_ignore_their_neighbours():
+    isolated = replace(DEFAULT, g=0.0, h=0.0)
+    profile = np.linspace(0.5e-9, 5e-9, 16)
+    result = model.solve(profile, isolated)
+    assert np.allclose(result["x"], profile / 3, rtol=1e-9)
+    assert np.allclose(result["out"], 0.8e-9, rtol=1e-9)
+
+
+def test_default_code_edge_matches_a_hand_solution_of_the_linear_row():
+    # Direct solution of the two linear layers and the ratio law, written out independently
+    size = 16
+    links = np.diag([1.0] + [2.0] * 14 + [1.0]) - np.eye(size, k=1) - np.eye(size, k=-1)
+    light = model.edge(2e-9)
+    hc = np.linalg.inv(np.eye(size) + 1.0 * links)
+    x = np.linalg.solve(np.eye(size) + 0.1 * links + 2.0 * hc, light)
+    y = hc @ x
+    out = 4e-9 * (x / y) ** 0.7 / ((x / y) ** 0.7 + 4)
+    assert model.edge_ratio(DEFAULT) == pytest.approx(out[8] / out[7], rel=1e-9)
+    assert 1.4 < model.edge_ratio(DEFAULT) < 1.55
+
+
+def test_reversed_edge_inverts_the_ratio():
+    forward = model.solve(model.edge(2e-9), DEFAULT)["out"]
+    reverse = model.solve(model.edge(2e-9)[::-1], DEFAULT)["out"]
+    assert reverse[8] / reverse[7] == pytest.approx(1 / (forward[8] / forward[7]), rel=1e-9)
+
+
+def test_linear_networks_scale_with_light():
+    low = model.edge_ratio(DEFAULT, mean=0.2e-9)
+    high = model.edge_ratio(DEFAULT, mean=20e-9)
+    assert low == pytest.approx(high, rel=1e-9)
+
+
+def test_stronger_cone_coupling_lowers_the_edge_ratio():
+    assert model.edge_ratio(replace(DEFAULT, g=0.2)) < model.edge_ratio(DEFAULT) - 0.05
+
+
+def test_cut_off_pixel_needs_the_clamp():
+    profile = model.edge(2e-9, contrast=10)
+    with pytest.raises(model.ModelError):
+        model.solve(profile, DEFAULT)
+    clamped = replace(DEFAULT, kappa=0.65, source_slope=1.2, clamp_scale=1e-15, clamp_level=0.3e-9)
+    result = model.solve(profile, clamped)
+    assert result["q"][7] < 0.01 * result["q"][8]
+    assert result["out"][7] < result["out"][6] < result["out"][0]
+
+
+def test_tail_mismatch_scales_its_own_pixel():
+    mismatch = model.Mismatch()
+    mismatch.tail = np.ones(16)
+    mismatch.tail[5] = 1.1
+    out = model.solve(np.full(16, 1e-9), DEFAULT, mismatch)["out"]
+    assert out[5] / out[4] == pytest.approx(1.1, rel=1e-9)
+
+
+def test_fixed_pattern_noise_follows_the_device_spread():
+    small = model.Devices(*(0.001,) * 7)
+    large = model.Devices(*(0.002,) * 7)
+    args = dict(samples=40, seed=3, kappa_n=0.7, kappa_p=0.7, thermal=0.0259)
+    narrow = model.fixed_pattern_noise(DEFAULT, small, **args).mean()
+    wide = model.fixed_pattern_noise(DEFAULT, large, **args).mean()
+    assert wide / narrow == pytest.approx(2, rel=0.1)
+    assert np.array_equal(model.fixed_pattern_noise(DEFAULT, small, **args),
+                          model.fixed_pattern_noise(DEFAULT, small, **args))
+
+
+@pytest.mark.parametrize("profile", [np.full(15, 1e-9), np.full(16, -1e-9), np.r_[np.full(15, 1e-9), np.nan]])
+def test_bad_light_fails(profile):
+    with pytest.raises(model.ModelError):
+        model.solve(profile, DEFAULT)
+
+
+def test_regularization_is_g_h_over_one_plus_beta():
+    assert DEFAULT.regularization == pytest.approx(0.1 / 3)
+
+
+# PIXEL FITS
+
+def synthetic_grid(thermal, slope_n=1.2, iu=4e-9, k=0.55, balance=10.0, beta=2.04, kappa=0.65):
+    v0, v1, vcl = 0.29, 0.37, 0.32
+    points = blocks.grid()
+    vc = np.array([v0 + cone for cone, _ in points])
+    vh = np.array([v1 + hc if hc is not None else v0 + cone + blocks.CLAMP_HEADROOM for cone, hc in points])
+    scale = 0.7e-9
+    q = scale * np.exp(-(vc - v0) / (slope_n * thermal))
+    x = q - scale * np.exp(-(vh - v0) / (slope_n * thermal))
+    y = 3e-9 * np.exp(-(vh - v1) / (1.1 * slope_n * thermal))
+    r = q / y
+    over = (vc - vcl) / thermal
+    clamp = 1e-16 * np.exp(kappa * over) * (1 - np.exp(-over))
+    return {"vc": vc, "vh": vh, "x": x, "y": y, "copy1": beta / 2 * y, "copy2": beta / 2 * y,
+            "out": iu * r ** k / (r ** k + balance), "tail": np.full(len(points), iu), "clamp": clamp,
+            "switch": np.zeros(len(points)), "vr": 0.75, "vu": 0.9, "vcl": vcl, "v0": v0, "v1": v1, "hold": 0.0}
+
+
+def test_pixel_fit_recovers_known_laws():
+    thermal = blocks.thermal_voltage(27)
+    fit = blocks.fit_pixel(synthetic_grid(thermal), 27)
+    assert fit["source_slope"] == pytest.approx(1.2, rel=1e-3)
+    assert fit["iu"] == pytest.approx(4e-9, rel=1e-3)
+    assert fit["slope"] == pytest.approx(0.55, rel=1e-3)
+    assert fit["balance"] == pytest.approx(10.0, rel=1e-3)
+    assert fit["beta"] == pytest.approx(2.04, rel=1e-6)
+    assert fit["kappa"] == pytest.approx(0.65, rel=1e-3)
+
+
+def test_pixel_fit_sees_a_doubled_balance():
+    thermal = blocks.thermal_voltage(27)
+    fit = blocks.fit_pixel(synthetic_grid(thermal, balance=20.0), 27)
+    assert fit["balance"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_pixel_sweep_with_a_missing_point_fails():
+    figures = {f"{name}{index}": 1.0 for name in ("x", "y", "copy1", "copy2", "out", "tail", "clamp", "switch",
+                                                   "vc", "vh") for index in range(3)}
+    with pytest.raises(ValueError):
+        blocks.read_grid(figures, 4)
+
+
+def test_truncated_noise_record_fails(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_bytes(b"Title: noise\nPlotname: Noise Spectral Density Curves\nNo. Variables: 3\n")
+    with pytest.raises(Exception):
+        blocks.noise_figures(path)
+
+
+# DECK ASSEMBLY
+
+def test_inline_expands_includes_and_drops_listed_cells(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "inner.spice").write_text(
+        ".subckt pixel a b\nR1 a b 1k\n.ends\n.subckt network a b\nR2 a b 2k\n.ends\n")
+    (tmp_path / "deck.sp").write_text("* title\n.include cells/inner.spice\nX1 n1 n2 pixel\n.end\n")
+    lines = spice.inline(tmp_path / "deck.sp", {"pixel"})
+    assert lines[0] == "* title"
+    assert "R1 a b 1k" not in lines
+    assert "R2 a b 2k" in lines
+    assert "X1 n1 n2 pixel" in lines
+    assert ".end" not in lines
+
+
+def test_run_fails_on_a_spice_error(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run("* broken\nR1 a 0\n.end\n", tmp_path, "broken", minutes=1)
