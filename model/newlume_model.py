@@ -148,6 +148,23 @@ def flat_difference_pct(params, low=0.4e-9, high=4e-9, pixels=(3, 4, 11, 12)):
     return 100 * (out.max() / out.min() - 1)
 
 
+def linear_gain(params):
+    """The row's matrix from forward conveyor currents q to photocurrents, with the clamp left out."""
+    hc_node = np.eye(PIXELS) * (1 + params.eps) + laplacian(np.full(PIXELS - 1, params.h))
+    transfer = np.linalg.inv(hc_node)
+    return np.eye(PIXELS) + laplacian(np.full(PIXELS - 1, params.g)) + (params.beta - params.eps) * transfer
+
+
+def cutoff_contrast(params, dim=7):
+    """Ratio of a step between pixels 7 and 8 at which the dim edge pixel's conveyor cuts off (q = 0 without
+    the clamp). The linear row gives it in closed form: q_dim = a*sum(left column) + b*sum(right column)."""
+    inverse = np.linalg.inv(linear_gain(params))
+    left, right = inverse[dim, LEFT].sum(), inverse[dim, RIGHT].sum()
+    if right >= 0:
+        return float("inf")
+    return float(-left / right)
+
+
 def impulse_response(params, mean=2e-9, centre=8, contrast=0.1):
     """Change of every output for a small extra light on one pixel, over the change of that pixel's input."""
     base = np.full(PIXELS, mean)

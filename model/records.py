@@ -43,7 +43,8 @@ def code_sweep(params, g_codes, h_codes):
     for dg, g in enumerate(g_codes):
         for dh, h in enumerate(h_codes):
             coded = model.with_code(params, g, h)
-            row = {"dg": dg, "dh": dh, "g": g, "h": h, "lambda_nominal": coded.regularization}
+            row = {"dg": dg, "dh": dh, "g": g, "h": h, "lambda_nominal": coded.regularization,
+                   "cutoff_contrast": model.cutoff_contrast(coded)}
             try:
                 row["edge_ratio"] = model.edge_ratio(coded)
                 row["flat_pct"] = model.flat_difference_pct(coded)

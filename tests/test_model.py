@@ -95,6 +95,15 @@ def test_bad_light_fails(profile):
         model.solve(profile, DEFAULT)
 
 
+def test_cutoff_contrast_is_where_the_dim_conveyor_reaches_zero():
+    contrast = model.cutoff_contrast(DEFAULT)
+    assert 4 < contrast < 7
+    inverse = np.linalg.inv(model.linear_gain(DEFAULT))
+    for factor, sign in ((0.99, 1), (1.01, -1)):
+        q = inverse @ model.edge(2e-9, contrast * factor)
+        assert np.sign(q[7]) == sign
+
+
 def test_regularization_is_g_h_over_one_plus_beta():
     assert DEFAULT.regularization == pytest.approx(0.1 / 3)
 

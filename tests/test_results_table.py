@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 def table(tmp_path, values):
     (tmp_path / "limits.toml").write_text('[[spec]]\nname = "gain"\nfigure = "ac.gain"\nmin = 2\nabout = "Gain"\n')
     (tmp_path / "config.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n'
-                                          '[[spec]]\nname = "noise"\nfigure = "ac.noise"\nmax = 5\nunit = "%"\nabout = "Noise"\n')
+                                          '[[spec]]\nname = "noise"\nfigure = "model.noise"\nmax = 5\nunit = "%"\nabout = "Noise"\n')
     (tmp_path / "pending").write_text("# open\nx:spec:noise  not built\n")
     (tmp_path / "values.csv").write_text(values)
     return subprocess.run([sys.executable, str(ROOT / "tools" / "results_table.py"), str(tmp_path / "config.toml"),
@@ -21,8 +21,8 @@ def test_worst_of_each_corner_and_status(tmp_path):
                            "gain,ss_1v62_0c,2.25,,schematic\ngain,ff_1v98_70c,2.75,,schematic\n")
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
-    assert lines[2] == "| Gain | at least 2 |  | 2.5 | 2.25 | 2.75 | met |"
-    assert lines[3] == "| Noise | at most 5 | % |  |  |  | pending, not built |"
+    assert lines[2] == "| Gain | at least 2 |  | extracted | 2.5 | 2.25 | 2.75 | met |"
+    assert lines[3] == "| Noise | at most 5 | % | model |  |  |  | pending, not built |"
 
 
 def test_samples_report_their_worst_in_both_orders(tmp_path):
@@ -40,3 +40,16 @@ def test_empty_or_missing_values_fail(tmp_path):
     again = subprocess.run([sys.executable, str(ROOT / "tools" / "results_table.py"), str(tmp_path / "config.toml"),
                             str(tmp_path / "values.csv")], capture_output=True, text=True)
     assert again.returncode != 0
+
+
+def test_rst_table_has_one_item_per_cell(tmp_path):
+    assert table(tmp_path, "row,where,value,unit,netlist\ngain,tt_1v80_27c,2.5,,schematic\n").returncode == 0
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "results_table.py"), str(tmp_path / "config.toml"),
+                           str(tmp_path / "values.csv"), "--pending", str(tmp_path / "pending"), "--rst"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert lines[0] == ".. list-table::"
+    assert lines[3:5] == ["   * - Row", "     - Limit"]
+    assert "   * - Gain" in lines
+    assert lines.count("     - ..") >= 2

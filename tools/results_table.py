@@ -39,18 +39,29 @@ def cell(records, corner, larger_is_worse):
     return f"worst {worst:.4g} of {len(samples)}" if samples else f"{worst:.4g}"
 
 
+def source(row):
+    """What the row's figure is simulated on: the model set beside the transistors, the scanner's logic, or the
+    macro with its array extracted."""
+    bench = row["figure"].split(".")[0]
+    if bench == "model":
+        return "model"
+    if bench in ("logic", "flow"):
+        return "logic"
+    return "extracted"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("config")
     parser.add_argument("values", help="spec/values.csv of the run")
     parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--rst", action="store_true", help="a reStructuredText list-table in place of Markdown")
     options = parser.parse_args()
 
     values = values_of(options.values)
     pending = {line.split()[0].split(":")[-1] for line in Path(options.pending).read_text().splitlines()
                if line.strip() and not line.startswith("#") and ":spec:" in line.split()[0]}
-    print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Status |")
-    print("|---|---|---|" + "---|" * len(CORNERS) + "---|")
+    lines = [["Row", "Limit", "Unit", "Source", *CORNERS, "Status"]]
     for row in rows_of(options.config):
         name = row["name"]
         limit = f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
@@ -65,7 +76,17 @@ def main():
             missed = max(values_seen) > row["max"] if "max" in row else min(values_seen) < row["min"]
             status = ("missed" if missed else "met") + (" (stretch)" if row.get("stretch") else "")
         about = row.get("about", name)
-        print(f"| {about} | {limit} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {status} |")
+        lines.append([about, limit, row.get("unit", ""), source(row), *cells, status])
+    if options.rst:
+        print(".. list-table::\n   :header-rows: 1\n")
+        for line in lines:
+            print("\n".join(("   * - " if index == 0 else "     - ") + (text or "..")
+                            for index, text in enumerate(line)))
+        return
+    print("| " + " | ".join(lines[0]) + " |")
+    print("|---" * len(lines[0]) + "|")
+    for line in lines[1:]:
+        print("| " + " | ".join(line) + " |")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+"""Curves of the datasheet, drawn from the raw files of a signoff run and the model's records."""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import rawfile  # noqa: E402
+
+import matplotlib  # noqa: E402
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ("tt_1v80_27c", "ss_1v62_0c", "ff_1v98_70c")
+COLOURS = {"tt_1v80_27c": "tab:blue", "ss_1v62_0c": "tab:orange", "ff_1v98_70c": "tab:green"}
+SWEEP = {0.2: (3.8e-3, 4e-3), 2.0: (5.8e-3, 6e-3), 20.0: (7.8e-3, 8e-3)}
+SWEEP_WIDE = {0.1: (4.8e-3, 5e-3), 0.5: (6.8e-3, 7e-3), 2.0: (8.8e-3, 9e-3), 10.0: (10.8e-3, 11e-3),
+              50.0: (12.8e-3, 13e-3)}
+WAKE_RELEASE = 1e-3
+
+
+def raw(run, bench, corner):
+    path = Path(run) / "spec" / bench / corner / f"{bench}.raw"
+    return rawfile.read(path)
+
+
+def outputs(plot, window):
+    time = measure.signal(plot, "time")
+    return np.array([measure.window_mean(time, measure.signal(plot, f"out{k}"), *window) for k in range(16)])
+
+
+def read_csv(path):
+    with open(path, newline="") as stream:
+        lines = [line for line in stream if not line.startswith("#")]
+    return list(csv.DictReader(lines))
+
+
+def figure(width=5.0, height=3.2):
+    fig, axis = plt.subplots(figsize=(width, height), dpi=110)
+    axis.grid(True, color="0.88")
+    return fig, axis
+
+
+def edge_profiles(run, target):
+    fig, axis = figure()
+    plot = raw(run, "sweep", "tt_1v80_27c")
+    for level, window in SWEEP.items():
+        axis.plot(range(16), outputs(plot, window) * 1e9, marker="o", markersize=3, label=f"{level:g} nA mean")
+    axis.axvline(7.5, color="0.6", linestyle=":")
+    axis.set_xlabel("pixel")
+    axis.set_ylabel("output current (nA)")
+    axis.set_title("2:1 edge at three levels, tt, extracted array", fontsize=9)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(target)
+
+
+def ratio_against_light(run, records, target):
+    fig, axis = figure()
+    for corner in CORNERS:
+        colour = COLOURS[corner]
+        levels = read_csv(Path(records) / f"levels_{corner}.csv")
+        axis.plot([float(row["mean_na"]) for row in levels], [float(row["edge_ratio"]) for row in levels],
+                  color=colour, linestyle="--", linewidth=1, label=f"model {corner}")
+        points = []
+        for bench, windows in (("sweep", SWEEP), ("sweep_wide", SWEEP_WIDE)):
+            plot = raw(run, bench, corner)
+            for level, window in windows.items():
+                values = outputs(plot, window)
+                points.append((level, values[8] / values[7]))
+        points.sort()
+        axis.plot(*zip(*points), color=colour, marker="o", markersize=3, linestyle="none",
+                  label=f"extracted {corner}")
+    axis.axhline(1.3, color="0.4", linewidth=0.8)
+    axis.set_xscale("log")
+    axis.set_xlabel("mean photocurrent (nA)")
+    axis.set_ylabel("edge ratio out8 / out7")
+    axis.set_title("Edge ratio against light, 2:1 step", fontsize=9)
+    axis.legend(fontsize=6, ncol=2)
+    fig.tight_layout()
+    fig.savefig(target)
+
+
+def wake(run, target):
+    fig, axis = figure()
+    plot = raw(run, "wake", "tt_1v80_27c")
+    time = (measure.signal(plot, "time") - WAKE_RELEASE) * 1e6
+    keep = time > -100
+    for k in (0, 7, 8, 15):
+        axis.plot(time[keep], measure.signal(plot, f"out{k}")[keep] * 1e9, linewidth=1, label=f"out{k}")
+    axis.axvline(0, color="0.6", linestyle=":")
+    axis.set_xlabel("time from PD release (us)")
+    axis.set_ylabel("output current (nA)")
+    axis.set_title("Wake-up at 200 pA mean, 2:1 step, tt", fontsize=9)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(target)
+
+
+def spatial(records, target):
+    fig, axis = figure()
+    rows = read_csv(Path(records) / "spatial_tt_1v80_27c.csv")
+    for dg, dh in ((0, 3), (1, 2), (3, 0), (3, 3)):
+        chosen = [row for row in rows if int(row["dg"]) == dg and int(row["dh"]) == dh]
+        axis.plot([int(row["pixel"]) for row in chosen], [float(row["out"]) for row in chosen], marker="o",
+                  markersize=3, label=f"DG={dg} DH={dh}")
+    axis.axhline(0, color="0.4", linewidth=0.8)
+    axis.set_xlabel("pixel")
+    axis.set_ylabel("output change / its peak")
+    axis.set_title("Spatial response to light on pixel 8, model, tt", fontsize=9)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(target)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="folder of a signoff run of signoff/newlume.toml")
+    parser.add_argument("records", help="folder of the model records")
+    parser.add_argument("out", help="folder for the PNG files")
+    options = parser.parse_args(argv)
+    out = Path(options.out)
+    try:
+        edge_profiles(options.run, out / "edge_profiles.png")
+        ratio_against_light(options.run, options.records, out / "edge_ratio_light.png")
+        wake(options.run, out / "wake.png")
+        spatial(options.records, out / "spatial_response.png")
+    except (measure.MeasureError, rawfile.RawFileError, OSError, KeyError) as error:
+        print(f"datasheet_plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
