@@ -23,6 +23,7 @@ build/stimulus/clock_active.spice: tools/clock_pwl.py
 	$(PYTHON) tools/clock_pwl.py $@ --first 50e-6 --cycles 34
 
 include rtl/scanner.mk
+include flow/flow.mk
 
 # ARRAY LAYOUT
 .PHONY: layout
