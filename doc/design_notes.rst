@@ -121,6 +121,10 @@ Readout and scanner
   The window now runs from 75% to 95% of the slot, and the error at ff fell to 0.8%.
 - **Wrong pin order from write_spice.** Yosys writes pins in the order of the Verilog stubs, not of the kit's
   SPICE, so ``tools/spice_ports.py`` reorders them by name and ties the power pins.
+- **Two outputs on one net (open).** With FRAME decoded from count 1 in place of 0, FRAME is the same function as
+  SEL[1]. Yosys then writes ``assign sel[1] = frame``, ``tools/spice_ports.py`` stops on a port without a cell, and
+  ``make scanner`` fails. The planted FRAME fault therefore registers the decode, which gives FRAME a flop of its own.
+  A Yosys ``insbuf`` pass buffers such ports, but it also adds two buffers to the present netlist, so it is not used.
 - **Readout settling of 58 to 67 us (open).** A 0.36 to 0.24 nA step settles to 5% in 58 to 67 us against the
   40 us budget line. The bus carries 64 fF of wire and about 90 fF of gate from the 16 um2 mirror pair.
 

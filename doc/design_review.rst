@@ -43,8 +43,8 @@ bench or test exists in the project, met or listed in ``signoff/pending``.
      - high
      - PD holds the scanner in reset with SEL and FRAME low. After release pixel 0 stays selected for one blank frame
        of 16 clocks before the first frame.
-     - ``scan`` bench (first frame after the blank frame, every corner); scanner Icarus test with a PD pulse in
-       mid-frame.
+     - ``scan`` bench (first frame after the blank frame, every corner); ``logic`` bench (PD and RST_N pulses at
+       random points of the frame against a reference model, on the RTL and the gate netlist).
    * - 5
      - A settling time read as "within 5% of final" gave 0 us for a stuck circuit, and a ramp-relative start-up time
        came out negative.
@@ -92,7 +92,8 @@ bench or test exists in the project, met or listed in ``signoff/pending``.
      - No header is fitted while the scanner's leakage stays within its 50 nA line (see row 8), so the scanner is
        always powered and PD resets it asynchronously. A header, if it is ever fitted, must hold reset from
        always-powered logic until its rail is up and clamp FRAME low while the rail is off.
-     - ``sleep`` bench (scanner share); the scanner Icarus test starts from preset non-zero flop states.
+     - ``sleep`` bench (scanner share); the reset test of the ``logic`` bench starts every flop unknown and needs
+       known outputs and a whole blank frame after reset or PD.
    * - 12
      - C was not the dominant pole. The C, H and M poles sat within a factor of two near 1 kHz at 133 pA, and V(C)
        overshot 135 to 173% after the 20% light step while the phase margin read 60 degrees.

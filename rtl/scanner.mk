@@ -2,7 +2,7 @@
 PDK_ROOT ?= /opt/pdk
 SCANNER_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
-.PHONY: scanner scanner-test
+.PHONY: scanner scanner-test logic
 
 scanner: build/scanner.spice
 
@@ -15,7 +15,14 @@ build/scanner.spice build/scanner_syn.v &: rtl/scanner.sv rtl/synth.ys tools/spi
 		build/scanner/sc_hd/verilog/sky130_fd_sc_hd__blackbox_pp.v \
 		build/scanner/sc_hd/spice/sky130_fd_sc_hd.spice build/scanner.spice
 
-scanner-test: rtl/scanner.sv tb/scanner_tb.sv
+# The RTL alone, for the unit tests. The logic bench adds the gate netlist.
+scanner-test: rtl/scanner.sv tb/scanner_tb.sv tb/scanner_reset_tb.sv
 	mkdir -p build/scanner
-	iverilog -g2012 -o build/scanner/scanner_tb.vvp rtl/scanner.sv tb/scanner_tb.sv
+	iverilog -g2012 -Wall -Wno-timescale -o build/scanner/scanner_tb.vvp rtl/scanner.sv tb/scanner_tb.sv
 	vvp -n build/scanner/scanner_tb.vvp
+	iverilog -g2012 -Wall -Wno-timescale -o build/scanner/scanner_reset_tb.vvp rtl/scanner.sv tb/scanner_reset_tb.sv
+	vvp -n build/scanner/scanner_reset_tb.vvp
+
+# LOGIC BENCH
+logic: build/scanner_syn.v
+	python3 tools/logic_bench.py build/logic

@@ -130,7 +130,8 @@ listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make` | builds everything (scanner netlist, bench clocks, array layout) and runs `signoff run` on each configuration in `signoff/` |
-| `make test` | builds, runs the measurement tests and the scanner's Icarus test, then runs signoff on each configuration and prints `signoff/pending`; CI (`.ci/run`) calls this |
+| `make test` | builds, runs the measurement tests and the scanner's Icarus testbenches on the RTL, then runs signoff on each configuration and prints `signoff/pending`; CI (`.ci/run`) calls this |
+| `make logic` | runs the scanner's model testbench and reset test in Icarus on the RTL and on the gate netlist, as the `logic` bench does (logs in `build/logic/`) |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI (see `doc/crossings.rst`) |
 | `make doc/array_layout.png` | draws the picture of the array layout |
 
