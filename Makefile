@@ -62,21 +62,21 @@ crossings: build
 	done; wait
 	@cat $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_BENCHES)))
 
-# MODEL RECORDS
-# The model bench runs at the three corners, then the model draws the records that CI has no time for. The
-# records and the datasheet's curves are committed with the run they name.
-MODEL_CORNERS := tt_1v80_27c,ss_1v62_0c,ff_1v98_70c
-RUN_NAME = revision $(shell git describe --always --dirty), $(shell date -u +%Y-%m-%d)
+# RECORDS AND DATASHEET
+# The model draws the records that CI has no time for, from the parameters that the model bench of a signoff run
+# wrote at each corner. The records, the datasheet's curves and its generated tables name that run.
+SIGNOFF_RUN ?= build/signoff/newlume
+RUN_NAME ?= signoff run signoff/newlume.toml at revision $(shell git describe --always --dirty)
 
-.PHONY: model-records plots
-model-records: build
-	signoff sim signoff/newlume.toml model --corner $(MODEL_CORNERS) -j 3 --out build/records/run
-	$(PYTHON) model/records.py build/records/run/spec/model/*/model.json --out doc/records \
-		--run "signoff sim signoff/newlume.toml model, $(RUN_NAME)"
+.PHONY: records plots datasheet
+records:
+	$(PYTHON) model/records.py $(SIGNOFF_RUN)/spec/model/*/model.json --out doc/records --run "$(RUN_NAME)"
 
-# Curves of the datasheet from the last `make signoff` run and the model records.
-plots:
-	$(PYTHON) tools/datasheet_plots.py build/signoff/newlume doc/records doc
+plots: records
+	$(PYTHON) tools/datasheet_plots.py $(SIGNOFF_RUN) doc/records doc
+
+datasheet: plots
+	$(PYTHON) tools/datasheet_tables.py $(SIGNOFF_RUN) doc/records doc/datasheet.rst --run-name "$(RUN_NAME)"
 
 pending:
 	@echo "== open items (signoff/pending)"; cat signoff/pending

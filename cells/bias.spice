@@ -156,8 +156,8 @@ XMKC vcas vcas scas vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 
 XMKB scas scas vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=8  $ wide, holds the mirror VDS at 0.22 to 0.33 V
 
 * TAIL BIAS
-XMNT vt nb1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=3.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=16  $ 144 nA, Iu near 4.5 nA so the outputs stay near 0.3 nA for the readout
-XMTT0 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8  $ pixel tail copies, 4.5 nA each
+XMNT vt nb1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=3.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=32  $ 290 nA, Iu near 9 nA so the outputs sit near 0.6 nA and the readout bus settles within 35 us
+XMTT0 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8  $ pixel tail copies, 9 nA each
 XMTT1 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
 XMTT2 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
 XMTT3 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8

@@ -125,8 +125,18 @@ Readout and scanner
   SEL[1]. Yosys then writes ``assign sel[1] = frame``, ``tools/spice_ports.py`` stops on a port without a cell, and
   ``make scanner`` fails. The planted FRAME fault therefore registers the decode, which gives FRAME a flop of its own.
   A Yosys ``insbuf`` pass buffers such ports, but it also adds two buffers to the present netlist, so it is not used.
-- **Readout settling of 58 to 67 us (open).** A 0.36 to 0.24 nA step settles to 5% in 58 to 67 us against the
-  40 us budget line. The bus carries 64 fF of wire and about 90 fF of gate from the 16 um2 mirror pair.
+- **Readout settling of 58 to 67 us (mended by the output level).** A 0.36 to 0.24 nA step settled to 5% in 58 to
+  67 us against the 40 us budget line, and the pin settled 42 to 49 us after the select edge of pixel 8 in the
+  scan bench. The bus carries 64 fF of wire and about 90 fF of gate from the 16 um2 mirror pair, and at a fraction
+  of a nanoampere its time constant is C n U / I. Two changes were tried at tt and ss on the scan bench:
+
+  1. Mirror pair at W=0.8 L=10 (half the gate): 37.6 us at tt and 32.0 us at ss after the select edge, and 47 us
+     for the 0.24 nA step of the readout bench, with the readout gain error up from 0.43 to 0.67% at tt.
+  2. Pixel tail current doubled (XMNT m=32, Iu near 9 nA), so every output sits near 0.6 nA: 33.5 us at tt and
+     28.6 us at ss, pin error 0.18 and 0.23%, edge ratio 1.402 at tt on the edge bench.
+
+  The second is kept, since it costs 0.3 uA of active current and no readout accuracy. The readout bench alone
+  still takes about 62 us for its 0.24 nA step, which is no longer an output level of the default code.
 
 - **Wake-up failed to converge at ss.** With light on during power-down, every cone node floated to -0.29 V,
   forward-biasing its photodiode, and ngspice stopped with "timestep too small" shortly after PD release (the

@@ -19,6 +19,12 @@ STEP = 40e-6
 AVERAGE = 10e-6
 CODE_PINS = {"dg0": 1, "dg1": 0, "dh0": 0, "dh1": 1}
 
+# Supply, power-down and code pins through 50 Ohm, and the bias block at the default code
+BIAS_FIXTURE = "\n".join(
+    ["Vdd vdd 0 {vdd}", "Vpd pds 0 0", "Rpd pds pd 50"]
+    + [f"V{pin} {pin}s 0 {{vdd*{level}}}\nR{pin} {pin}s {pin} 50" for pin, level in CODE_PINS.items()]
+    + ["XB vr vu vg vh vt vcl vcas hold pd dg0 dg1 dh0 dh1 vdd 0 bias"])
+
 
 def grid():
     """Forced (cone, HC) offsets, first the output-law grid, then the clamp sweep."""
@@ -42,7 +48,6 @@ def pixel_deck():
     hc = [0.0 if point[1] is None else point[1] for point in points]
     track = [1.0 if point[1] is None else 0.0 for point in points]
     stop = SETTLE + len(points) * STEP
-    pins = "\n".join(f"V{pin} {pin}s 0 {{vdd*{level}}}\nR{pin} {pin}s {pin} 50" for pin, level in CODE_PINS.items())
     probes = {
         "x": "@m.xpx.xcv.msky130_fd_pr__nfet_01v8[id]",
         "y": "@m.xpx.xlk.msky130_fd_pr__nfet_01v8[id]",
@@ -68,13 +73,8 @@ def pixel_deck():
         measures.append(f"meas tran level_{label} avg v({node}) from={SETTLE - AVERAGE:.7g} to={SETTLE:.7g}")
         measures.append(f'echo "level_{label} = $&level_{label}"')
     body = f"""
-Vdd vdd 0 {{vdd}}
-Vpd pds 0 0
-Rpd pds pd 50
-{pins}
-
 * BIAS AND PIXEL
-XB vr vu vg vh vt vcl vcas hold pd dg0 dg1 dh0 dh1 vdd 0 bias
+{BIAS_FIXTURE}
 XPX c fb h out vr vu vt vcl hold vdd 0 pixel
 
 * FORCED NODES
@@ -183,15 +183,9 @@ NOISE_BAND = (1.0, 10e3)   # the output is read once in each 100 us scan slot
 
 
 def noise_deck():
-    pins = "\n".join(f"V{pin} {pin}s 0 {{vdd*{level}}}\nR{pin} {pin}s {pin} 50" for pin, level in CODE_PINS.items())
     low, high = NOISE_BAND
     return f"""
-Vdd vdd 0 {{vdd}}
-Vpd pds 0 0
-Rpd pds pd 50
-{pins}
-
-XB vr vu vg vh vt vcl vcas hold pd dg0 dg1 dh0 dh1 vdd 0 bias
+{BIAS_FIXTURE}
 XPX c c h out vr vu vt vcl hold vdd 0 pixel
 XPD 0 c sky130_fd_pr__photodiode area=400 perim=80
 Iph c 0 dc {NOISE_LIGHT} ac 1

@@ -16,11 +16,11 @@ build/scanner.spice build/scanner_syn.v &: rtl/scanner.sv rtl/synth.ys tools/spi
 		build/scanner/sc_hd/spice/sky130_fd_sc_hd.spice build/scanner.spice
 
 # The RTL alone, for the unit tests. The logic bench adds the gate netlist.
-scanner-test: rtl/scanner.sv tb/scanner_tb.sv tb/scanner_reset_tb.sv
+scanner-test: rtl/scanner.sv tb/scanner_tb.sv tb/scanner_reset_tb.sv tb/unknown_bits.svh
 	mkdir -p build/scanner
-	iverilog -g2012 -Wall -Wno-timescale -o build/scanner/scanner_tb.vvp rtl/scanner.sv tb/scanner_tb.sv
+	iverilog -g2012 -Wall -Wno-timescale -Itb -o build/scanner/scanner_tb.vvp rtl/scanner.sv tb/scanner_tb.sv
 	vvp -n build/scanner/scanner_tb.vvp
-	iverilog -g2012 -Wall -Wno-timescale -o build/scanner/scanner_reset_tb.vvp rtl/scanner.sv tb/scanner_reset_tb.sv
+	iverilog -g2012 -Wall -Wno-timescale -Itb -o build/scanner/scanner_reset_tb.vvp rtl/scanner.sv tb/scanner_reset_tb.sv
 	vvp -n build/scanner/scanner_reset_tb.vvp
 
 # LOGIC BENCH

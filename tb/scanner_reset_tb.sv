@@ -33,14 +33,7 @@ module scanner_reset_tb;
     end
 
     // CHECKS
-    // Bits are counted one by one because $isunknown of a concatenation misleads Icarus inside an if.
-    function automatic int unknown_bits(input logic [16:0] bits);
-        int count = 0;
-        for (int k = 0; k < 17; k++)
-            if (bits[k] !== 1'b0 && bits[k] !== 1'b1)
-                count++;
-        return count;
-    endfunction
+    `include "unknown_bits.svh"
 
     task automatic sample(input int index, input string name, input string where, input logic [15:0] sel_expected,
                           input logic frame_expected);

@@ -46,18 +46,23 @@ def figure(width=5.0, height=3.2):
     return fig, axis
 
 
+def finish(fig, axis, xlabel, ylabel, title, target, legend=8):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=legend, ncol=2 if legend < 8 else 1)
+    fig.tight_layout()
+    fig.savefig(target)
+    plt.close(fig)
+
+
 def edge_profiles(run, target):
     fig, axis = figure()
     plot = raw(run, "sweep", "tt_1v80_27c")
     for level, window in SWEEP.items():
         axis.plot(range(16), outputs(plot, window) * 1e9, marker="o", markersize=3, label=f"{level:g} nA mean")
     axis.axvline(7.5, color="0.6", linestyle=":")
-    axis.set_xlabel("pixel")
-    axis.set_ylabel("output current (nA)")
-    axis.set_title("2:1 edge at three levels, tt, extracted array", fontsize=9)
-    axis.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(target)
+    finish(fig, axis, "pixel", "output current (nA)", "2:1 edge at three levels, tt, extracted array", target)
 
 
 def ratio_against_light(run, records, target):
@@ -78,12 +83,8 @@ def ratio_against_light(run, records, target):
                   label=f"extracted {corner}")
     axis.axhline(1.3, color="0.4", linewidth=0.8)
     axis.set_xscale("log")
-    axis.set_xlabel("mean photocurrent (nA)")
-    axis.set_ylabel("edge ratio out8 / out7")
-    axis.set_title("Edge ratio against light, 2:1 step", fontsize=9)
-    axis.legend(fontsize=6, ncol=2)
-    fig.tight_layout()
-    fig.savefig(target)
+    finish(fig, axis, "mean photocurrent (nA)", "edge ratio out8 / out7", "Edge ratio against light, 2:1 step",
+           target, legend=6)
 
 
 def wake(run, target):
@@ -94,12 +95,8 @@ def wake(run, target):
     for k in (0, 7, 8, 15):
         axis.plot(time[keep], measure.signal(plot, f"out{k}")[keep] * 1e9, linewidth=1, label=f"out{k}")
     axis.axvline(0, color="0.6", linestyle=":")
-    axis.set_xlabel("time from PD release (us)")
-    axis.set_ylabel("output current (nA)")
-    axis.set_title("Wake-up at 200 pA mean, 2:1 step, tt", fontsize=9)
-    axis.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(target)
+    finish(fig, axis, "time from PD release (us)", "output current (nA)", "Wake-up at 200 pA mean, 2:1 step, tt",
+           target)
 
 
 def spatial(records, target):
@@ -110,12 +107,7 @@ def spatial(records, target):
         axis.plot([int(row["pixel"]) for row in chosen], [float(row["out"]) for row in chosen], marker="o",
                   markersize=3, label=f"DG={dg} DH={dh}")
     axis.axhline(0, color="0.4", linewidth=0.8)
-    axis.set_xlabel("pixel")
-    axis.set_ylabel("output change / its peak")
-    axis.set_title("Spatial response to light on pixel 8, model, tt", fontsize=9)
-    axis.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(target)
+    finish(fig, axis, "pixel", "output change / its peak", "Spatial response to light on pixel 8, model, tt", target)
 
 
 def main(argv=None):

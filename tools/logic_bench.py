@@ -15,7 +15,7 @@ CELL_MODELS = ["primitives.v", "sky130_fd_sc_hd.v"]
 # The kit's functional cell models, with one unit of delay in each flop so that a clock edge and the data it
 # launches never meet in the same time step.
 GATE_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
-IVERILOG = ["iverilog", "-g2012", "-Wall", "-Wno-timescale"]
+IVERILOG = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-Itb"]
 MINUTES = 5
 
 CHECK_SUMMARY = re.compile(r"(?m)^scanner_tb: (?P<checks>\d+) checks, (?P<failures>\d+) failures$")

@@ -10,7 +10,8 @@ gradients are removed at the focal plane. A scanner routes one pixel at a time t
 output pin, and the macro powers down to leakage.
 
 All circuits are hand-written SPICE on the kit's 1.8 V devices, the scanner is SystemVerilog synthesised to
-sky130_fd_sc_hd cells, and the measurement scripts are Python with numpy.
+sky130_fd_sc_hd cells, and the measurement scripts and the model are Python with numpy and scipy. The datasheet is
+`doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -32,6 +33,9 @@ sky130_fd_sc_hd cells, and the measurement scripts are Python with numpy.
 | scanner | `rtl/scanner.sv` | 4-bit counter, one-hot select, frame strobe, one blank frame after power-down |
 | array | `cells/newlume_array.spice`, `layout/newlume_array.py` | the 16 pixels and both networks; drawn by a klayout.db script with a dummy pixel at each end, and simulated from its extraction in every bench |
 | macro | `cells/newlume.spice` | the top level that joins the array, bias, readout and scanner, included by the benches |
+| model | `model/` | the node equations of the row with the clamp and the output law (numpy, scipy), the block simulations that give its parameters at each corner, and its long records |
+| scanner testbenches | `tb/`, `tools/logic_bench.py` | a self-checking testbench around a reference model and a reset test, in Icarus on the RTL and the gate netlist |
+| scanner flow | `flow/` | the scanner through the kit's stock OpenROAD flow, slow and fast corners with a 5% derate |
 
 ## Pins
 
@@ -123,7 +127,9 @@ Other figures of the same run, each at tt, ss and ff:
 ## How to run
 
 The project needs ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout with its Python module,
-Python 3 with numpy, scipy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool.
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, scipy and pytest (and matplotlib for
+the datasheet's curves, which CI does not draw), the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's
+sign-off tool.
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
 
@@ -132,6 +138,9 @@ listed in `signoff/pending`.
 | `make` | builds everything (scanner netlist, bench clocks, array layout) and runs `signoff run` on each configuration in `signoff/` |
 | `make test` | builds, runs the measurement tests and the scanner's Icarus testbenches on the RTL, then runs signoff on each configuration and prints `signoff/pending`; CI (`.ci/run`) calls this |
 | `make logic` | runs the scanner's model testbench and reset test in Icarus on the RTL and on the gate netlist, as the `logic` bench does (logs in `build/logic/`) |
+| `make flow` | takes the scanner through the stock OpenROAD flow into `build/flow/` and prints its slack and violations, as the `flow` bench does |
+| `make records` | draws the model's long records (edge ratio from 20 pA to 200 nA, all 16 codes through the edge and flat stimuli, the spatial response and fitted lambda at each code) into `doc/records/`, from the model parameters of the last `make signoff` run (`SIGNOFF_RUN=` names another run's folder) |
+| `make datasheet` | runs `make records`, draws the datasheet's curves and writes its generated tables from the same run |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI (see `doc/crossings.rst`) |
 | `make doc/array_layout.png` | draws the picture of the array layout |
 
