@@ -125,18 +125,22 @@ Readout and scanner
   SEL[1]. Yosys then writes ``assign sel[1] = frame``, ``tools/spice_ports.py`` stops on a port without a cell, and
   ``make scanner`` fails. The planted FRAME fault therefore registers the decode, which gives FRAME a flop of its own.
   A Yosys ``insbuf`` pass buffers such ports, but it also adds two buffers to the present netlist, so it is not used.
-- **Readout settling of 58 to 67 us (mended by the output level).** A 0.36 to 0.24 nA step settled to 5% in 58 to
+- **Readout settling of 58 to 67 us (met in use, open as written).** A 0.36 to 0.24 nA step settled to 5% in 58 to
   67 us against the 40 us budget line, and the pin settled 42 to 49 us after the select edge of pixel 8 in the
   scan bench. The bus carries 64 fF of wire and about 90 fF of gate from the 16 um2 mirror pair, and at a fraction
-  of a nanoampere its time constant is C n U / I. Two changes were tried at tt and ss on the scan bench:
+  of a nanoampere its time constant is C n U / I. Three changes were tried:
 
   1. Mirror pair at W=0.8 L=10 (half the gate): 37.6 us at tt and 32.0 us at ss after the select edge, and 47 us
      for the 0.24 nA step of the readout bench, with the readout gain error up from 0.43 to 0.67% at tt.
-  2. Pixel tail current doubled (XMNT m=32, Iu near 9 nA), so every output sits near 0.6 nA: 33.5 us at tt and
-     28.6 us at ss, pin error 0.18 and 0.23%, edge ratio 1.402 at tt on the edge bench.
+  2. Pixel tail current doubled (XMNT m=32, Iu near 9 nA), so every output sits near 0.6 nA: 33.5 us at tt,
+     28.6 us at ss and 28.6 us at ff, pin error 0.18 to 0.23%, edge ratio 1.402 at tt on the edge bench.
+  3. Mirror pair at W=0.8 L=5: the readout bench's 0.24 nA step settles in 39.3 us at tt and 44.4 us at ff, but
+     the readout gain error rises to 1.13 and 1.50%, over the 1% of the readout row.
 
-  The second is kept, since it costs 0.3 uA of active current and no readout accuracy. The readout bench alone
-  still takes about 62 us for its 0.24 nA step, which is no longer an output level of the default code.
+  The second is kept, since it costs 0.15 uA of active current (1.46 uA at tt) and no readout accuracy. The budget
+  line as written (a 0.24 nA output on the bus) stays open: the readout bench alone still takes about 62 us for its
+  0.24 nA step, which is no longer an output level of the default code, and the third attempt shows that the bus
+  cannot meet it at that current without giving up the readout row.
 
 - **Wake-up failed to converge at ss.** With light on during power-down, every cone node floated to -0.29 V,
   forward-biasing its photodiode, and ngspice stopped with "timestep too small" shortly after PD release (the
