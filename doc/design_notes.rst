@@ -148,6 +148,28 @@ Readout and scanner
   device that grounds C while a hold line is high. The bias block raises that line in power-down and keeps it up
   for about 100 us after release, until a bias leg has charged a MOS capacitor past an inverter's threshold.
 
+Model
+-----
+
+- **Node equations did not converge at ss.** scipy's hybr reported poor progress and failed the model bench,
+  although its residual was already at rounding level (1e-15 of the photocurrent). The residual itself now decides,
+  with a Levenberg-Marquardt retry, and a row that still misses 1e-9 fails the bench.
+- **Conveyor source slope is not kT/q.** The pixel sweep gives an e-fold of conveyor current per 32 mV of V(C) at
+  27 C (n = 1.24 to 1.25), as the bias notes found for the diffusors. The model keeps n as a parameter, so the
+  clamp law and the forward charge of the output law are read in the transistors' own terms.
+- **No mexican hat at the default code.** The continuum response has a negative lobe only where
+  (g+h)^2 < 4 g h (1+beta). At g = 0.1, h = 1 and beta = 2 that is 1.21 against 1.20, so the default code is just
+  overdamped, and the lattice response of the row has no negative lobe. The regularising-parameter fit therefore
+  takes mu free (the exact row solution) and is tested on both forms.
+
+Scanner flow
+------------
+
+- **Slew violations at the inputs.** With the benches' 5 ns input edges (3 ns from 20 to 80%), every sky130_fd_sc_hd
+  input except those of buf_8, buf_12 and buf_16 is over its 1.5 ns Liberty limit, and the first routed block had
+  three max-slew violations at the input buffers and the clock root. RST_N and PD are buffered with buf_8, kept
+  from resizing, and the clock tree's root buffer is buf_8.
+
 Benches
 -------
 
