@@ -145,13 +145,15 @@ def fit_pixel(data, temp_c):
     eps = float(np.median(charge(vh) / y))
     beta = float(np.median((data["copy1"][law] + data["copy2"][law]) / y))
 
-    # Output pair: out = Iu r^k / (r^k + K), r = q / y
+    # Output pair: out = Iu r^k / (r^k + K), r = q / y, with Iu the tail current itself. The pair runs in its
+    # exponential region over the grid, where a free Iu would trade against K.
     ratio, out = q / y, data["out"][law]
+    iu = float(np.median(data["tail"][law]))
     def pair(params):
-        iu, k, log_balance = params
+        k, log_balance = params
         power = ratio ** k
         return iu * power / (power + np.exp(log_balance)) / out - 1
-    (iu, k, log_balance), pair_rms = _least_squares(pair, [2 * out.max(), 0.7, np.log(4.0)], "output pair")
+    (k, log_balance), pair_rms = _least_squares(pair, [0.6, np.log(iu / out.max())], "output pair")
 
     # Clamp diode and hold switch from C to the clamp line, where they carry well above their leakage
     sweep = ~law
@@ -165,6 +167,11 @@ def fit_pixel(data, temp_c):
     (log_clamp, kappa), clamp_rms = _least_squares(clamp, [np.log(sunk[used].min()), 0.7], "clamp")
     if used.sum() < 4:
         raise ValueError("clamp: fewer than four points above the clamp level")
+
+    # A law that misses the sweep this far is no description of the block, so the bench fails
+    for name, rms, limit in (("conveyor", conveyor_rms, 0.05), ("output pair", pair_rms, 0.05), ("clamp", clamp_rms, 0.5)):
+        if not rms < limit:
+            raise ValueError(f"{name}: the law misses the sweep by {100 * rms:.1f}% rms (limit {100 * limit:.0f}%)")
 
     return {
         "beta": beta, "iu": float(iu), "slope": float(k), "balance": float(np.exp(log_balance)),

@@ -144,6 +144,14 @@ def test_pixel_fit_sees_a_doubled_balance():
     assert fit["balance"] == pytest.approx(20.0, rel=1e-3)
 
 
+def test_pixel_fit_refuses_an_output_that_follows_no_ratio_law():
+    thermal = blocks.thermal_voltage(27)
+    data = synthetic_grid(thermal)
+    data["out"] = data["out"] * (1 + 0.5 * np.sin(np.arange(len(data["out"]))))
+    with pytest.raises(ValueError):
+        blocks.fit_pixel(data, 27)
+
+
 def test_pixel_sweep_with_a_missing_point_fails():
     figures = {f"{name}{index}": 1.0 for name in ("x", "y", "copy1", "copy2", "out", "tail", "clamp", "switch",
                                                    "vc", "vh") for index in range(3)}

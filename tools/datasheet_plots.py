@@ -29,9 +29,9 @@ def raw(run, bench, corner):
     return rawfile.read(path)
 
 
-def outputs(plot, window):
+def outputs(plot, window, pixels=range(16)):
     time = measure.signal(plot, "time")
-    return np.array([measure.window_mean(time, measure.signal(plot, f"out{k}"), *window) for k in range(16)])
+    return {k: measure.window_mean(time, measure.signal(plot, f"out{k}"), *window) for k in pixels}
 
 
 def read_csv(path):
@@ -60,7 +60,7 @@ def edge_profiles(run, target):
     fig, axis = figure()
     plot = raw(run, "sweep", "tt_1v80_27c")
     for level, window in SWEEP.items():
-        axis.plot(range(16), outputs(plot, window) * 1e9, marker="o", markersize=3, label=f"{level:g} nA mean")
+        axis.plot(range(16), np.array(list(outputs(plot, window).values())) * 1e9, marker="o", markersize=3, label=f"{level:g} nA mean")
     axis.axvline(7.5, color="0.6", linestyle=":")
     finish(fig, axis, "pixel", "output current (nA)", "2:1 edge at three levels, tt, extracted array", target)
 
@@ -76,7 +76,7 @@ def ratio_against_light(run, records, target):
         for bench, windows in (("sweep", SWEEP), ("sweep_wide", SWEEP_WIDE)):
             plot = raw(run, bench, corner)
             for level, window in windows.items():
-                values = outputs(plot, window)
+                values = outputs(plot, window, pixels=(7, 8))
                 points.append((level, values[8] / values[7]))
         points.sort()
         axis.plot(*zip(*points), color=colour, marker="o", markersize=3, linestyle="none",
@@ -92,9 +92,15 @@ def wake(run, target):
     plot = raw(run, "wake", "tt_1v80_27c")
     time = (measure.signal(plot, "time") - WAKE_RELEASE) * 1e6
     keep = time > -100
+    finals = []
     for k in (0, 7, 8, 15):
-        axis.plot(time[keep], measure.signal(plot, f"out{k}")[keep] * 1e9, linewidth=1, label=f"out{k}")
+        values = measure.signal(plot, f"out{k}")
+        finals.append(values[-1])
+        axis.plot(time[keep], values[keep] * 1e9, linewidth=1, label=f"out{k}")
     axis.axvline(0, color="0.6", linestyle=":")
+    # The switch-on spike at release is microamperes for a microsecond, so the axis stops at twice the outputs.
+    axis.set_ylim(0, 2e9 * max(finals))
+    axis.set_xlim(-100, 1000)
     finish(fig, axis, "time from PD release (us)", "output current (nA)", "Wake-up at 200 pA mean, 2:1 step, tt",
            target)
 
