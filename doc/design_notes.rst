@@ -38,13 +38,14 @@ Pixel and networks
      redrawn at the same area as W=4 L=2, which stays in weak inversion: 17.9% at tt, 22.1% at ss, 14.6% at ff.
      Ideal bias lines gave 12.4% at tt, and only VR mattered (12.3% with VR alone ideal).
   3. VR got twice the current again (64 conveyor copies): 15.5, 18.6 and 12.9% on the schematic. With the array
-     extracted the CI run named in the README reads 16.9, 20.4 and 14.3% (tt, ss, ff).
+     extracted the CI run named in the README reads 17.3, 20.9 and 14.8% (tt, ss, ff).
 
   A larger capacitor (W=6 L=10) gave 9.1% at tt and 12.8% at ss but a wake-up of 486 us, so 330 fF was kept. The
   step bench now prints the poles fitted to the loop gain at 133 pA and the node time constants from the operating
   point. At tt the fit gives 334 us for C and a pair of 34 us for M and H (ratio 9.7), and the operating point gives
   tau_M = 35.6 us and tau_H = 21.7 us. tau_H is 0.61 of tau_M rather than the half the plan asks for, because the
-  H-side pair gate is already at its 12 um2 matching floor; the overshoot row holds with 4.8 points to spare at ss.
+  H-side pair gate is already at its 12 um2 matching floor; the overshoot row holds with 4.1 points to spare at ss in
+  the CI run named in the README.
 
 Bias
 ----
@@ -72,7 +73,7 @@ Bias
   power-down.
 - **HOLD released before the lines were up.** With the pb leg at 8 times its current the hold timer released C
   35 us after PD, while VR was at 0.36 V, and C fell to -45 mV. The timer capacitor is three times larger (48 um2).
-  The CI run named in the README reads 378, 378 and 318 us with the array extracted (tt, ss, ff). What is left is the dim
+  The CI run named in the README reads 372, 372 and 314 us with the array extracted (tt, ss, ff). What is left is the dim
   edge pixel's own settling: pixel 7 carries about 21 pA of conveyor current and settles with a time constant of
   about 300 us, while the 330 fF that the loop row needs sits on its cone node.
 

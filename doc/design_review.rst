@@ -66,8 +66,11 @@ bench or test exists in the project, met or listed in ``signoff/pending``.
      - medium
      - g = 0.05 to 0.2 and h = 0.7 to 1.2, default DG = 1 and DH = 2.
      - ``codes`` bench (the g and h that each code gives, every corner); ``extreme_edge`` and ``extreme_flat``
-       benches at DG = 0 with DH = 3 and DG = 3 with DH = 0 at tt. The model sweep of all 16 codes is listed as not
-       built.
+       benches at DG = 0 with DH = 3 and DG = 3 with DH = 0 at tt; the model's sweep of all 16 codes
+       (``make records``, in the datasheet). With the circuit's own output law the sweep does not bear out
+       "every code above 1.3": at tt DG = 2 with DH = 0 and DG = 3 with DH = 0 or 1 fall under 1.3 in the model,
+       three more codes do at ss, and DG = 3 with DH = 0 does on transistors, which ``signoff/pending`` holds after
+       three recorded attempts. The datasheet lists the codes that are not recommended.
    * - 8
      - Scanner leakage at ff 70 C (about 40 cells) could reach 19 to 58 nA against a 40 nA budget line.
      - medium
@@ -77,8 +80,11 @@ bench or test exists in the project, met or listed in ``signoff/pending``.
    * - 9
      - A 64 fF bus at 0.24 nA needs 49 us to settle to 1%, not the 30 us of the budget.
      - low
-     - Budget restated as 5% within 40 us of a select edge.
-     - ``scan`` bench (pin current against each pixel's own output in the last fifth of each slot).
+     - Budget restated as 5% within 40 us of a select edge. The pixel tail current was later doubled so that the
+       outputs sit near 0.6 nA, and the bus settles within 29 to 34 us of the select edge of pixel 8; the budget
+       at 0.24 nA itself stays listed in ``signoff/pending``.
+     - ``scan`` bench (pin current against each pixel's own output in each slot, and the settling after the select
+       edges of pixels 0, 7 and 8, every corner).
    * - 10
      - No bench drives the diffusivity pins, so a swapped or stuck DG or DH decode (for example g = 0.15 and
        h = 0.85 at the default code) still passes the edge, flat and sweep rows.

@@ -53,3 +53,14 @@ def test_rst_table_has_one_item_per_cell(tmp_path):
     assert lines[3:5] == ["   * - Row", "     - Limit"]
     assert "   * - Gain" in lines
     assert lines.count("     - ..") >= 2
+
+
+def test_sources_of_figures():
+    sys.path.insert(0, str(ROOT / "tools"))
+    import results_table
+    assert results_table.source({"figure": "edge.ratio"}) == "extracted"
+    assert results_table.source({"figure": "codes.code_error_pct"}) == "schematic"
+    assert results_table.source({"figure": "step.phase_margin_deg"}) == "schematic"
+    assert results_table.source({"figure": "step.overshoot_pct"}) == "extracted"
+    assert results_table.source({"figure": "model.edge_error_pct"}) == "model"
+    assert results_table.source({"figure": "flow.violations"}) == "logic"

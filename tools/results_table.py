@@ -39,14 +39,21 @@ def cell(records, corner, larger_is_worse):
     return f"worst {worst:.4g} of {len(samples)}" if samples else f"{worst:.4g}"
 
 
+# Benches and figures that simulate one block alone from its netlist rather than the macro with its drawn array
+ONE_BLOCK = {"codes", "readout", "startup", "step.phase_margin_deg", "step.clamp_share_pct"}
+
+
 def source(row):
-    """What the row's figure is simulated on: the model set beside the transistors, the scanner's logic, or the
-    macro with its array extracted."""
-    bench = row["figure"].split(".")[0]
+    """What the row's figure is simulated on: the model set beside the transistors, the scanner's logic, one block
+    from its schematic, or the macro with its array extracted."""
+    figure = row["figure"]
+    bench = figure.split(".")[0]
     if bench == "model":
         return "model"
     if bench in ("logic", "flow"):
         return "logic"
+    if bench in ONE_BLOCK or figure in ONE_BLOCK:
+        return "schematic"
     return "extracted"
 
 
