@@ -8,8 +8,7 @@ specification's ranges that the three signed-off corners do not cover. The cross
 
 Every figure here is from one run of ``make crossings`` on 2026-12-20, on the circuits and benches of revision
 e482355 (after the pixel tail current was doubled), with the array simulated from its extraction and the bias,
-readout and scanner from their netlists. Each line
-was read from ``build/crossings/BENCH.log`` of that run.
+readout and scanner from their netlists. Each line was read from ``build/crossings/BENCH.log`` of that run.
 
 Corners
 -------
