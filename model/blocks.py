@@ -1,7 +1,13 @@
 """Block simulations that give the model its parameters, and the fits that read them."""
 
+import sys
+from pathlib import Path
+
 import numpy as np
 from scipy import optimize
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import rawfile  # noqa: E402
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 
@@ -220,10 +226,6 @@ write noise.raw onoise_spectrum inoise_spectrum
 def noise_figures(raw_path, light=NOISE_LIGHT):
     """rms output noise current over the band, from the device noise alone and with the photocurrent's shot
     noise carried through the pixel's gain (the ratio of output to input-referred spectra)."""
-    import sys
-    from pathlib import Path
-    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
-    import rawfile
     plot = rawfile.read(raw_path)
     frequency = np.real(plot["frequency"])
     output = np.real(plot["onoise_spectrum"])
