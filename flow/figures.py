@@ -40,7 +40,7 @@ def main():
     route = read_metrics(logs / "5_2_route.json")
 
     # TIMING
-    # The final stage times both Liberty corners in one session with the SDC's derates, and its worst slack is
+    # The final stage times both Liberty corners in one OpenROAD run with the SDC's derates, and its worst slack is
     # the worst over both.
     setup = number(final, "finish__timing__setup__ws", "6_report.json")
     hold = number(final, "finish__timing__hold__ws", "6_report.json")
