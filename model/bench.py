@@ -5,7 +5,6 @@ model's edge ratio is set beside the transistors' from the edge deck run at the 
 import json
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
@@ -14,15 +13,18 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import blocks  # noqa: E402
+import measure  # noqa: E402
 import newlume_model as model  # noqa: E402
+import rawfile  # noqa: E402
 import spice  # noqa: E402
 
-ROOT = spice.ROOT
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_MISMATCH = "sky130A/libs.tech/combined/continuous/models_global.spice"
 DEFAULT_DG, DEFAULT_DH = 1, 2
 FPN_SAMPLES, FPN_SEED = 20, 1
+EDGE_WINDOW = (1.8e-3, 2e-3)
 
 
 # KIT AND SCHEMATIC DATA
@@ -70,15 +72,13 @@ def devices(netlist):
 # RUNS
 
 def transistor_edge(env, folder):
+    """The edge deck's ratio, measured over the same window as the edge bench's own post step."""
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STANDARD_CELLS
     spice.run(spice.bench_deck("benches/edge.sp", env, extra=[f".include {library}"]), folder, "edge")
-    result = subprocess.run([sys.executable, str(ROOT / "tools/measure.py"), "ratio", str(folder / "edge.raw"),
-                             "--signals", "out8,out7", "--windows", "1.8e-3:2e-3", "--name", "ratio"],
-                            capture_output=True, text=True)
-    match = re.search(r"^ratio = ([-+0-9.eE]+)$", result.stdout, re.M)
-    if result.returncode != 0 or not match:
-        raise spice.SimulationError(f"edge: no ratio measured ({result.stderr.strip()})")
-    return float(match.group(1))
+    plot = rawfile.read(folder / "edge.raw")
+    time = measure.signal(plot, "time")
+    bright, dim = (measure.window_mean(time, measure.signal(plot, name), *EDGE_WINDOW) for name in ("out8", "out7"))
+    return measure.edge_ratio(bright, dim)
 
 
 def block_runs(env, folder):
