@@ -88,6 +88,12 @@ def write_csv(path, rows, note):
                              for key, value in row.items()})
 
 
+def read_csv(path):
+    """Rows of a record written by write_csv, its note line left out."""
+    with open(path, newline="") as stream:
+        return list(csv.DictReader(line for line in stream if not line.startswith("#")))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("records", nargs="+", help="model.json of a model bench run, one per corner")

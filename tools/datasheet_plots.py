@@ -2,21 +2,22 @@
 """Curves of the datasheet, drawn from the raw files of a signoff run and the model's records."""
 
 import argparse
-import csv
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import measure  # noqa: E402
 import rawfile  # noqa: E402
+from records import read_csv  # noqa: E402
+from results_table import CORNERS  # noqa: E402
 
 import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-CORNERS = ("tt_1v80_27c", "ss_1v62_0c", "ff_1v98_70c")
 COLOURS = {"tt_1v80_27c": "tab:blue", "ss_1v62_0c": "tab:orange", "ff_1v98_70c": "tab:green"}
 SWEEP = {0.2: (3.8e-3, 4e-3), 2.0: (5.8e-3, 6e-3), 20.0: (7.8e-3, 8e-3)}
 SWEEP_WIDE = {0.1: (4.8e-3, 5e-3), 0.5: (6.8e-3, 7e-3), 2.0: (8.8e-3, 9e-3), 10.0: (10.8e-3, 11e-3),
@@ -32,12 +33,6 @@ def raw(run, bench, corner):
 def outputs(plot, window, pixels=range(16)):
     time = measure.signal(plot, "time")
     return {k: measure.window_mean(time, measure.signal(plot, f"out{k}"), *window) for k in pixels}
-
-
-def read_csv(path):
-    with open(path, newline="") as stream:
-        lines = [line for line in stream if not line.startswith("#")]
-    return list(csv.DictReader(lines))
 
 
 def figure(width=5.0, height=3.2):

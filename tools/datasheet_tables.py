@@ -2,26 +2,22 @@
 """Writes the generated tables of the datasheet between their markers, from a signoff run and the model records."""
 
 import argparse
-import csv
 import json
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-CORNERS = ("tt_1v80_27c", "ss_1v62_0c", "ff_1v98_70c")
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+from records import read_csv  # noqa: E402
+from results_table import CORNERS, list_table  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
 class TableError(RuntimeError):
     pass
-
-
-def list_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        lines += [("   * - " if index == 0 else "     - ") + (str(text) or "..") for index, text in enumerate(row)]
-    return "\n".join(lines)
 
 
 def model_records(run):
@@ -33,11 +29,6 @@ def model_records(run):
         except (OSError, ValueError) as error:
             raise TableError(f"no model record for {corner}: {error}") from None
     return records
-
-
-def read_csv(path):
-    with open(path, newline="") as stream:
-        return list(csv.DictReader(line for line in stream if not line.startswith("#")))
 
 
 def model_table(records):

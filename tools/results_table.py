@@ -7,7 +7,7 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-CORNERS = ["tt_1v80_27c", "ss_1v62_0c", "ff_1v98_70c"]
+CORNERS = ("tt_1v80_27c", "ss_1v62_0c", "ff_1v98_70c")
 
 
 def rows_of(config):
@@ -57,6 +57,14 @@ def source(row):
     return "extracted"
 
 
+def list_table(header, rows):
+    """A reStructuredText list-table, with '..' in empty cells."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines += [("   * - " if index == 0 else "     - ") + (str(text) or "..") for index, text in enumerate(row)]
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("config")
@@ -85,10 +93,7 @@ def main():
         about = row.get("about", name)
         lines.append([about, limit, row.get("unit", ""), source(row), *cells, status])
     if options.rst:
-        print(".. list-table::\n   :header-rows: 1\n")
-        for line in lines:
-            print("\n".join(("   * - " if index == 0 else "     - ") + (text or "..")
-                            for index, text in enumerate(line)))
+        print(list_table(lines[0], lines[1:]))
         return
     print("| " + " | ".join(lines[0]) + " |")
     print("|---" * len(lines[0]) + "|")
