@@ -83,19 +83,24 @@ def clamp_slope(q, params):
     return -params.source_slope * params.clamp_scale * rise
 
 
+def linear_row(params, mm):
+    """The HC transfer T (P = T q) and the row's matrix from forward conveyor currents q to photocurrents, with
+    the clamp left out. The HC layer is linear in its charge P and driven by the conveyors' forward currents."""
+    cone_links = laplacian(params.g * mm.cone_diffusor)
+    hc_links = laplacian(params.h * mm.hc_diffusor)
+    hc_node = np.diag(mm.leak + params.eps) + hc_links
+    transfer = np.linalg.solve(hc_node, np.diag(mm.conveyor))
+    gain = np.diag(mm.conveyor) + cone_links + np.diag(params.beta * mm.mirror * mm.leak - params.eps) @ transfer
+    return transfer, gain
+
+
 def solve(photocurrent, params, mismatch=None):
     """Steady state of the row for a photocurrent profile (A). Returns q, p, x and out."""
     current = np.asarray(photocurrent, dtype=float)
     if current.shape != (PIXELS,) or np.any(~np.isfinite(current)) or np.any(current <= 0):
         raise ModelError("the photocurrent profile must hold 16 positive values")
     mm = mismatch or Mismatch()
-
-    # The HC layer is linear in its charge P and driven by the conveyors' forward currents, P = T q
-    cone_links = laplacian(params.g * mm.cone_diffusor)
-    hc_links = laplacian(params.h * mm.hc_diffusor)
-    hc_node = np.diag(mm.leak + params.eps) + hc_links
-    transfer = np.linalg.solve(hc_node, np.diag(mm.conveyor))
-    gain = np.diag(mm.conveyor) + cone_links + np.diag(params.beta * mm.mirror * mm.leak - params.eps) @ transfer
+    transfer, gain = linear_row(params, mm)
 
     def residual(log_q):
         q = np.exp(log_q)
@@ -149,10 +154,8 @@ def flat_difference_pct(params, low=0.4e-9, high=4e-9, pixels=(3, 4, 11, 12)):
 
 
 def linear_gain(params):
-    """The row's matrix from forward conveyor currents q to photocurrents, with the clamp left out."""
-    hc_node = np.eye(PIXELS) * (1 + params.eps) + laplacian(np.full(PIXELS - 1, params.h))
-    transfer = np.linalg.inv(hc_node)
-    return np.eye(PIXELS) + laplacian(np.full(PIXELS - 1, params.g)) + (params.beta - params.eps) * transfer
+    """The matched row's matrix from forward conveyor currents q to photocurrents, with the clamp left out."""
+    return linear_row(params, Mismatch())[1]
 
 
 def cutoff_contrast(params, dim=7):
