@@ -1,14 +1,36 @@
 # Newlume: build the scanner netlist, run the unit tests and sign off every configuration.
 
-PYTHON ?= python3
+# One interpreter for every target; the benches' scripts in signoff/*.toml call python3 as well.
+PYTHON := python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test unit signoff pending clean
+.PHONY: all build setup tools test unit signoff pending clean
 
 all: build signoff
 
-build: scanner stimulus layout
+build: setup tools scanner stimulus layout
+
+# PYTHON PACKAGES
+# The packages that the project imports, at the pinned versions of requirements.txt.
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	mkdir -p build
+	touch $@
+
+# TOOLS
+TOOLS := ngspice yosys openroad iverilog vvp magic netgen klayout signoff
+PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+
+tools:
+	@for tool in $(TOOLS); do \
+		command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH" >&2; exit 1; }; \
+	done
+	@test -d $(PDK_ROOT)/sky130A || { echo "make: no sky130A kit under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
+	@test -f $(FLOW_HOME)/Makefile || { echo "make: no OpenROAD-flow-scripts under FLOW_HOME=$(FLOW_HOME)" >&2; exit 1; }
 
 # BENCH CLOCKS
 STIMULUS := build/stimulus/clock_scan.spice build/stimulus/clock_active.spice
@@ -29,13 +51,13 @@ include flow/flow.mk
 .PHONY: layout
 layout: build/gds/newlume_array.gds
 
-build/gds/newlume_array.gds: layout/newlume_array.py
-	$(or $(PYTHON_EXE),python3) layout/newlume_array.py $@
+build/gds/newlume_array.gds: layout/newlume_array.py | setup
+	$(PYTHON) layout/newlume_array.py $@
 
 doc/array_layout.png: build/gds/newlume_array.gds layout/plot_layout.py
-	$(or $(PYTHON_EXE),python3) layout/plot_layout.py $< $@ 1200
+	$(PYTHON) layout/plot_layout.py $< $@ 1200
 
-unit: build/scanner.spice scanner-test
+unit: setup build/scanner.spice scanner-test
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs whole, and the first SIGNOFF FAIL stops the target after all have run.
@@ -67,10 +89,15 @@ crossings: build
 # wrote at each corner. The records, the datasheet's curves and its generated tables name that run.
 SIGNOFF_RUN ?= build/signoff/newlume
 RUN_NAME ?= signoff run signoff/newlume.toml at revision $(shell git describe --always --dirty)
+MODEL_RECORDS = $(wildcard $(SIGNOFF_RUN)/spec/model/*/model.json)
 
-.PHONY: records plots datasheet
-records:
-	$(PYTHON) model/records.py $(SIGNOFF_RUN)/spec/model/*/model.json --out doc/records --run "$(RUN_NAME)"
+.PHONY: records plots datasheet run-folder
+run-folder: setup
+	@test -f $(SIGNOFF_RUN)/spec/values.csv || { echo "make: no signoff run in $(SIGNOFF_RUN) (no spec/values.csv); run make first, or name a run folder with SIGNOFF_RUN=" >&2; exit 1; }
+	@test -n "$(MODEL_RECORDS)" || { echo "make: the run in $(SIGNOFF_RUN) has no model.json under spec/model/; its model bench did not run" >&2; exit 1; }
+
+records: run-folder
+	$(PYTHON) model/records.py $(MODEL_RECORDS) --out doc/records --run "$(RUN_NAME)"
 
 plots: records
 	$(PYTHON) tools/datasheet_plots.py $(SIGNOFF_RUN) doc/records doc

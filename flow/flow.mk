@@ -11,4 +11,4 @@ $(FLOW_GDS): $(FLOW_SOURCES)
 	flow/run.sh build/flow
 
 doc/scanner_layout.png: $(FLOW_GDS) layout/plot_layout.py
-	$(or $(PYTHON_EXE),python3) layout/plot_layout.py $< $@ 600
+	$(PYTHON) layout/plot_layout.py $< $@ 600

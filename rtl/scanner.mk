@@ -1,5 +1,4 @@
 # SCANNER
-PDK_ROOT ?= /opt/pdk
 SCANNER_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
 .PHONY: scanner scanner-test logic
@@ -11,7 +10,7 @@ build/scanner.spice build/scanner_syn.v &: rtl/scanner.sv rtl/synth.ys tools/spi
 	mkdir -p build/scanner
 	ln -sfn $(SCANNER_CELLS) build/scanner/sc_hd
 	TMPDIR=/tmp yosys -q -l build/scanner/synth.log -s rtl/synth.ys
-	python3 tools/spice_ports.py build/scanner/scanner_yosys.spice build/scanner_syn.v \
+	$(PYTHON) tools/spice_ports.py build/scanner/scanner_yosys.spice build/scanner_syn.v \
 		build/scanner/sc_hd/verilog/sky130_fd_sc_hd__blackbox_pp.v \
 		build/scanner/sc_hd/spice/sky130_fd_sc_hd.spice build/scanner.spice
 
@@ -25,4 +24,4 @@ scanner-test: rtl/scanner.sv tb/scanner_tb.sv tb/scanner_reset_tb.sv tb/unknown_
 
 # LOGIC BENCH
 logic: build/scanner_syn.v
-	python3 tools/logic_bench.py build/logic
+	$(PYTHON) tools/logic_bench.py build/logic
