@@ -107,6 +107,16 @@ def test_overshoot_known_answer():
     assert measure.overshoot_pct(time, np.array([1.0, 1.0, 0.9, 0.8, 0.8, 0.8]), 0.2) == 0.0
 
 
+def test_overshoot_final_value_is_a_window_mean():
+    # a fall from 1.0 to 0.8 that dips to 0.75, with a 4 mV ripple in the tail that ends on a crest: the final
+    # value is the tail's mean (25%), not the last sample (27.6%)
+    time = np.linspace(0.0, 1.0, 2001)
+    values = np.where(time <= 0.2, 1.0, 0.8) + np.where(time > 0.5, 0.004 * np.sin(2 * np.pi * 100.25 * time), 0.0)
+    values[(time > 0.25) & (time < 0.35)] = 0.75
+    assert values[-1] == pytest.approx(0.804, abs=1e-4)
+    assert measure.overshoot_pct(time, values, 0.2) == pytest.approx(25.0, abs=0.5)
+
+
 def test_phase_margin_of_three_equal_poles():
     # gain 2 around three equal poles: |L| = 1 at w/p = sqrt(2**(2/3) - 1), 67.5 degrees of margin
     frequency = np.logspace(0, 6, 600)

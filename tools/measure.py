@@ -74,6 +74,11 @@ def worst(values, largest=True):
     return float(values[index]), index
 
 
+def final_value(time, values):
+    """Mean over the last 2% of a record, so that one late sample does not set the final value."""
+    return window_mean(time, values, time[-1] - 0.02 * (time[-1] - time[0]), time[-1])
+
+
 def settling_time(time, values, t0, design, band=0.05):
     """Last exit from a band around the final value after t0, as max(0, t - t0).
 
@@ -81,7 +86,7 @@ def settling_time(time, values, t0, design, band=0.05):
     that the circuit is stuck, and fails rather than reading as settled.
     """
     time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
-    final = window_mean(time, values, time[-1] - 0.02 * (time[-1] - time[0]), time[-1])
+    final = final_value(time, values)
     if abs(final) < 0.5 * abs(design) or np.sign(final) != np.sign(design):
         raise MeasureError(f"final value {final:g} is under half of the design value {design:g}")
     if not time[0] <= t0 <= time[-1]:
@@ -105,7 +110,7 @@ def overshoot_pct(time, values, t_step, before=None):
     if not time[0] < t_step < time[-1]:
         raise MeasureError(f"step time {t_step:g} s lies outside the run")
     start = before if before is not None else float(np.interp(t_step, time, values))
-    final = values[-1]
+    final = final_value(time, values)
     change = final - start
     if change == 0:
         raise MeasureError("the step made no change")
