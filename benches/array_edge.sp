@@ -3,8 +3,8 @@
 VSUP vdd 0 {vdd}
 
 * DUT
-* The bias generator is not a cell of this configuration, so its schematic stays in the deck as part of the
-* fixture, like the photodiodes and the loads. It is signed off with the macro.
+* The bias and the readout are not cells of this configuration, so their schematics stay in the deck as part of
+* the fixture, like the photodiodes. They are signed off in their own configurations and with the macro.
 .include ../cells/newlume_array.spice
 .include ../cells/bias.spice
 XARRAY ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 vr vu vg vh vt vcl hold vdd 0 newlume_array
@@ -50,39 +50,61 @@ GPH14 ph14 0 lvl 0 {w14*1n}
 GPH15 ph15 0 lvl 0 {w15*1n}
 
 * READOUT LOAD
-* One NMOS diode per output stands in for the select switch and the mirror input; the source reads its current.
+* The readout loads every output as in the macro, with every select low so that each pixel drives the dump
+* line. A zero-volt source in each output reads its current.
+.include ../cells/readout.spice
 VOUT0 out0 load0 0
-XLOAD0 load0 load0 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1
 VOUT1 out1 load1 0
-XLOAD1 load1 load1 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1
 VOUT2 out2 load2 0
-XLOAD2 load2 load2 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1
 VOUT3 out3 load3 0
-XLOAD3 load3 load3 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1
 VOUT4 out4 load4 0
-XLOAD4 load4 load4 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1
 VOUT5 out5 load5 0
-XLOAD5 load5 load5 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1
 VOUT6 out6 load6 0
-XLOAD6 load6 load6 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1
 VOUT7 out7 load7 0
-XLOAD7 load7 load7 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1
 VOUT8 out8 load8 0
-XLOAD8 load8 load8 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1
 VOUT9 out9 load9 0
-XLOAD9 load9 load9 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1
 VOUT10 out10 load10 0
-XLOAD10 load10 load10 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1
 VOUT11 out11 load11 0
-XLOAD11 load11 load11 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1
 VOUT12 out12 load12 0
-XLOAD12 load12 load12 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1
 VOUT13 out13 load13 0
-XLOAD13 load13 load13 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1
 VOUT14 out14 load14 0
-XLOAD14 load14 load14 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1
 VOUT15 out15 load15 0
-XLOAD15 load15 load15 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1
+XRO load0 load1 load2 load3 load4 load5 load6 load7 load8 load9 load10 load11 load12 load13 load14 load15
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 iout vcas vdd 0 readout
+RPIN iout pin 10k
+VPIN pin 0 0.9
+VSEL0 sel0s 0 0
+RSEL0 sel0s sel0 50
+VSEL1 sel1s 0 0
+RSEL1 sel1s sel1 50
+VSEL2 sel2s 0 0
+RSEL2 sel2s sel2 50
+VSEL3 sel3s 0 0
+RSEL3 sel3s sel3 50
+VSEL4 sel4s 0 0
+RSEL4 sel4s sel4 50
+VSEL5 sel5s 0 0
+RSEL5 sel5s sel5 50
+VSEL6 sel6s 0 0
+RSEL6 sel6s sel6 50
+VSEL7 sel7s 0 0
+RSEL7 sel7s sel7 50
+VSEL8 sel8s 0 0
+RSEL8 sel8s sel8 50
+VSEL9 sel9s 0 0
+RSEL9 sel9s sel9 50
+VSEL10 sel10s 0 0
+RSEL10 sel10s sel10 50
+VSEL11 sel11s 0 0
+RSEL11 sel11s sel11 50
+VSEL12 sel12s 0 0
+RSEL12 sel12s sel12 50
+VSEL13 sel13s 0 0
+RSEL13 sel13s sel13 50
+VSEL14 sel14s 0 0
+RSEL14 sel14s sel14 50
+VSEL15 sel15s 0 0
+RSEL15 sel15s sel15 50
 
 * DIGITAL INPUTS
 VPD pds 0 0
@@ -101,22 +123,9 @@ RDH1 dh1s dh1 50
 .control
 set num_threads=1
 tran 10u 2m
-let out0 = i(vout0)
-let out1 = i(vout1)
-let out2 = i(vout2)
-let out3 = i(vout3)
-let out4 = i(vout4)
-let out5 = i(vout5)
-let out6 = i(vout6)
-let out7 = i(vout7)
-let out8 = i(vout8)
-let out9 = i(vout9)
-let out10 = i(vout10)
-let out11 = i(vout11)
-let out12 = i(vout12)
-let out13 = i(vout13)
-let out14 = i(vout14)
-let out15 = i(vout15)
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let out{$k} = i(vout{$k})
+end
 write array_edge.raw out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
 .endc
 .end

@@ -26,7 +26,29 @@ IINJ 0 cl DC 0 AC 1
 LBRK fbl cl 1e9
 CBRK fbl fbr 1
 VRET fbr 0 0
-XLOAD outl outl 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The loop pixel's output goes into a readout of its own, unselected, as in the macro. Its other inputs carry
+* bench currents at the level of a pixel's output.
+XROL outl inl1 inl2 inl3 inl4 inl5 inl6 inl7 inl8 inl9 inl10 inl11 inl12 inl13 inl14 inl15
++ sell sell sell sell sell sell sell sell sell sell sell sell sell sell sell sell ioutl vcasl vdd 0 readout
+VSELL sells 0 0
+RSELL sells sell 50
+RPINL ioutl pinl 10k
+VPINL pinl 0 0.9
+IINL1 vdd inl1 0.5n
+IINL2 vdd inl2 0.5n
+IINL3 vdd inl3 0.5n
+IINL4 vdd inl4 0.5n
+IINL5 vdd inl5 0.5n
+IINL6 vdd inl6 0.5n
+IINL7 vdd inl7 0.5n
+IINL8 vdd inl8 0.5n
+IINL9 vdd inl9 0.5n
+IINL10 vdd inl10 0.5n
+IINL11 vdd inl11 0.5n
+IINL12 vdd inl12 0.5n
+IINL13 vdd inl13 0.5n
+IINL14 vdd inl14 0.5n
+IINL15 vdd inl15 0.5n
 CWL hl 0 1f
 
 * MEASUREMENT
