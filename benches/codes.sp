@@ -19,6 +19,14 @@ Rdh1 dh1in dh1 50
 * DUT
 xdut vr vu vg vh vt vcl vcas hold pd dg0 dg1 dh0 dh1 vdd 0 bias
 
+* REFERENCE SENSE
+* A copy of the reference mirror MP2, its terminals following pbias, vdd and nb1 through ideal buffers
+Esg sg 0 xdut.pbias 0 1
+Ess ss 0 vdd 0 1
+Esd sd 0 xdut.nb1 0 1
+Vsense sense sd 0
+Xsense sense sg ss ss sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * CONE PAIR
 * The copies sit at the level V0 of the bias, where a pixel carrying Ia sits, so that
 * every corner is measured at the operating point of the array and not at a fixed voltage.
@@ -46,9 +54,9 @@ Xdiffh kb vh ka 0 sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.5
 * MEASUREMENT
 .control
 set num_threads=1
-save v(xdut.v0) v(xdut.v1) i(vda) i(vdb) i(vgb) i(vma) i(vmb) i(vkb) @m.xdut.xmp1.msky130_fd_pr__pfet_01v8[id]
+save v(xdut.v0) v(xdut.v1) i(vda) i(vdb) i(vgb) i(vma) i(vmb) i(vkb) i(vsense)
 tran 1u 4m 0 5u
-let iref = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8[id])
+let iref = abs(i(vsense))
 meas tran xa0 avg i(vda) from=0.8m to=1m
 meas tran xb0 avg i(vdb) from=0.8m to=1m
 meas tran ig0 avg i(vgb) from=0.8m to=1m
@@ -85,15 +93,15 @@ meas tran irefa avg iref from=1.8m to=2m
 meas tran level avg v(xdut.v0) from=1.8m to=2m
 meas tran level1 avg v(xdut.v1) from=1.8m to=2m
 let glist = vector(4)
-let glist[0] = abs(g0 / 0.05 - 1)
-let glist[1] = abs(g1 / 0.10 - 1)
-let glist[2] = abs(g2 / 0.15 - 1)
-let glist[3] = abs(g3 / 0.20 - 1)
+let glist[0] = abs(g0 / 0.02 - 1)
+let glist[1] = abs(g1 / 0.06 - 1)
+let glist[2] = abs(g2 / 0.10 - 1)
+let glist[3] = abs(g3 / 0.14 - 1)
 let hlist = vector(4)
-let hlist[0] = abs(h0 / 0.70 - 1)
-let hlist[1] = abs(h1 / 0.85 - 1)
-let hlist[2] = abs(h2 / 1.00 - 1)
-let hlist[3] = abs(h3 / 1.20 - 1)
+let hlist[0] = abs(h0 / 1.10 - 1)
+let hlist[1] = abs(h1 / 1.20 - 1)
+let hlist[2] = abs(h2 / 1.30 - 1)
+let hlist[3] = abs(h3 / 1.40 - 1)
 let worst = 100 * max(vecmax(glist), vecmax(hlist))
 let iref_na = irefa * 1e9
 echo "g_code0 = $&g0"

@@ -41,16 +41,16 @@ CFA fa 0 20f
 * MEASUREMENT
 .control
 set num_threads=1
-save i(vsup) i(vsups) @m.xdut.xbias.xmst1.msky130_fd_pr__nfet_01v8[id]
+save i(vsup) i(vsups) v(xdut.xbias.st)
 tran 5u 1m
 meas tran isupply avg i(vsup) from=0.5m to=1m
 meas tran iscanner avg i(vsups) from=0.5m to=1m
 let current_na = -isupply*1e9
 let scanner_na = -iscanner*1e9
-meas tran istartup avg @m.xdut.xbias.xmst1.msky130_fd_pr__nfet_01v8[id] from=0.5m to=1m
-let startup_na = abs(istartup)*1e9
+meas tran startup_gate avg v(xdut.xbias.st) from=0.5m to=1m
+let startup_gate_mv = startup_gate*1e3
 echo "current_na = $&current_na"
 echo "scanner_na = $&scanner_na"
-echo "startup_na = $&startup_na"
+echo "startup_gate_mv = $&startup_gate_mv"
 .endc
 .end

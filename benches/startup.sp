@@ -22,28 +22,37 @@ Rdh1 dh1in dh1 50
 * DUT
 xdut vr vu vg vh vt vcl vcas hold pd dg0 dg1 dh0 dh1 vdd 0 bias
 
+* REFERENCE SENSE
+* A copy of the reference mirror MP2 carries Iref. Its gate, source and drain follow pbias, vdd and nb1 through
+* ideal buffers, so the copy neither loads pbias nor draws from the supply.
+Esg sg 0 xdut.pbias 0 1
+Ess ss 0 vdd 0 1
+Esd sd 0 xdut.nb1 0 1
+Vsense sense sd 0
+Xsense sense sg ss ss sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * MEASUREMENT
 .control
 set num_threads=1
-save v(vdd) i(vsup) v(vr) v(vt) @m.xdut.xmp2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmst1.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) i(vsup) v(vr) v(vt) i(vsense) v(xdut.st)
 tran 1u 15m 0 2u
-let iref = abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8[id])
+let iref = abs(i(vsense))
 write startup.raw iref v(vr) v(vt)
 
 * reference current before power-down and after its release
 meas tran ramp_final avg iref from=3.8m to=4m
 meas tran release_final avg iref from=14.8m to=15m
-* power-down current and start-up branch
+* power-down current and the injector's gate
 meas tran supply_pd avg i(vsup) from=12m to=14m
-meas tran startup_pd avg @m.xdut.xmst1.msky130_fd_pr__nfet_01v8[id] from=12m to=14m
+meas tran startup_pd avg v(xdut.st) from=12m to=14m
 meas tran supply_on avg i(vsup) from=3.5m to=4m
 let pd_current_na = -1e9 * supply_pd
-let startup_pd_na = 1e9 * abs(startup_pd)
+let startup_gate_pd_mv = 1e3 * startup_pd
 let active_current_ua = -1e6 * supply_on
 let iref_na = 1e9 * release_final
 let ramp_iref_na = 1e9 * ramp_final
 echo "pd_current_na = $&pd_current_na"
-echo "startup_pd_na = $&startup_pd_na"
+echo "startup_gate_pd_mv = $&startup_gate_pd_mv"
 echo "active_current_ua = $&active_current_ua"
 echo "iref_na = $&iref_na"
 echo "ramp_iref_na = $&ramp_iref_na"

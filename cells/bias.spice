@@ -81,13 +81,14 @@ XMRR0 vr vr v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.
 XMRR1 vr vr v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
 XMRR2 vr vr v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
 XMRR3 vr vr v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
-* The g legs are 16% longer than the unit. With 40 mV across it the diffusor in the kit's model carries
-* about 16% more than the ratio of the two saturated replicas, because its source slope is not kT/q.
-XMPG0 vg pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=11.6 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ g unit, trimmed long
-XMPG1 ag1 pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=11.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The g legs are 16% longer than their width asks for. With 40 mV across it the diffusor in the kit's model
+* carries about 16% more than the ratio of the two saturated replicas, because its source slope is not kT/q.
+XMPG0a ag0 pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=16.6 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ g = 0.02, always on; two in series, each longer than a single leg because the pair carries more than half
+XMPG0b vg pa ag0 vdd sky130_fd_pr__pfet_01v8 W=1 L=16.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPG1 ag1 pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=14.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ adds 0.04 with DG0
 XMSG1 vg dg0b ag1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPG2 ag2 pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=11.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPG3 ag2 pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=11.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPG2 ag2 pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=14.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ adds 0.08 with DG1, as two legs
+XMPG3 ag2 pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=14.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSG2 vg dg1b ag2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRG0 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ diffusor copy, g Ia each
 XMRG1 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
@@ -126,13 +127,13 @@ XMV1 v1 v1 vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=
 XMPU vu pb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMRU0 vu vu v1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ leak copy, 2.7 nA each
 XMRU1 vu vu v1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
-XMPH0 ah0 pb vdd vdd sky130_fd_pr__pfet_01v8 W=6.8 L=8 ad=1.972 as=1.972 pd=14.18 ps=14.18  $ h = 0.7, 3% trim
+XMPH0 ah0 pb vdd vdd sky130_fd_pr__pfet_01v8 W=11.15 L=8 ad=3.2335 as=3.2335 pd=22.88 ps=22.88  $ h = 1.1
 XMSH0 vh hsel0 ah0 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPH1 ah1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=8.25 L=8 ad=2.3925 as=2.3925 pd=17.08 ps=17.08  $ h = 0.85, 3% trim
+XMPH1 ah1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=12.15 L=8 ad=3.5235 as=3.5235 pd=24.88 ps=24.88  $ h = 1.2
 XMSH1 vh hsel1 ah1 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPH2 ah2 pb vdd vdd sky130_fd_pr__pfet_01v8 W=9.7 L=8 ad=2.813 as=2.813 pd=19.98 ps=19.98  $ h = 1.0, 3% trim
+XMPH2 ah2 pb vdd vdd sky130_fd_pr__pfet_01v8 W=13.15 L=8 ad=3.8135 as=3.8135 pd=26.88 ps=26.88  $ h = 1.3
 XMSH2 vh hsel2 ah2 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPH3 ah3 pb vdd vdd sky130_fd_pr__pfet_01v8 W=11.65 L=8 ad=3.3785 as=3.3785 pd=23.88 ps=23.88  $ h = 1.2, 3% trim
+XMPH3 ah3 pb vdd vdd sky130_fd_pr__pfet_01v8 W=14.15 L=8 ad=4.1035 as=4.1035 pd=28.88 ps=28.88  $ h = 1.4
 XMSH3 vh hsel3 ah3 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMRH0 vh vh v1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ HC diffusor copy
 XMRH1 vh vh v1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
@@ -151,9 +152,12 @@ XMHP hold tcap vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd
 XMHN hold tcap vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CASCODE BIAS
-XMPK vcas pb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMKC vcas vcas scas vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8  $ copy of the readout cascode
-XMKB scas scas vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=8  $ wide, holds the mirror VDS at 0.22 to 0.33 V
+* VCAS is a copy of the readout cascode stacked on a wide diode, so the mirror under the cascode keeps its
+* saturation margin over 50 pA to 1 nA at every corner.
+XMPK1 kc pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series make W=1 L=40, about 1 nA off the unit leg
+XMPK2 vcas pa kc vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKC vcas vcas scas vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same W and L as the readout cascode
+XMKB scas scas vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=6  $ wide, low V(GS): the mirror under the cascode sits 4 UT into saturation at 1 nA
 
 * TAIL BIAS
 XMNT vt nb1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=3.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=32  $ 290 nA, Iu near 9 nA so the outputs sit near 0.6 nA and the readout bus settles within 35 us
@@ -161,60 +165,4 @@ XMTT0 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=
 XMTT1 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
 XMTT2 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
 XMTT3 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
-
-* WIRING
-C0 ag1 vss 2f  $ wire estimate
-C1 ag2 vss 2f  $ wire estimate
-C2 ah0 vss 2f  $ wire estimate
-C3 ah1 vss 2f  $ wire estimate
-C4 ah2 vss 2f  $ wire estimate
-C5 ah3 vss 2f  $ wire estimate
-C6 dg0 vss 2f  $ wire estimate
-C7 dg0b vss 2f  $ wire estimate
-C8 dg1 vss 2f  $ wire estimate
-C9 dg1b vss 2f  $ wire estimate
-C10 dh0 vss 2f  $ wire estimate
-C11 dh0b vss 2f  $ wire estimate
-C12 dh1 vss 2f  $ wire estimate
-C13 dh1b vss 2f  $ wire estimate
-C14 hn0 vss 2f  $ wire estimate
-C15 hn1 vss 2f  $ wire estimate
-C16 hn2 vss 2f  $ wire estimate
-C17 hn3 vss 2f  $ wire estimate
-C18 hsel0 vss 2f  $ wire estimate
-C19 hsel1 vss 2f  $ wire estimate
-C20 hsel2 vss 2f  $ wire estimate
-C21 hsel3 vss 2f  $ wire estimate
-C22 nb1 vss 2f  $ wire estimate
-C23 nr vss 2f  $ wire estimate
-C24 nr1 vss 2f  $ wire estimate
-C25 nr2 vss 2f  $ wire estimate
-C26 nr3 vss 2f  $ wire estimate
-C27 pa vss 2f  $ wire estimate
-C28 pb vss 2f  $ wire estimate
-C29 pbias vss 2f  $ wire estimate
-C30 pd vss 2f  $ wire estimate
-C31 pdb vss 2f  $ wire estimate
-C32 scas vss 2f  $ wire estimate
-C33 sinj vss 2f  $ wire estimate
-C34 st vss 2f  $ wire estimate
-C35 su1 vss 2f  $ wire estimate
-C36 su2 vss 2f  $ wire estimate
-C37 su3 vss 2f  $ wire estimate
-C38 su4 vss 2f  $ wire estimate
-C39 su5 vss 2f  $ wire estimate
-C40 su6 vss 2f  $ wire estimate
-C41 su7 vss 2f  $ wire estimate
-C42 v0 vss 2f  $ wire estimate
-C43 v1 vss 2f  $ wire estimate
-C44 vcas vss 2f  $ wire estimate
-C45 vcl vss 2f  $ wire estimate
-C51 cld vss 2f  $ wire estimate
-CWTC tcap vss 1f  $ wire estimate
-CWHD hold vss 5f  $ wire estimate
-C46 vg vss 2f  $ wire estimate
-C47 vh vss 2f  $ wire estimate
-C48 vr vss 2f  $ wire estimate
-C49 vt vss 2f  $ wire estimate
-C50 vu vss 2f  $ wire estimate
 .ends
