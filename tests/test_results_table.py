@@ -59,8 +59,23 @@ def test_sources_of_figures():
     sys.path.insert(0, str(ROOT / "tools"))
     import results_table
     assert results_table.source({"figure": "edge.ratio"}) == "extracted"
-    assert results_table.source({"figure": "codes.code_error_pct"}) == "schematic"
+    assert results_table.source({"figure": "codes.code_error_pct"}) == "bias extracted"
+    assert results_table.source({"figure": "readout.gain_error_pct"}) == "schematic"
+    assert results_table.source({"figure": "readout.slot_error_pct"}, drawn=True) == "extracted"
     assert results_table.source({"figure": "step.phase_margin_deg"}) == "schematic"
     assert results_table.source({"figure": "step.overshoot_pct"}) == "extracted"
     assert results_table.source({"figure": "model.edge_error_pct"}) == "model"
     assert results_table.source({"figure": "flow.violations"}) == "logic"
+
+
+def test_drawn_block_rows_are_extracted(tmp_path):
+    (tmp_path / "limits.toml").write_text('kind = "analog"\n[[spec]]\nname = "slot"\nfigure = "readout.slot"\n'
+                                          'max = 5\nabout = "Slot"\n')
+    (tmp_path / "config.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n')
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nslot,tt_1v80_27c,1.5,,extracted\n")
+    (tmp_path / "pending").write_text("")
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "results_table.py"), str(tmp_path / "config.toml"),
+                           str(tmp_path / "values.csv"), "--pending", str(tmp_path / "pending")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines()[2] == "| Slot | at most 5 |  | extracted | 1.5 |  |  | met |"

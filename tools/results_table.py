@@ -39,22 +39,35 @@ def cell(records, corner, larger_is_worse):
     return f"worst {worst:.4g} of {len(samples)}" if samples else f"{worst:.4g}"
 
 
-# Benches and figures that simulate one block alone from its netlist rather than the macro with its drawn array
-ONE_BLOCK = {"codes", "readout", "startup", "step.phase_margin_deg", "step.clamp_share_pct"}
+# Figures of one block alone: the bias from its extraction, or the readout and one pixel from their netlists
+# with the extracted bias
+BIAS_ALONE = {"codes", "startup"}
+ONE_BLOCK = {"readout", "step.phase_margin_deg", "step.clamp_share_pct"}
 
 
-def source(row):
-    """What the row's figure is simulated on: the model set beside the transistors, the scanner's logic, one block
-    from its schematic, or the macro with its array extracted."""
+def source(row, drawn=False):
+    """What the row's figure is simulated on: the model set beside the transistors, the scanner's logic, the bias
+    alone from its extraction, one block from its schematic, or the macro with its array and bias extracted. In the
+    configuration of a drawn block every row is on that block's extraction."""
     figure = row["figure"]
     bench = figure.split(".")[0]
+    if drawn:
+        return "extracted"
     if bench == "model":
         return "model"
     if bench in ("logic", "flow"):
         return "logic"
+    if bench in BIAS_ALONE:
+        return "bias extracted"
     if bench in ONE_BLOCK or figure in ONE_BLOCK:
         return "schematic"
     return "extracted"
+
+
+def kind_of(config):
+    """The configuration's kind, from it or the files it includes."""
+    data = tomllib.loads(Path(config).read_text())
+    return data.get("kind") or (kind_of(data["include"]) if "include" in data else "")
 
 
 def list_table(header, rows):
@@ -74,6 +87,7 @@ def main():
     options = parser.parse_args()
 
     values = values_of(options.values)
+    drawn = kind_of(options.config) == "analog"
     pending = {line.split()[0].split(":")[-1] for line in Path(options.pending).read_text().splitlines()
                if line.strip() and not line.startswith("#") and ":spec:" in line.split()[0]}
     lines = [["Row", "Limit", "Unit", "Source", *CORNERS, "Status"]]
@@ -91,7 +105,7 @@ def main():
             missed = max(values_seen) > row["max"] if "max" in row else min(values_seen) < row["min"]
             status = ("missed" if missed else "met") + (" (stretch)" if row.get("stretch") else "")
         about = row.get("about", name)
-        lines.append([about, limit, row.get("unit", ""), source(row), *cells, status])
+        lines.append([about, limit, row.get("unit", ""), source(row, drawn), *cells, status])
     if options.rst:
         print(list_table(lines[0], lines[1:]))
         return
