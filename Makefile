@@ -47,24 +47,43 @@ build/stimulus/clock_active.spice: tools/clock_pwl.py
 include rtl/scanner.mk
 include flow/flow.mk
 
-# ARRAY LAYOUT
+# ARRAY, BIAS AND READOUT LAYOUT
 .PHONY: layout
-layout: build/gds/newlume_array.gds
+layout: build/gds/newlume_array.gds build/gds/bias.gds build/gds/readout.gds
 
 build/gds/newlume_array.gds: layout/newlume_array.py | setup
 	$(PYTHON) layout/newlume_array.py $@
 
+build/gds/bias.gds: layout/bias.py layout/newlume_array.py | setup
+	$(PYTHON) layout/bias.py $@
+
+build/gds/readout.gds: layout/readout.py layout/newlume_array.py | setup
+	$(PYTHON) layout/readout.py $@
+
 doc/array_layout.png: build/gds/newlume_array.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $< $@ 1200
+
+doc/bias_layout.png: build/gds/bias.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $< $@ 800
+
+doc/readout_layout.png: build/gds/readout.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@ 1200
 
 unit: setup build/scanner.spice scanner-test
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs whole, and the first SIGNOFF FAIL stops the target after all have run.
+# Every configuration runs whole and side by side, each into its own log, which is printed once all have ended.
+# A SIGNOFF FAIL of any of them fails the target.
 signoff: build
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+		( signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1; \
+		  echo $$? > build/logs/$$(basename $$config .toml).status ) & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/logs/$$name.log; \
+		[ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -109,10 +109,10 @@ RSEL15 sel15s sel15 50
 * DIGITAL INPUTS
 VPD pds 0 0
 RPD pds pd 50
-* default code DG = 1, DH = 2
-VDG0 dg0s 0 {vdd}
+* default code DG = 2, DH = 2
+VDG0 dg0s 0 0
 RDG0 dg0s dg0 50
-VDG1 dg1s 0 0
+VDG1 dg1s 0 {vdd}
 RDG1 dg1s dg1 50
 VDH0 dh0s 0 0
 RDH0 dh0s dh0 50

@@ -7,11 +7,11 @@ Rsup sup vdd 10
 Cdec vdd 0 100p
 
 * STIMULUS
-* PD high from 4 ms to 14 ms, default codes DG = 1 and DH = 2
+* PD high from 4 ms to 14 ms, default codes DG = 2 and DH = 2
 Vpd pdin 0 pwl(0 0 4m 0 4.000005m {vdd} 14m {vdd} 14.000005m 0)
 Rpd pdin pd 50
-Vdg0 dg0in 0 {vdd}
-Vdg1 dg1in 0 0
+Vdg0 dg0in 0 0
+Vdg1 dg1in 0 {vdd}
 Vdh0 dh0in 0 0
 Vdh1 dh1in 0 {vdd}
 Rdg0 dg0in dg0 50

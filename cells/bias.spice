@@ -160,7 +160,7 @@ XMKC vcas vcas scas vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1
 XMKB scas scas vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=6  $ wide, low V(GS): the mirror under the cascode sits 4 UT into saturation at 1 nA
 
 * TAIL BIAS
-XMNT vt nb1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=3.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=32  $ 290 nA, Iu near 9 nA so the outputs sit near 0.6 nA and the readout bus settles within 35 us
+XMNT vt nb1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=3.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=32  $ 290 nA, 9 nA for each tail copy; a pixel's own tail at its lower V(SD) carries 4.5 to 9.5 nA (ss to ff)
 XMTT0 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8  $ pixel tail copies, 9 nA each
 XMTT1 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
 XMTT2 vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8

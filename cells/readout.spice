@@ -6,158 +6,102 @@ XINVP0 selb0 sel0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218
 XINVN0 selb0 sel0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long channel, low leakage
 XSEL0 out0 sel0 bus vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum diffusion on the bus
 XDMP0 out0 selb0 dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches XSEL
-Cout0 out0 vss 2f  $ wire estimate
-Csel0 sel0 vss 2f  $ wire estimate
-Cselb0 selb0 vss 1f  $ wire estimate
 
 XINVP1 selb1 sel1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVN1 selb1 sel1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSEL1 out1 sel1 bus vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDMP1 out1 selb1 dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cout1 out1 vss 2f  $ wire estimate
-Csel1 sel1 vss 2f  $ wire estimate
-Cselb1 selb1 vss 1f  $ wire estimate
 
 XINVP2 selb2 sel2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVN2 selb2 sel2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSEL2 out2 sel2 bus vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDMP2 out2 selb2 dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cout2 out2 vss 2f  $ wire estimate
-Csel2 sel2 vss 2f  $ wire estimate
-Cselb2 selb2 vss 1f  $ wire estimate
 
 XINVP3 selb3 sel3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVN3 selb3 sel3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSEL3 out3 sel3 bus vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDMP3 out3 selb3 dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cout3 out3 vss 2f  $ wire estimate
-Csel3 sel3 vss 2f  $ wire estimate
-Cselb3 selb3 vss 1f  $ wire estimate
 
 XINVP4 selb4 sel4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVN4 selb4 sel4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSEL4 out4 sel4 bus vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDMP4 out4 selb4 dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cout4 out4 vss 2f  $ wire estimate
-Csel4 sel4 vss 2f  $ wire estimate
-Cselb4 selb4 vss 1f  $ wire estimate
 
 XINVP5 selb5 sel5 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVN5 selb5 sel5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSEL5 out5 sel5 bus vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDMP5 out5 selb5 dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cout5 out5 vss 2f  $ wire estimate
-Csel5 sel5 vss 2f  $ wire estimate
-Cselb5 selb5 vss 1f  $ wire estimate
 
 XINVP6 selb6 sel6 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVN6 selb6 sel6 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSEL6 out6 sel6 bus vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDMP6 out6 selb6 dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cout6 out6 vss 2f  $ wire estimate
-Csel6 sel6 vss 2f  $ wire estimate
-Cselb6 selb6 vss 1f  $ wire estimate
 
 XINVP7 selb7 sel7 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVN7 selb7 sel7 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSEL7 out7 sel7 bus vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDMP7 out7 selb7 dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cout7 out7 vss 2f  $ wire estimate
-Csel7 sel7 vss 2f  $ wire estimate
-Cselb7 selb7 vss 1f  $ wire estimate
 
 XINVP8 selb8 sel8 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVN8 selb8 sel8 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSEL8 out8 sel8 bus vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDMP8 out8 selb8 dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cout8 out8 vss 2f  $ wire estimate
-Csel8 sel8 vss 2f  $ wire estimate
-Cselb8 selb8 vss 1f  $ wire estimate
 
 XINVP9 selb9 sel9 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVN9 selb9 sel9 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSEL9 out9 sel9 bus vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDMP9 out9 selb9 dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cout9 out9 vss 2f  $ wire estimate
-Csel9 sel9 vss 2f  $ wire estimate
-Cselb9 selb9 vss 1f  $ wire estimate
 
 XINVP10 selb10 sel10 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVN10 selb10 sel10 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSEL10 out10 sel10 bus vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDMP10 out10 selb10 dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cout10 out10 vss 2f  $ wire estimate
-Csel10 sel10 vss 2f  $ wire estimate
-Cselb10 selb10 vss 1f  $ wire estimate
 
 XINVP11 selb11 sel11 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVN11 selb11 sel11 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSEL11 out11 sel11 bus vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDMP11 out11 selb11 dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cout11 out11 vss 2f  $ wire estimate
-Csel11 sel11 vss 2f  $ wire estimate
-Cselb11 selb11 vss 1f  $ wire estimate
 
 XINVP12 selb12 sel12 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVN12 selb12 sel12 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSEL12 out12 sel12 bus vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDMP12 out12 selb12 dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cout12 out12 vss 2f  $ wire estimate
-Csel12 sel12 vss 2f  $ wire estimate
-Cselb12 selb12 vss 1f  $ wire estimate
 
 XINVP13 selb13 sel13 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVN13 selb13 sel13 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSEL13 out13 sel13 bus vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDMP13 out13 selb13 dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cout13 out13 vss 2f  $ wire estimate
-Csel13 sel13 vss 2f  $ wire estimate
-Cselb13 selb13 vss 1f  $ wire estimate
 
 XINVP14 selb14 sel14 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVN14 selb14 sel14 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSEL14 out14 sel14 bus vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDMP14 out14 selb14 dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cout14 out14 vss 2f  $ wire estimate
-Csel14 sel14 vss 2f  $ wire estimate
-Cselb14 selb14 vss 1f  $ wire estimate
 
 XINVP15 selb15 sel15 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVN15 selb15 sel15 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSEL15 out15 sel15 bus vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDMP15 out15 selb15 dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cout15 out15 vss 2f  $ wire estimate
-Csel15 sel15 vss 2f  $ wire estimate
-Cselb15 selb15 vss 1f  $ wire estimate
 
 * MIRROR INPUT
 XCASIN bus vcas mirrorin vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ narrow drain, little bus leakage
-XMIRIN mirrorin bus vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ 16 um2 for matching, long for low DIBL
-Cbus bus vss 64f  $ wire estimate
-Cmirrorin mirrorin vss 1f  $ wire estimate
+XMIRIN mirrorin bus vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=6 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ small gate for a fast bus; its mismatch is a gain common to every pixel
 
 * MIRROR OUTPUT
 XCASOUT iout vcas mirrorout vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ matches XCASIN
-XMIROUT mirrorout bus vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ matches XMIRIN
-Cmirrorout mirrorout vss 1f  $ wire estimate
-Ciout iout vss 2f  $ wire estimate
-Cvcas vcas vss 2f  $ wire estimate
+XMIROUT mirrorout bus vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=6 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ matches XMIRIN
 
 * LEAKAGE MATCH
-* The 16 switch diffusions on the bus leak about 1 pA to the substrate at ff 70 C, which is 2% of a
-* 50 pA pixel. Sixteen equal diffusions on mirrorout add the same leakage back at the pin.
-XLEAK0 mirrorout vss mirrorout vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drain and source both on mirrorout, no channel current
-XLEAK1 mirrorout vss mirrorout vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLEAK2 mirrorout vss mirrorout vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLEAK3 mirrorout vss mirrorout vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLEAK4 mirrorout vss mirrorout vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLEAK5 mirrorout vss mirrorout vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLEAK6 mirrorout vss mirrorout vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLEAK7 mirrorout vss mirrorout vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The switch diffusions on the bus leak about 0.7 pA to the substrate at ff 70 C, which is 1.4% of a 50 pA pixel.
+* Ten equal diffusions on iout and mirrorout add the same leakage back at the pin. Each device spans the two
+* nodes rather than having both ends on mirrorout, because Magic counts the whole node again at a device whose
+* source and drain are one net.
+XLEAK0 iout vss mirrorout vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off, and in parallel with XCASOUT, so its channel moves no pin current
+XLEAK1 iout vss mirrorout vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEAK2 iout vss mirrorout vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEAK3 iout vss mirrorout vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEAK4 iout vss mirrorout vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DUMP LOAD
 XCASDMP dump vcas dumpin vss sky130_fd_pr__nfet_01v8 W=7.5 L=1 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ 15 x XCASIN
-XMIRDMP dumpin dump vss vss sky130_fd_pr__nfet_01v8 W=12 L=20 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 15 x XMIRIN
-Cdump dump vss 64f  $ wire estimate
-Cdumpin dumpin vss 1f  $ wire estimate
+XMIRDMP dumpin dump vss vss sky130_fd_pr__nfet_01v8 W=12 L=6 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 15 x XMIRIN in width
 .ends

@@ -10,7 +10,7 @@ Pixel and networks
 ------------------
 
 - **Output pair balance far too low.** With equal-looking pair devices the uniform-light output was 0.7 of Iu, a
-  balance K of about 0.4 against the 4 of the plan, because the H-side gate sits 5 to 6 UT above the C-side gate.
+  balance K of about 0.4 against the design value of 4, because the H-side gate sits 5 to 6 UT above the C-side gate.
   The H side was widened to W=12 L=2 and the C side made W=0.42 L=80 as four L=20 devices in series, and the
   VU level was lowered so that V(H) - V(C) is near 4.5 UT in uniform light. The edge ratio at tt rose from 1.17
   to 1.38. The lower VU leaves the dim edge pixel of the wake bench at 3.6 UT at ss (85 mV at 0 C), where the
@@ -38,14 +38,14 @@ Pixel and networks
      redrawn at the same area as W=4 L=2, which stays in weak inversion: 17.9% at tt, 22.1% at ss, 14.6% at ff.
      Ideal bias lines gave 12.4% at tt, and only VR mattered (12.3% with VR alone ideal).
   3. VR got twice the current again (64 conveyor copies): 15.5, 18.6 and 12.9% on the schematic. With the array
-     extracted the CI run named in the README reads 17.3, 20.9 and 14.8% (tt, ss, ff).
+     extracted the CI run of revision e482355 read 17.3, 20.9 and 14.8% (tt, ss, ff).
 
   A larger capacitor (W=6 L=10) gave 9.1% at tt and 12.8% at ss but a wake-up of 486 us, so 330 fF was kept. The
   step bench now prints the poles fitted to the loop gain at 133 pA and the node time constants from the operating
   point. At tt the fit gives 334 us for C and a pair of 34 us for M and H (ratio 9.7), and the operating point gives
-  tau_M = 35.6 us and tau_H = 21.7 us. tau_H is 0.61 of tau_M rather than the half the plan asks for, because the
-  H-side pair gate is already at its 12 um2 matching floor; the overshoot row holds with 4.1 points to spare at ss in
-  the CI run named in the README.
+  tau_M = 35.6 us and tau_H = 21.7 us. tau_H is 0.61 of tau_M rather than the half that the loop budget asks for,
+  because the H-side pair gate is already at its 12 um2 matching floor; the overshoot row held with 4.1 points to
+  spare at ss in the CI run of revision e482355.
 
 Bias
 ----
@@ -73,8 +73,8 @@ Bias
   power-down.
 - **HOLD released before the lines were up.** With the pb leg at 8 times its current the hold timer released C
   35 us after PD, while VR was at 0.36 V, and C fell to -45 mV. The timer capacitor is three times larger (48 um2).
-  The CI run named in the README reads 372, 372 and 314 us with the array extracted (tt, ss, ff). What is left is the dim
-  edge pixel's own settling: pixel 7 carries about 21 pA of conveyor current and settles with a time constant of
+  The CI run of revision e482355 read 372, 372 and 314 us with the array extracted (tt, ss, ff). What is left is
+  the dim edge pixel's own settling: pixel 7 carries about 21 pA of conveyor current and settles with a time constant of
   about 300 us, while the 330 fF that the loop row needs sits on its cone node.
 
 - **Edge ratio fell to 1.317 at ss.** The smaller H-side gate and the new mirror moved the pair's balance, and the
@@ -84,12 +84,14 @@ Bias
 - **Conveyor headroom of 3.55 UT at ss.** V(H) - V(C) of the dim edge pixel was 83.5 mV at 0 C. The V1 diode was
   cut from 8 to 5 copies, which lifts VU about 12 mV, and the wake bench reads 4.20 UT at ss, 4.40 at tt and 4.75 at
   ff. It is now the project row ``conveyor_headroom``.
-- **Edge ratio of 1.28 at DG = 3 and DH = 0 (open).** The strongest cone coupling with the weakest HC coupling gives
-  the lowest contrast of the code table. Three attempts, each on the extracted array at tt: the H-side device at
+- **Edge ratio of 1.28 at DG = 3 and DH = 0 (closed by a new code table).** The strongest cone coupling with the
+  weakest HC coupling gives the lowest contrast of the code table. Three attempts, each on the extracted array at tt: the H-side device at
   W=12 L=1 read 1.280, at W=16 L=1 1.285, and at W=20 L=1 1.288. The pair already runs in its exponential region
   (outputs near 6% of Iu), so a larger balance only adds its last few percent, and the ratio is the network's own
   contrast raised to the PMOS slope factor. Reaching 1.3 at this code needs another code table or a steeper output
-  law, which is a change of the plan. DG = 0 with DH = 3 reads 1.515, and both flat rows are met (7.7 and 3.0%).
+  law. DG = 0 with DH = 3 read 1.515, and both flat rows were met (7.7 and 3.0%). The code table was then chosen
+  again (Bias): DG = 3 with DH = 0 is now g = 0.14 and h = 1.1, and reads 1.400, 1.384 and 1.393 (tt, ss, ff) on
+  the extracted array, and the row holds at every corner.
 - **Clamp current returned into a line that could not sink.** With VCL as a follower the clamps had only 67 pA to
   sink into, and V(C) of pixel 8 rose to 1.08 V in the 2 nA dark bar whatever the clamp's size (W=2 L=1 read 1.10
   V). A W=1 L=1 diode on VCL now sinks the clamp currents. A W=24 L=1 diode held V(C) to 0.73 V but pulled VCL down
@@ -104,6 +106,38 @@ Bias
   source-driven case leaves 75 fC to discharge, 110 us at 2 nA and ten times that at 200 pA, so the row is out of
   reach while the loop and clamp-share rows hold.
 
+- **Readout cascode bias from the wrong replica.** VCAS came from a W=2 L=8 m=8 device over a W=40 L=0.5 m=8
+  diode, although its comment called it a copy of the W=0.5 L=1 readout cascode. It read 0.793, 0.871 and 0.678 V
+  (tt, ss, ff), and with the bias block in the readout bench the gain error was 1.10% at tt and 1.68% at ff, all
+  of it at 50 pA, where the input cascode left saturation. The readout bench had hidden this with a replica of its
+  own. VCAS now comes from a W=0.5 L=1 copy of the cascode stacked on a wide diode, fed about 1 nA off the unit
+  leg by two W=1 L=20 devices in series. The diode sets the mirror's V(DS) at 1 nA, so its width was chosen on
+  the readout bench with the bias block (mirror still W=0.8 L=20): W=12 L=1 gave 0.63, 0.34 and 1.02%, W=48 L=1
+  0.50, 0.25 and 1.00%, W=120 L=1 0.27, 0.12 and 0.66%, and W=60 L=0.5 0.55, 0.29 and 0.26% (its V(GS) is higher
+  at the short length). It is drawn as W=20 L=1 m=6. A copy of the W=0.8 L=20 mirror input under the cascode was
+  not tried again, since no VCAS from that stack keeps both devices 4 UT in saturation from 50 pA to 1 nA at
+  ff 70 C.
+- **Six of sixteen codes missed the edge row at ss.** The model's records gave 1.26 to 1.29 at DG = 3 with DH of 0
+  or 1 at tt, and only 10 of 16 codes met an edge ratio of 1.3 with a flat difference under 15% at ss. The edge
+  ratio rises with h and falls with g, and the flat difference rises with h. With the model's parameters from the
+  three corners, the flat difference reaches 11% at h = 1.44, and a lowest code of h = 1.1 allows g up to 0.14 at
+  an edge ratio of 1.34, both with the code errors of the codes bench. The table is now g = 0.02, 0.06, 0.10 and
+  0.14 and h = 1.1, 1.2, 1.3 and 1.4, which widens the span of lambda from 6.9 to 8.8 times. Only the replica legs
+  changed. The h legs are W = h / 0.0988 um at L=8. The g legs first kept their structure at a smaller width:
+  a W=0.42 L=12.2 base leg gave g = 0.068 in place of 0.02, because the narrow PMOS carries far more per width.
+  Every g leg is now W=1, with L=14.5 for the two switched legs. The base leg is two devices in series, which
+  carry more than one device of twice the length: at L=14.5 each it gave 0.0229, and at L=16.6 each 0.0200.
+  The codes bench reads every code within 0.7, 3.3 and 5.3% (tt, ss, ff).
+- **Wake-up of 569 us at the first default code.** With the new table at DG = 1 and DH = 2 (g = 0.06, h = 1.3)
+  the macro's wake bench read 569, 563 and 475 us (tt, ss, ff, bias extracted) against 500 us. Only the dim edge
+  pixel 7 was late: it overshoots by about 19% and then settles with the cone node's slow pole, which scales with
+  its conveyor current, and a higher-contrast code leaves that pixel less current. Over the codes tried at tt the
+  wake time follows the edge ratio at about 1.5 us per 0.001 (1.40 gives 380 us, 1.457 465 us, 1.478 493 us,
+  1.501 535 us, 1.527 569 us). A hold capacitor of half the size moved it by 4 us and a clamp level 22 mV higher
+  by 4 us, so neither was kept. The default code is now DG = 2 and DH = 2 (g = 0.10, h = 1.3), the one code of the
+  table that holds both the 1.45 edge target (1.476, 1.454 and 1.468 on the extracted array) and the wake-up row
+  (493 us at tt and 458 us at ss). Both margins are small, and a code with a higher edge ratio wakes later.
+
 Readout and scanner
 -------------------
 
@@ -111,8 +145,9 @@ Readout and scanner
   Every run now uses Gear integration (``[spice] options`` in the configuration).
 - **Gain error of 1.2% at 50 pA.** The input cascode ran in triode at low current, so the two mirror devices saw
   different drain voltages. VCAS was lowered and the main devices made L=20. The error is now 0.2 to 0.5%.
-- **Gain error of 1.4% at ff 70 C.** Junction leakage of the 17 diffusions on the bus (about 1.4 pA) was lost
-  from the pin. Sixteen matching junctions on the mirror output node now add the same leakage back.
+- **Gain error of 1.4% at ff 70 C.** Junction leakage of the diffusions on the bus (about 1.4 pA with the first
+  VCAS) was lost from the pin. Matching junctions on the mirror output add the same leakage back: sixteen at first,
+  ten since VCAS and the mirror changed (below).
 - **Scanner skipped states.** With Gear integration ngspice took a whole 5 ns clock edge in one step and the
   flops kept their state. The counter went from 7 to 12 in a scanner-only deck, and in the first scan bench pixel 0
   stayed selected for 3 ms. The bench clocks are now PWL sources with a corner every 0.1 ns through each edge and
@@ -133,8 +168,9 @@ Readout and scanner
 
   1. Mirror pair at W=0.8 L=10 (half the gate): 37.6 us at tt and 32.0 us at ss after the select edge, and 47 us
      for the 0.24 nA step of the readout bench, with the readout gain error up from 0.43 to 0.67% at tt.
-  2. Pixel tail current doubled (XMNT m=32, Iu near 9 nA), so every output sits near 0.6 nA: 33.5 us at tt,
-     28.6 us at ss and 28.6 us at ff, pin error 0.18 to 0.23%, edge ratio 1.402 at tt on the edge bench.
+  2. Pixel tail current doubled (XMNT m=32, a pixel's tail at 6.4 nA at tt), so every output sits near 0.5 nA:
+     33.5 us at tt, 28.6 us at ss and 28.6 us at ff, pin error 0.18 to 0.23%, edge ratio 1.402 at tt on the edge
+     bench.
   3. Mirror pair at W=0.8 L=5: the readout bench's 0.24 nA step settles in 39.3 us at tt and 44.4 us at ff, but
      the readout gain error rises to 1.13 and 1.50%, over the 1% of the readout row.
 
@@ -142,6 +178,21 @@ Readout and scanner
   line as written (a 0.24 nA output on the bus) stays open: the readout bench alone still takes about 62 us for its
   0.24 nA step, which is no longer an output level of the default code, and the third attempt shows that the bus
   cannot meet it at that current without giving up the readout row.
+
+- **A slot after a dim one ended 7.2% off at ff.** With the bias block's VCAS and the L=20 mirror, a 0.36 nA slot
+  after a 0.05 nA one settled in 99.8 us. The mirror's mismatch is a gain common to every pixel and cancels in
+  every ratio, so the pair is now sized for speed and systematic error: W=0.8 L=4 gave gain errors of 0.55, 0.26
+  and 0.47% (tt, ss, ff) and W=0.8 L=6 0.35, 0.17 and 0.08%, with that slot settling in 58, 54 and 66 us on the
+  64 fF bus estimate. L=6 is kept. The leakage match on the mirror output went from sixteen diffusions to ten,
+  because with the lower VCAS the pin read 0.88% high at 50 pA at ff 70 C, each pair of diffusions adding about
+  0.14 pA.
+- **Leakage match counted twice in the extraction.** With both ends of each match device on mirrorout, Magic gave
+  the node the device's whole junction area once more (2.71 um2 in place of 1.68 um2), and the drawn readout read
+  +1.55% at ff. Each match device now spans iout and mirrorout, off and in parallel with the output cascode, and
+  the extraction reads -0.11% at ff. The drawn bus carries 32.6 fF against the 64 fF estimate of the schematic.
+- **Mirror pair not interdigitated.** Magic refuses transistor widths under 0.42 um, so the W=0.8 pair cannot be
+  split into A B B A fingers. Each pair is drawn side by side between dummy rows; the pair's mismatch is a gain
+  common to every pixel (6.8% rms at 1 nA over 20 samples at tt).
 
 - **Wake-up failed to converge at ss.** With light on during power-down, every cone node floated to -0.29 V,
   forward-biasing its photodiode, and ngspice stopped with "timestep too small" shortly after PD release (the
@@ -159,9 +210,10 @@ Model
   27 C (n = 1.24 to 1.25), as the bias notes found for the diffusors. The model keeps n as a parameter, so the
   clamp law and the forward charge of the output law are read in the transistors' own terms.
 - **No mexican hat at the default code.** The continuum response has a negative lobe only where
-  (g+h)^2 < 4 g h (1+beta). At g = 0.1, h = 1 and beta = 2 that is 1.21 against 1.20, so the default code is just
-  overdamped, and the lattice response of the row has no negative lobe. The regularising-parameter fit therefore
-  takes mu free (the exact row solution) and is tested on both forms.
+  (g+h)^2 < 4 g h (1+beta). At g = 0.1, h = 1 and beta = 2 that is 1.21 against 1.20, and at the present default
+  (g = 0.06, h = 1.3) 1.85 against 0.94, so the default code is overdamped, and the lattice response of the row
+  has no negative lobe. The regularising-parameter fit therefore takes mu free (the exact row solution) and is
+  tested on both forms.
 
 Scanner flow
 ------------
@@ -183,6 +235,13 @@ Benches
   deck had set them, and the last ``.param`` wins. The include now comes before the stimulus in every deck.
 - **Step bench crawled.** The 1 GH loop-break inductor of the loop-gain pixel stayed in the transient. The break
   is closed with ``alter`` after the AC run.
+- **Overshoot read against the last sample.** The step measure took the final value from the record's last
+  point, the hazard that the settling measure had already met. It now takes the mean over the last 2% of the
+  record, and a test with a ripple that ends on a crest reads 25% where the last sample gave 27.6%.
+- **Loads and sources that stood in for neighbours.** The array's edge bench read every output into a bare W=0.42
+  L=1 diode with no junction areas, and the loop pixel of the step bench drove a W=2 L=8 diode. Both now drive the
+  readout itself, unselected, with VCAS from the bias block. The array bench reads 1.50 at ss on the extraction,
+  and the step bench 21.4% overshoot and 101.6 degrees at ss.
 - **Settling read on a stepping record.** Device currents alternated between two values on successive time
   points, so the last sample was no final value. The settling measure now takes the mean over the last 2% of the
   record as the final value, and the runs use Gear integration.

@@ -1,12 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan. They
-worked concrete cases through the node equations and the kit's data and reported only faults they could show. A second
-reading of the plan added rows 10 and 11. The first cut was then read as netlists and waveforms, and its repair plan
-was worked through by one more reviewer with a node-equation model and the kit's capacitance and mismatch coefficients,
-which gave rows 12 to 17. Every fix below is in the plan and in the circuits, and every covering
-bench or test exists in the project, met or listed in ``signoff/pending``.
+The architecture was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the
+architecture. They worked concrete cases through the node equations and the kit's data and reported only faults they
+could show. A second reading added rows 10 and 11. The first cut was then read as netlists and waveforms, and its
+repairs were worked through with a node-equation model and the kit's capacitance and mismatch coefficients, which
+gave rows 12 to 17. The drawn array, the model, the logic and a fresh-clone CI run were then read against the work
+that follows the specification (code table, readout bias, drawn bias and readout), with the readout bench run at
+three corners and the flat bench at tt, which gave rows 18 to 24. Every fix below is in the circuits, and every
+covering bench or test exists in the project, met or listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -145,3 +147,59 @@ bench or test exists in the project, met or listed in ``signoff/pending``.
        about 12 mV.
      - ``edge`` bench on the extracted array at every corner (row ``edge_ratio``); ``array_edge`` bench of the
        array configuration (row ``array_edge_ratio``); ``wake`` bench, row ``conveyor_headroom``.
+   * - 18
+     - The readout rows took VCAS from a bench replica (0.704 V at tt). The bias block's "copy of the readout
+       cascode" was W=2 L=8 m=8 against the cascode's W=0.5 L=1 and gave 0.793 V at tt and 0.678 V at ff. With the
+       bias block in the bench the readout gain error read 1.10% at tt and 1.68% at ff against 1%.
+     - high
+     - VCAS from a W=0.5 L=1 copy of the cascode over a wide W=20 L=1 m=6 diode, fed about 1 nA by the bias. Every
+       readout bench takes VCAS from the bias block. Mirror resized for speed (W=0.8 L=6), leakage match re-balanced.
+     - ``readout`` bench with the bias block at every corner: row ``readout_gain`` of the macro configuration and
+       row ``readout_slot_error`` of the readout configuration on the extraction.
+   * - 19
+     - Two benches loaded their block with stand-ins: the array's edge bench read each output into a bare W=0.42
+       L=1 diode with no junction areas, and the loop pixel of the step bench drove a W=2 L=8 diode.
+     - medium
+     - Both benches load the outputs with the readout itself (unselected, VCAS from the bias block), and the loop
+       pixel keeps the kit's photodiode junction.
+     - ``array_edge`` bench (row ``array_edge_ratio``); ``step`` bench (rows ``loop_overshoot``,
+       ``loop_phase_margin``, ``clamp_share``), every corner.
+   * - 20
+     - Six of sixteen codes missed the edge row at ss in the model's records (1.26 to 1.29 at DG = 3 with DH of 0
+       or 1 at tt), and the DG = 3, DH = 0 transistor row stood at 1.276.
+     - medium
+     - Code table chosen again on the model: g = 0.02 to 0.14 and h = 1.1 to 1.4, every code at least 1.33 and at
+       most 12% in the records at every corner, lambda span 8.8 times, only the replica legs changed.
+     - ``make records`` (every code at every corner); rows ``diffusivity_codes``, ``default_code_edge`` (1.45 on
+       the extracted array) and the four extreme-code rows, now at every corner.
+   * - 21
+     - A newcomer could not set up or run the records: ``make records`` stopped with a traceback in a fresh clone,
+       nothing installed matplotlib, and the Makefile called Python three ways.
+     - medium
+     - ``make`` installs the pinned packages of ``requirements.txt`` into one interpreter and checks the tools;
+       ``make records`` and ``make datasheet`` stop with a message when the run they read is missing.
+     - CI (``.ci/run`` calls ``make test`` in a fresh clone with an empty HOME); ``make datasheet`` after it.
+   * - 22
+     - Documents said what no run showed: every row said to hold above a table with pending rows, a cell count with
+       no run, a bus leakage given two ways, a tail current the model did not fit, and one measure taking its final
+       value from the last sample.
+     - low
+     - Each statement rewritten from a named run; the overshoot measure takes the mean of the record's last 2%.
+     - ``tests/test_measure.py`` (overshoot on a record that ends on a ripple crest); the datasheet's generated
+       tables name their run.
+   * - 23
+     - Once the bias or readout is drawn, Magic renumbers its devices, so every bench that read a device current
+       inside them (``@m...[id]``) fails to run.
+     - high
+     - Benches of drawn blocks read nodes, the pin and bench-side sources only. The readout stays a schematic in the
+       macro configuration, since its steering devices are where each output is read; the drawn readout is judged in
+       its own configuration.
+     - Every macro bench with the bias extracted; ``startup`` bench of the bias configuration (row
+       ``bias_startup``); ``readout`` bench of the readout configuration.
+   * - 24
+     - Settling within one slot for the lowest output of any bench cannot be met: a cut-off pixel carries about
+       2 pA, and a 0.36 nA slot after a 0.05 nA one ended 7.2% off at ff.
+     - high
+     - The readout row is defined on the frame the specification scans, the outputs of the 2:1 edge at 2 nA in
+       scan order; a cut-off pixel reads as dark, and the datasheet gives the settling time against output current.
+     - Row ``readout_slot_error`` of the readout configuration on the extraction, every corner.

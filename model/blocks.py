@@ -23,7 +23,7 @@ CLAMP_HEADROOM = 0.15
 SETTLE = 600e-6
 STEP = 40e-6
 AVERAGE = 10e-6
-CODE_PINS = {"dg0": 1, "dg1": 0, "dh0": 0, "dh1": 1}
+CODE_PINS = {"dg0": 0, "dg1": 1, "dh0": 0, "dh1": 1}
 
 # Supply, power-down and code pins through 50 Ohm, and the bias block at the default code
 BIAS_FIXTURE = "\n".join(

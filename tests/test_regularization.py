@@ -80,7 +80,7 @@ def test_general_form_at_zero_mu_is_equation_14(lam):
     (2.0, 2 * np.sqrt(2) * (1 - 1e-9)),    # just complex
     (2.0, 5.0),                            # real roots
     (0.01, 10.0),                          # widely split real roots
-    (0.1 / 3, 1.1 / 3),                    # default code, g = 0.1, h = 1, beta = 2
+    (0.1 / 3, 1.1 / 3),                    # g = 0.1, h = 1, beta = 2
 ])
 def test_general_form_against_fourier_transform(lam, mu):
     for x in (0.0, 0.3, 1.0, 2.5, 7.0):

@@ -11,4 +11,4 @@ Result: 1.288 at DG = 3 with DH = 0 and 1.533 at DG = 0 with DH = 3. The outputs
 
 Analysis: the pair already runs in its exponential region (outputs near 6% of Iu), so a larger balance adds only its
 last few percent, and the edge ratio is the network's own contrast at g = 0.2 and h = 0.7 raised to the PMOS slope
-factor. Reaching 1.3 at this code needs another code table or a steeper output law, which changes the plan.
+factor. Reaching 1.3 at this code needs another code table or a steeper output law, which means a new code table.

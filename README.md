@@ -46,7 +46,7 @@ sky130_fd_sc_hd cells, and the measurement scripts and the model are Python with
 | IOUT | analog out | selected pixel's current, sunk from the pin, 0.3 to 1.2 V |
 | PD | in | power-down, high = off |
 | CLK, RST_N | in | scan clock (10 kHz for 100 us per pixel), asynchronous reset |
-| DG[1:0], DH[1:0] | in | cone and HC diffusivity codes, g = 0.05 to 0.2 and h = 0.7 to 1.2 (default DG = 1, DH = 2) |
+| DG[1:0], DH[1:0] | in | cone and HC diffusivity codes, g = 0.02, 0.06, 0.10, 0.14 and h = 1.1, 1.2, 1.3, 1.4 (default DG = 2, DH = 2) |
 | FRAME | out | high while pixel 0 is read |
 
 ## Layout
@@ -137,22 +137,26 @@ Other figures of the same run, each at tt, ss and ff:
 
 ## How to run
 
-The project needs ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout with its Python module,
-OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, scipy and pytest (and matplotlib for
-the datasheet's curves, which CI does not draw), the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's
-sign-off tool.
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`.
+The project needs ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the
+project's sign-off tool. The Python packages that the project imports (numpy, scipy, matplotlib, pytest and the
+KLayout module) are installed by `make` itself, at the versions pinned in `requirements.txt`, into the `python3` on
+the path, which every target and every bench script uses. Only a `signoff run` whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+On a fresh machine, `make` and then `make test` do all the set-up.
 
 | Command | What it does |
 |---|---|
-| `make` | builds everything (scanner netlist, bench clocks, array layout) and runs `signoff run` on each configuration in `signoff/` |
-| `make test` | builds, runs the measurement tests and the scanner's Icarus testbenches on the RTL, then runs signoff on each configuration and prints `signoff/pending`; CI (`.ci/run`) calls this |
+| `make` | installs the pinned Python packages, checks the tools, builds everything and runs `signoff run` on each configuration in `signoff/`, side by side, printing each log and `signoff/pending` |
+| `make test` | builds, runs the unit tests (`make unit`), then signs off as `make` does; CI (`.ci/run`) calls this |
+| `make build` | installs the Python packages, checks the tools, and builds the scanner netlist, the bench clocks and the layouts of the array, bias and readout into `build/` |
+| `make unit` | runs the measurement, model and table tests with pytest and the scanner's Icarus testbenches on the RTL |
 | `make logic` | runs the scanner's model testbench and reset test in Icarus on the RTL and on the gate netlist, as the `logic` bench does (logs in `build/logic/`) |
 | `make flow` | takes the scanner through the stock OpenROAD flow into `build/flow/` and prints its slack and violations, as the `flow` bench does |
-| `make records` | draws the model's long records (edge ratio from 20 pA to 200 nA, all 16 codes through the edge and flat stimuli, the spatial response and fitted lambda at each code) into `doc/records/`, from the model parameters of the last `make signoff` run (`SIGNOFF_RUN=` names another run's folder) |
+| `make records` | draws the model's long records (edge ratio from 20 pA to 200 nA, all 16 codes through the edge and flat stimuli, the spatial response and fitted lambda at each code) into `doc/records/`, from the model parameters of the last `make` run (`SIGNOFF_RUN=` names another run's folder); it stops with a message when there is no such run |
 | `make datasheet` | runs `make records`, draws the datasheet's curves and writes its generated tables from the same run |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI (see `doc/crossings.rst`) |
-| `make doc/array_layout.png` | draws the picture of the array layout |
+| `make doc/array_layout.png` (`bias`, `readout`) | draws the picture of a block's layout |
 
 While designing, one bench at one corner is run with `signoff sim signoff/newlume.toml BENCH --corner tt_1v80_27c`.
