@@ -1,10 +1,9 @@
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
 from newlume_array import (CONTACT_GAP, CUT, DIFF_SPACE, ENDCAP, IMPLANT, LAYERS, POLY_SPACE, REACH, SOURCE, TAP,
-                           TAP_GAP, cut_row, nm, stack, tap_strip, via)
+                           TAP_GAP, cut_row, nm, stack, tap_strip, via, write_gds)
 
 # DEVICE SIZES
 # W and L in um as in cells/bias.spice, and the number of devices where a line stands for more than one
@@ -549,10 +548,6 @@ def bias(layout):
     return top
 
 
+
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    bias(layout)
-    target = Path(sys.argv[1])
-    target.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(target))
+    write_gds(bias, sys.argv[1])

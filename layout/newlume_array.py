@@ -381,10 +381,16 @@ def array(layout):
     return top
 
 
-if __name__ == "__main__":
+
+def write_gds(build, target):
+    """Draws one block with build(layout) and writes it to the GDS file target."""
     layout = db.Layout()
     layout.dbu = 0.001
-    array(layout)
-    target = Path(sys.argv[1])
+    build(layout)
+    target = Path(target)
     target.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(target))
+
+
+if __name__ == "__main__":
+    write_gds(array, sys.argv[1])

@@ -1,10 +1,9 @@
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
 from newlume_array import (CONTACT_GAP, CUT, CUT_PITCH, DIFF_SPACE, ENDCAP, IMPLANT, LAYERS, PITCH, REACH, SOURCE, TAP,
-                           TAP_GAP, center, cut_row, nm, stack, tap_strip, via)
+                           TAP_GAP, center, cut_row, nm, stack, tap_strip, via, write_gds)
 
 LAYERS = {**LAYERS, "via2": (69, 44), "met3": (70, 20), "met3_label": (70, 5)}
 PIXELS = 16
@@ -382,10 +381,6 @@ def readout(layout):
     return top
 
 
+
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    readout(layout)
-    target = Path(sys.argv[1])
-    target.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(target))
+    write_gds(readout, sys.argv[1])
