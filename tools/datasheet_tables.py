@@ -72,6 +72,60 @@ def code_table(records, codes_csv):
     return listed, swept
 
 
+DRAWN = ("newlume_array", "newlume_bias", "newlume_readout")
+SETTLING_LEVELS = ("0p05", "0p10", "0p24", "0p50", "1p00")
+
+
+def drawn_tables(run):
+    """Results table of each drawn block's own configuration, from the run folders beside the macro's."""
+    tables = []
+    for name in DRAWN:
+        done = subprocess.run([sys.executable, str(ROOT / "tools/results_table.py"), str(ROOT / f"signoff/{name}.toml"),
+                               str(Path(run).parent / name / "spec/values.csv"), "--rst",
+                               "--pending", str(ROOT / "signoff/pending")], capture_output=True, text=True)
+        if done.returncode != 0:
+            raise TableError(f"results table of {name}: {done.stderr.strip()}")
+        tables.append(done.stdout.rstrip())
+    return "\n\n".join(tables)
+
+
+def figures_of(log):
+    """The 'name = number' lines that a bench printed into its log."""
+    figures = {}
+    for line in Path(log).read_text().splitlines():
+        match = re.fullmatch(r"\s*(\w+) = ([-+0-9.eE]+)\s*", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def settling_table(run):
+    """Settling of the drawn readout after a select edge against the new slot's current, each slot after one at
+    0.36 nA, at every corner."""
+    columns = {}
+    for corner in CORNERS:
+        log = Path(run).parent / "newlume_readout" / "spec" / "readout" / corner / "run.log"
+        try:
+            figures = figures_of(log)
+            columns[corner] = [figures[f"settle_{level}_us"] for level in SETTLING_LEVELS]
+        except (OSError, KeyError) as error:
+            raise TableError(f"no readout settling figures at {corner}: {error}") from None
+    rows = [[level.replace("p", ".")] + [f"{columns[corner][index]:.1f}" for corner in CORNERS]
+            for index, level in enumerate(SETTLING_LEVELS)]
+    return list_table(["Slot current (nA)", *CORNERS], rows)
+
+
+def area_table(run):
+    rows = []
+    for name, cell in zip(DRAWN, ("newlume_array", "bias", "readout")):
+        try:
+            figures = json.loads((Path(run).parent / name / "report.json").read_text())["figures"]
+            rows.append([cell, f"{figures[f'{cell}.area_um2']:.1f}"])
+        except (OSError, ValueError, KeyError) as error:
+            raise TableError(f"no area of {cell}: {error}") from None
+    return list_table(["Block", "Area (um2)"], rows)
+
+
 def replace_block(text, name, body, source):
     pattern = re.compile(rf"(\.\. begin generated: {name}\n)(.*?)(\.\. end generated: {name}\n)", re.S)
     if not pattern.search(text):
@@ -82,7 +136,8 @@ def replace_block(text, name, body, source):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="folder of the signoff run of signoff/newlume.toml")
+    parser.add_argument("run", help="folder of the signoff run of signoff/newlume.toml, with the drawn blocks' runs "
+                        "beside it")
     parser.add_argument("records", help="folder of the model records")
     parser.add_argument("datasheet")
     parser.add_argument("--run-name", required=True, help="words that name the run")
@@ -102,6 +157,9 @@ def main(argv=None):
         text = replace_block(text, "model", model_table(records), options.run_name)
         text = replace_block(text, "codes", listed, options.run_name)
         text = replace_block(text, "code sweep", swept, f"the model records at tt ({options.run_name})")
+        text = replace_block(text, "drawn blocks", drawn_tables(options.run), options.run_name)
+        text = replace_block(text, "readout settling", settling_table(options.run), options.run_name)
+        text = replace_block(text, "area", area_table(options.run), options.run_name)
         Path(options.datasheet).write_text(text)
     except (TableError, OSError, KeyError) as error:
         print(f"datasheet_tables: {error}", file=sys.stderr)
