@@ -161,7 +161,7 @@ Readout and scanner
   SEL[1]. Yosys then writes ``assign sel[1] = frame``, ``tools/spice_ports.py`` stops on a port without a cell, and
   ``make scanner`` fails. The planted FRAME fault therefore registers the decode, which gives FRAME a flop of its own.
   A Yosys ``insbuf`` pass buffers such ports, but it also adds two buffers to the present netlist, so it is not used.
-- **Readout settling of 58 to 67 us (met in use, open as written).** A 0.36 to 0.24 nA step settled to 5% in 58 to
+- **Readout settling of 58 to 67 us (closed with the drawn readout).** A 0.36 to 0.24 nA step settled to 5% in 58 to
   67 us against the 40 us budget line, and the pin settled 42 to 49 us after the select edge of pixel 8 in the
   scan bench. The bus carries 64 fF of wire and about 90 fF of gate from the 16 um2 mirror pair, and at a fraction
   of a nanoampere its time constant is C n U / I. Three changes were tried:
@@ -177,7 +177,10 @@ Readout and scanner
   The second is kept, since it costs 0.15 uA of active current (1.46 uA at tt) and no readout accuracy. The budget
   line as written (a 0.24 nA output on the bus) stays open: the readout bench alone still takes about 62 us for its
   0.24 nA step, which is no longer an output level of the default code, and the third attempt shows that the bus
-  cannot meet it at that current without giving up the readout row.
+  cannot meet it at that current without giving up the readout row. With VCAS from the new replica the mirror
+  could shrink to W=0.8 L=6 within the readout row (below), and the drawn bus carries 32.6 fF, so the readout bench
+  on the extracted readout now settles a 0.24 nA slot after a 0.36 nA one in 31.7, 29.3 and 35.0 us (tt, ss, ff,
+  CI run of revision dee452f), and the budget line is met.
 
 - **A slot after a dim one ended 7.2% off at ff.** With the bias block's VCAS and the L=20 mirror, a 0.36 nA slot
   after a 0.05 nA one settled in 99.8 us. The mirror's mismatch is a gain common to every pixel and cancels in

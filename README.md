@@ -28,8 +28,8 @@ sky130_fd_sc_hd cells, and the measurement scripts and the model are Python with
 | pixel | `cells/pixel.spice` | cone conveyor, HC leak, feedback mirror (beta = 2), PMOS output pair with its Iu tail, 330 fF cone capacitor, clamp, hold switch to the clamp level |
 | cone network | `cells/cone_network.spice` | 15 NMOS diffusors between neighbouring cone nodes, gate VG |
 | HC network | `cells/hc_network.spice` | 15 NMOS diffusors between neighbouring HC nodes, gate VH |
-| bias | `cells/bias.spice` | beta multiplier on res_high_po, PD-gated start-up, power-down switches, translinear replicas, DG and DH decode, clamp-level follower, VG pre-charge, hold timer |
-| readout | `cells/readout.spice` | 16 steering pairs, dump-line diode, 1:1 low-voltage cascode NMOS mirror to IOUT |
+| bias | `cells/bias.spice`, `layout/bias.py` | beta multiplier on res_high_po, PD-gated start-up, power-down switches, translinear replicas, DG and DH decode, clamp-level follower, VG pre-charge, hold timer, VCAS from a copy of the readout cascode; drawn, and simulated from its extraction in every bench |
+| readout | `cells/readout.spice`, `layout/readout.py` | 16 steering pairs, dump-line diode, 1:1 low-voltage cascode NMOS mirror to IOUT; drawn and signed off on its extraction in its own configuration, simulated from its netlist in the macro's benches, which read each output at its steering pair |
 | scanner | `rtl/scanner.sv` | 4-bit counter, one-hot select, frame strobe, one blank frame after power-down |
 | array | `cells/newlume_array.spice`, `layout/newlume_array.py` | the 16 pixels and both networks; drawn by a klayout.db script with a dummy pixel at each end, and simulated from its extraction in every bench |
 | macro | `cells/newlume.spice` | the top level that joins the array, bias, readout and scanner, included by the benches |
@@ -54,86 +54,105 @@ sky130_fd_sc_hd cells, and the measurement scripts and the model are Python with
 The 16-pixel array (pixels and both diffusor networks) is drawn by `layout/newlume_array.py`, a klayout.db script,
 with a dummy pixel at each end, every cone and HC diffusor in one orientation, the mirror copies stacked beside their
 input and the H-side pair device over the C-side chain. It is 237.4 um by 41.2 um (9778.5 um2, reported only) at a
-pixel pitch of 12.9 um. The scanner is routed as a block of its own by the OpenROAD flow (60 um by 60 um,
-`doc/scanner_layout.png`). The bias and readout are not drawn yet.
+pixel pitch of 12.9 um. The bias is drawn by `layout/bias.py` (123.5 um by 136.0 um, 16,792 um2, reported only,
+about three times its area budget because every replica is drawn as its own copy of the pixel device) with the
+beta multiplier's 1:4 pair as a common-centroid row with dummies, the resistor strips side by side between dummy
+strips, and every replica drawn as the pixel device it copies. The readout is drawn by `layout/readout.py` as a
+211 um by 6.9 um strip (1,451.9 um2) whose 16 steering slices sit on the array's pitch, with the mirror and
+cascode pairs between dummy rows. The scanner is routed as a block of its own by the OpenROAD flow (60 um by
+60 um, `doc/scanner_layout.png`). The whole macro is not assembled yet.
 
 ![array layout](doc/array_layout.png)
 
+![bias layout](doc/bias_layout.png)
+
 ## Results
 
-Every figure below is from one run: the CI job of revision e482355 (`.ci/run` in a fresh clone with an empty HOME and
-an unwritable copy of the shared folder beside it, which calls `make test` and so `signoff run` on
-`signoff/newlume.toml` and `signoff/newlume_array.toml`; 8 min 4 s on 8 cores). The tables were written from that
-run's `spec/values.csv` by `tools/results_table.py`, and the datasheet's tables, records and curves come from the
-same run. The macro ends SIGNOFF OPEN, with everything that fails listed in `signoff/pending`, and the drawn array
-ends SIGNOFF PASS (zero DRC errors in KLayout and Magic, an LVS match, and its edge row on the extraction).
+Every figure below is from one run: the CI job of revision dee452f (`.ci/run` in a fresh clone with an empty HOME and
+an unwritable copy of the shared folder beside it, which calls `make test` and so `signoff run` on the four
+configurations in `signoff/`, side by side; 28 min 38 s on 8 cores). The tables were written from that run's
+`spec/values.csv` files by `tools/results_table.py`, and the datasheet's tables, records and curves come from the
+same run. The macro's configuration ends SIGNOFF OPEN, with everything that fails listed in `signoff/pending`, and
+the drawn array, bias and readout each end SIGNOFF PASS (zero DRC errors in KLayout and Magic, an LVS match, and
+their row on the block's extraction).
 
-The source column says what each figure is simulated on. "extracted" is the whole macro with the array from its
-extraction (Magic, capacitance only) and the bias, readout and scanner from their netlists, which signoff labels
-"on the schematic"; "schematic" is one block alone; "model" is the node-equation model against the transistors'
-edge deck; "logic" is the scanner in Icarus and in the OpenROAD flow. The scanner is simulated as synthesised
-sky130_fd_sc_hd cells in the macro benches. The fixed-pattern row is 20 fixed-seed mismatch samples at tt.
+The source column says what each figure is simulated on. "extracted" is the whole macro with the array and the
+bias from their extractions (Magic, capacitance only) and the readout and scanner from their netlists, which
+signoff labels "on the schematic"; "bias extracted" is the bias alone from its extraction; "schematic" is the
+readout alone or one pixel, with the extracted bias; "model" is the node-equation model against the transistors'
+edge deck; "logic" is the scanner in Icarus and in the OpenROAD flow. In a drawn block's own configuration every
+row is on that block's extraction. The scanner is simulated as synthesised sky130_fd_sc_hd cells in the macro
+benches. The fixed-pattern row is 20 fixed-seed mismatch samples at tt. Benches run at the default code, DG = 2 and
+DH = 2.
 
-All four planted faults are caught: the cone diffusor gates tied to the HC line at the macro top fail the edge row;
-the bias replica leg of the default HC code drawn at the width of the DH = 0 leg fails the code row (and moves the
-model's h at that code from 0.96 to 0.69 and its lambda from 0.032 to 0.023, in a `signoff sim` of the model bench
-at tt on a patched copy); FRAME registered one clock late fails the scanner's testbench; and one HC diffusor drawn
-with its gate on the cone line fails LVS of the array.
+All six planted faults are caught: the cone diffusor gates tied to the HC line at the macro top fail the edge row;
+the bias replica leg of the default HC code sized at the width of the DH = 0 leg, in the schematic and the drawing,
+fails the code row (and moves the model's h at that code); FRAME registered one clock late fails the scanner's
+testbench; one HC diffusor of the array drawn with its gate on the cone line, the bias resistor string's jumper
+drawn at the wrong end, and the OUT lines of pixels 7 and 8 crossed at the readout each fail LVS of their block.
 
 | Row | Limit | Unit | Source | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | Status |
 |---|---|---|---|---|---|---|---|
-| Edge contrast ratio, bright-side over dim-side edge pixel, 2:1 step at 2 nA mean | at least 1.3 |  | extracted | 1.402 | 1.388 | 1.394 | met |
-| Difference of the outputs four pixels from a 0.4 to 4 nA step and from the row ends | at most 15 | % | extracted | 5.215 | 5.572 | 4.958 | met |
-| Variation of the edge contrast ratio over means of 200 pA, 2 nA and 20 nA | at most 20 | % | extracted | 1.983 | 2.141 | 5.482 | met |
-| Variation of the edge contrast ratio over means from 100 pA to 50 nA | at most 20 | % | extracted | 2.205 | 2.224 | 7.494 | met (stretch) |
-| Fixed-pattern noise, rms over the row as a share of its mean, uniform 1 nA, no trim | at most 10 | % | extracted | worst 5.962 of 20 |  |  | met |
-| Fixed-pattern noise, stretch | at most 5 | % | extracted | worst 5.962 of 20 |  |  | missed (stretch) |
-| Power-down release until every pixel output is within 5% of its final value, 200 pA | at most 500 | us | extracted | 372.1 | 372 | 314 | met |
-| Supply current in power-down, dark | at most 100 | nA | extracted | 0.8847 | 0.6826 | 2.425 | met |
-| Supply current, active, 20 nA mean | at most 10 | uA | extracted | 1.462 |  |  | met |
-| Whole macro woken from power-down and scanned: edge contrast ratio read at the output pin, 2:1 step at 2 nA mean | at least 1.3 |  | extracted | 1.397 |  |  | met |
-| Scanned frame at 2 nA, 100 us per pixel: largest error of the pin current against each pixel's own output | at most 5 | % | extracted | 0.1844 | 0.2334 | 0.2038 | met |
-| Stability of the cone, horizontal-cell and mirror loop: overshoot of V(C) of pixel 8 after a 20% uniform light step at 2 nA | at most 25 | % | extracted | 17.33 | 20.93 | 14.81 | met |
-| Start-up of the self-biased current reference after a 1 ms supply ramp and after power-down release | at most 100 | us | schematic | 2.986 | 4.294 | 2.316 | met |
-| Model against transistors, edge contrast ratio, same corner | at most 10 | % | model | 1.49 | 2.953 | 0.8347 | met |
+| Edge contrast ratio, bright-side over dim-side edge pixel, 2:1 step at 2 nA mean | at least 1.3 |  | extracted | 1.476 | 1.454 | 1.468 | met |
+| Difference of the outputs four pixels from a 0.4 to 4 nA step and from the row ends | at most 15 | % | extracted | 10.11 | 10.48 | 9.384 | met |
+| Variation of the edge contrast ratio over means of 200 pA, 2 nA and 20 nA | at most 20 | % | extracted | 0.808 | 0.935 | 5.134 | met |
+| Variation of the edge contrast ratio over means from 100 pA to 50 nA | at most 20 | % | extracted | 2.074 | 1.531 | 7.976 | met (stretch) |
+| Fixed-pattern noise, rms over the row as a share of its mean, uniform 1 nA, no trim | at most 10 | % | extracted | worst 6.084 of 20 |  |  | met |
+| Fixed-pattern noise, stretch | at most 5 | % | extracted | worst 6.084 of 20 |  |  | missed (stretch) |
+| Power-down release until every pixel output is within 5% of its final value, 200 pA | at most 500 | us | extracted | 493 | 458.4 | 408.7 | met |
+| Supply current in power-down, dark | at most 100 | nA | extracted | 0.8857 | 0.6833 | 2.426 | met |
+| Supply current, active, 20 nA mean | at most 10 | uA | extracted | 1.43 |  |  | met |
+| Whole macro woken from power-down and scanned: edge contrast ratio read at the output pin, 2:1 step at 2 nA mean | at least 1.3 |  | extracted | 1.474 |  |  | met |
+| Scanned frame at 2 nA, 100 us per pixel: largest error of the pin current against each pixel's own output | at most 5 | % | extracted | 0.1785 | 0.05778 | 0.2335 | met |
+| Stability of the cone, horizontal-cell and mirror loop: overshoot of V(C) of pixel 8 after a 20% uniform light step at 2 nA | at most 25 | % | extracted | 17.66 | 21.17 | 15.16 | met |
+| Start-up of the self-biased current reference after a 1 ms supply ramp and after power-down release | at most 100 | us | bias extracted | 3.428 | 4.92 | 2.632 | met |
+| Model against transistors, edge contrast ratio, same corner | at most 10 | % | model | 2.001 | 0.2085 | 4.669 | met |
 | Scanner self-checking bench failures | at most 0 |  | logic | 0 |  |  | met |
 | Scanner outputs unknown after reset | at most 0 |  | logic | 0 |  |  | met |
 | Scanner worst setup slack, slow and fast corners | at least 0 | ns | logic | 6.8 |  |  | met |
 | Scanner worst hold slack, slow and fast corners | at least 0 | ns | logic | 0.2816 |  |  | met |
 | Scanner routing, DRC and antenna violations | at most 0 |  | logic | 0 |  |  | met |
-| Largest error of g over the four DG codes and of h over the four DH codes against their listed values | at most 10 | % | schematic | 4.184 | 6.499 | 5.014 | met |
+| Largest error of g over the four DG codes and of h over the four DH codes against their listed values | at most 10 | % | bias extracted | 0.7067 | 3.271 | 5.254 | met |
 | Phase margin of the cone, horizontal-cell and mirror loop of one pixel at 133 pA | at least 60 | deg | schematic | 102.1 | 101.6 | 102.4 | met |
-| Recovery of pixel 8 to 5% of its output within one scan slot after a 1 ms dark bar, at 2 nA and at 200 pA | at most 100 | us | extracted | 762.2 | 729.7 | 671.3 | pending |
-| Readout alone: pin current against the selected pixel's current at 0.05 and 1 nA, settled | at most 1 | % | schematic | 0.4335 | 0.3829 | 0.534 | met |
-| Clamp current of a pixel at 133 pA as a share of its conveyor current, settled | at most 1 | % | schematic | 0.01454 | 0.0003496 | 0.7612 | met |
-| V(H) - V(C) of the dim edge pixel 7, settled after wake-up at 200 pA, in thermal voltages | at least 4 | UT | extracted | 4.402 | 4.198 | 4.749 | met |
+| Recovery of pixel 8 to 5% of its output within one scan slot after a 1 ms dark bar, at 2 nA and at 200 pA | at most 100 | us | extracted | 875.8 | 836.3 | 776.9 | pending |
+| Readout alone: pin current against the selected pixel's current at 0.05 and 1 nA, settled | at most 1 | % | schematic | 0.357 | 0.1699 | 0.2361 | met |
+| Clamp current of a pixel at 133 pA as a share of its conveyor current, settled | at most 1 | % | schematic | 0.01455 | 0.0003502 | 0.7618 | met |
+| V(H) - V(C) of the dim edge pixel 7, settled after wake-up at 200 pA, in thermal voltages | at least 4 | UT | extracted | 4.408 | 4.205 | 4.772 | met |
 | Lowest cone node voltage in power-down with 20 nA on every pixel | at least -0.1 | V | extracted | -0.003297 | -0.00384 | -0.003135 | met |
-| Edge ratio of a 2:1 step at 2 nA, DG = 0 and DH = 3 | at least 1.3 |  | extracted | 1.505 |  |  | met |
-| Edge ratio of a 2:1 step at 2 nA, DG = 3 and DH = 0 | at least 1.3 |  | extracted | 1.275 |  |  | pending |
-| Flat difference of a 0.4 to 4 nA step, DG = 0 and DH = 3 | at most 15 | % | extracted | 7.766 |  |  | met |
-| Flat difference of a 0.4 to 4 nA step, DG = 3 and DH = 0 | at most 15 | % | extracted | 3.08 |  |  | met |
+| Edge ratio of a 2:1 step at 2 nA at the default code, extracted array, with the margin that the code table keeps over the other codes | at least 1.45 |  | extracted | 1.476 | 1.454 | 1.468 | met |
+| Edge ratio of a 2:1 step at 2 nA, DG = 0 and DH = 3 | at least 1.3 |  | extracted | 1.619 | 1.59 | 1.607 | met |
+| Edge ratio of a 2:1 step at 2 nA, DG = 3 and DH = 0, the code with the lowest edge ratio | at least 1.3 |  | extracted | 1.4 | 1.384 | 1.393 | met |
+| Flat difference of a 0.4 to 4 nA step, DG = 0 and DH = 3, the code with the largest flat difference | at most 15 | % | extracted | 11.99 | 12.28 | 11.16 | met |
+| Flat difference of a 0.4 to 4 nA step, DG = 3 and DH = 0 | at most 15 | % | extracted | 6.829 | 7.256 | 6.367 | met |
 
-The drawn array alone, with the bias schematic, bench photodiodes and a diode load on each output:
+The drawn blocks, each in its own configuration:
 
 | Row | Limit | Unit | Source | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | Status |
 |---|---|---|---|---|---|---|---|
-| Edge contrast ratio of the extracted array, bright-side over dim-side edge pixel, 2:1 step at 2 nA mean | at least 1.3 |  | extracted | 1.401 | 1.387 | 1.393 | met |
+| Edge contrast ratio of the extracted array, bright-side over dim-side edge pixel, 2:1 step at 2 nA mean | at least 1.3 |  | extracted | 1.475 | 1.453 | 1.468 | met |
+| Start-up of the extracted bias block's reference after a 1 ms supply ramp and after power-down release | at most 100 | us | extracted | 3.428 | 4.92 | 2.632 | met |
+| Extracted readout with the bias block, pin at 0.9 V through 10 kOhm, inputs at the outputs of the 2:1 frame at 2 nA in scan order: largest error of the pin current at the end of each 100 us slot against the selected input | at most 5 | % | extracted | 0.0706 | 0.06446 | 0.03026 | met |
 
 Other figures of the same run, each at tt, ss and ff:
 
-- Model (parameters from block simulations at each corner): edge ratio 1.381, 1.347 and 1.405 against 1.402, 1.388
-  and 1.394 on the extracted array; fixed-pattern noise at 1 nA from the kit's mismatch coefficients, worst of 20
-  rows, 5.05, 5.28 and 4.45% (the transistors' fpn bench, worst of 20 at tt, 5.96%); output noise of one pixel,
-  an estimate from .noise over 1 Hz to 10 kHz with the photocurrent's shot noise, 1.38, 1.45 and 1.75 pA rms
-  (0.29, 0.29 and 0.28% of the output).
+- Model (parameters from block simulations at each corner): edge ratio 1.506, 1.457 and 1.537 against 1.476, 1.454
+  and 1.468 on the extracted array; fixed-pattern noise at 1 nA from the kit's mismatch coefficients, worst of 20
+  rows, 5.16, 5.37 and 4.56% (the transistors' fpn bench, worst of 20 at tt, 6.08%); output noise of one pixel,
+  an estimate from .noise over 1 Hz to 10 kHz with the photocurrent's shot noise, 1.42, 1.49 and 1.81 pA rms
+  (0.29, 0.29 and 0.27% of the output).
+- Every one of the 16 codes meets an edge ratio of 1.3 and a flat difference of 15% at every corner in the model's
+  records (lowest edge ratio 1.347 at ss, largest flat difference 10.2% at ff), with lambda from 0.0069 to 0.069.
 - Loop of one pixel at 133 pA, three real poles fitted to the AC loop gain: DC gain 2.03, 2.01 and 2.03; slow pole
   (C) 332, 301 and 336 us; the M and H poles fit as a pair at 35, 33 and 34 us. From the operating point, tau_M is
   35.6, 32.9 and 36.1 us and tau_H 22.6, 21.1 and 22.4 us.
-- Bias lines after PD release, last time more than 2 mV from final: VR 129, 254 and 64 us; VG 154, 289 and 84 us;
-  VU 59, 104 and 41 us; VT 23, 34 and 15 us.
-- Dark bar: peak V(C) of pixel 8 0.82, 0.94 and 0.66 V at 2 nA, and 0.48, 0.50 and 0.43 V at 200 pA.
+- Bias lines after PD release, last time more than 2 mV from final: VR 187, 344 and 94 us; VG 212, 384 and 114 us;
+  VU 75, 118 and 49 us; VT 23, 33 and 15 us. The wake-up row is set by the dim edge pixel 7.
+- Dark bar: peak V(C) of pixel 8 0.83, 0.95 and 0.67 V at 2 nA, and 0.49, 0.51 and 0.44 V at 200 pA.
+- Readout alone, drawn and extracted: a 0.24 nA slot after a 0.36 nA one settles in 31.7, 29.3 and 35.0 us; VCAS
+  0.63, 0.74 and 0.47 V.
 - Scanner's share of the power-down current 0.35, 0.25 and 1.52 nA. Settling of the pin after the select edge of
-  pixel 8: 33.5, 28.6 and 28.6 us. Scanner flow: setup slack 6.80 ns, hold slack 0.28 ns, no violation.
+  pixel 8: 9.1, 7.5 and 8.2 us. Scanner flow: setup slack 6.80 ns, hold slack 0.28 ns, no violation.
+- Area, reported only: array 9,778.5 um2, bias 16,792.3 um2, readout 1,451.9 um2.
 
 ## How to run
 
