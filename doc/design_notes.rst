@@ -104,7 +104,8 @@ Bias
   photocurrent. A clamp that carries 1% of x in normal operation must swing C by ln(170) = 5.1 UT (source-driven) or
   7.2 UT/kappa (gate-driven) before it can take the 1.7x that the feedback of a dark pixel pushes in. Even the
   source-driven case leaves 75 fC to discharge, 110 us at 2 nA and ten times that at 200 pA, so the row is out of
-  reach while the loop and clamp-share rows hold.
+  reach while the loop and clamp-share rows hold. With the present code table and default code the CI run of
+  revision dee452f reads 212 to 280 us at 2 nA and 777 to 876 us at 200 pA.
 
 - **Readout cascode bias from the wrong replica.** VCAS came from a W=2 L=8 m=8 device over a W=40 L=0.5 m=8
   diode, although its comment called it a copy of the W=0.5 L=1 readout cascode. It read 0.793, 0.871 and 0.678 V
