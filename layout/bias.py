@@ -3,7 +3,7 @@ import sys
 import klayout.db as db
 
 from newlume_array import (CONTACT_GAP, CUT, DIFF_SPACE, ENDCAP, IMPLANT, LAYERS, POLY_SPACE, REACH, SOURCE, TAP,
-                           TAP_GAP, cut_row, nm, stack, tap_strip, via, write_gds)
+                           TAP_GAP, cut_row, nm, rect, square, stack, tap_strip, via, write_gds)
 
 # DEVICE SIZES
 # W and L in um as in cells/bias.spice, and the number of devices where a line stands for more than one
@@ -28,7 +28,6 @@ SIZES = {
 }
 RESISTOR = (0.35, 57)  # w and l of each of XR1 to XR4
 
-LAYERS = {**LAYERS, "via2": (69, 44), "met3": (70, 20), "met3_label": (70, 5), "polyres": (66, 13), "rpm": (86, 20)}
 
 # RULES
 # Lengths in nm. Poly resistor heads and margins are those of the kit's own res_high_po generator.
@@ -61,16 +60,6 @@ def halves(name):
 
 
 # DRAWING
-
-
-def rect(cell, layer, x1, y1, x2, y2):
-    box = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-    cell.shapes(cell.layout().layer(*LAYERS[layer])).insert(box)
-    return box
-
-
-def square(cell, layer, x, y, side):
-    return rect(cell, layer, x - side // 2, y - side // 2, x + side // 2, y + side // 2)
 
 
 def via2(cell, x, y):

@@ -3,9 +3,8 @@ import sys
 import klayout.db as db
 
 from newlume_array import (CONTACT_GAP, CUT, CUT_PITCH, DIFF_SPACE, ENDCAP, IMPLANT, LAYERS, PITCH, REACH, SOURCE, TAP,
-                           TAP_GAP, center, cut_row, nm, stack, tap_strip, via, write_gds)
+                           TAP_GAP, center, cut_row, nm, rect, square, stack, tap_strip, via, write_gds)
 
-LAYERS = {**LAYERS, "via2": (69, 44), "met3": (70, 20), "met3_label": (70, 5)}
 PIXELS = 16
 
 # DEVICE SIZES
@@ -62,16 +61,6 @@ HEIGHT = Y_TOP_RAIL + TAP
 
 
 # DRAWING
-
-
-def rect(cell, layer, x1, y1, x2, y2):
-    box = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-    cell.shapes(cell.layout().layer(*LAYERS[layer])).insert(box)
-    return box
-
-
-def square(cell, layer, x, y, side):
-    return rect(cell, layer, x - side // 2, y - side // 2, x + side // 2, y + side // 2)
 
 
 def hline(cell, layer, x1, x2, y):
