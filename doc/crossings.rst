@@ -6,9 +6,10 @@ specification's ranges that the three signed-off corners do not cover. The cross
 ``signoff/crossings/newlume_crossings.toml``, and ``make crossings`` runs every bench below at each of them with
 ``signoff sim`` (about 3 minutes on 8 cores). It is not part of CI.
 
-Every figure here is from one run of ``make crossings`` on 2026-12-20, on the circuits and benches of revision
-e482355 (after the pixel tail current was doubled), with the array simulated from its extraction and the bias,
-readout and scanner from their netlists. Each line was read from ``build/crossings/BENCH.log`` of that run.
+Every figure here is from one run of ``make crossings`` on 2026-12-21, on the circuits and benches of revision
+dee452f (the present code table, default code DG = 2 and DH = 2), with the array and the bias simulated from their
+extractions and the readout and scanner from their netlists. Each line was read from ``build/crossings/BENCH.log``
+of that run.
 
 Corners
 -------
@@ -66,19 +67,19 @@ Results
      - ss low RC
      - ff high RC
    * - ``edge``, ratio (at least 1.3)
-     - 1.385
-     - 1.416
-     - 1.404
-     - 1.400
-     - 1.381
-     - 1.397
+     - 1.451
+     - 1.492
+     - 1.478
+     - 1.474
+     - 1.447
+     - 1.471
    * - ``step``, overshoot % (at most 25)
-     - 20.6
-     - 15.2
+     - 20.9
+     - 15.5
+     - 17.9
      - 17.5
-     - 17.1
-     - 20.3
-     - 15.1
+     - 20.6
+     - 15.4
    * - ``step``, phase margin deg (at least 60)
      - 101.5
      - 102.4
@@ -87,33 +88,33 @@ Results
      - 101.5
      - 102.5
    * - ``step``, clamp share % (at most 1)
-     - 0.0004
+     - 0.00039
      - 0.66
      - 0.013
      - 0.016
-     - 0.0004
+     - 0.00044
      - 0.64
    * - ``step``, fitted slow and fast poles, us
      - 301, 33
      - 331, 34
      - 333, 35
-     - 332, 35
+     - 331, 35
      - 300, 33
      - 339, 34
    * - ``codes``, largest g or h error % (at most 10)
-     - 6.41
-     - 4.40
-     - 4.36
-     - 3.96
-     - 6.35
-     - 4.28
+     - 3.02
+     - 5.04
+     - 0.93
+     - 0.44
+     - 2.83
+     - 4.77
    * - ``startup``, reference start-up us (at most 100)
-     - 4.16
-     - 3.43
-     - 3.11
-     - 2.91
-     - 4.08
-     - 2.53
+     - 4.83
+     - 3.88
+     - 3.52
+     - 3.28
+     - 4.68
+     - 2.87
    * - ``startup``, Iref nA
      - 184
      - 212
@@ -122,28 +123,43 @@ Results
      - 217
      - 194
    * - ``readout``, gain error % (at most 1)
-     - 0.38
-     - 0.53
+     - 0.20
+     - 0.39
+     - 0.30
      - 0.43
-     - 0.43
-     - 0.38
-     - 0.53
+     - 0.25
+     - 0.42
+   * - ``readout``, slot error % (at most 5)
+     - 0.064
+     - 0.038
+     - 0.070
+     - 0.070
+     - 0.065
+     - 0.035
+   * - ``readout``, 0.24 nA slot settling us
+     - 15.6
+     - 22.2
+     - 19.2
+     - 19.2
+     - 15.6
+     - 21.1
    * - ``sleep``, power-down current nA (at most 100)
      - 0.68
      - 1.61
-     - 0.88
-     - 0.88
+     - 0.89
+     - 0.89
      - 0.68
      - 2.43
 
-Every row that these benches hold was met at every crossing, so no crossing became a row of its own. Two figures
-are worth a note.
+Every row of the specification and of the macro's configuration that these benches hold was met at every
+crossing, except the project row ``default_code_edge`` (the default code's edge ratio of at least 1.45, judged at
+the three signed-off corners): at ss with low resistors it reads 1.447, and at ss with typical resistors 1.451.
+The specification's edge row (1.3) holds there with room. This miss is listed in ``signoff/pending`` under the
+crossings configuration. Two more figures are worth a note.
 
-- The edge ratio is lowest at ss with typical or low resistors (1.385 and 1.381), close to the 1.388 of the
-  signed-off ss corner and well above the 1.3 of the specification.
-- The readout bench alone also prints a slot error of 3.3 to 7.2% and a settling time of 89 to 100 us for its own
-  steps between bench currents. These are not rows, and the scanned frame of the whole macro (row ``scan_error``) is
-  within 0.18 to 0.23% at the signed-off corners. The readout's settling budget at 0.24 nA is listed as missed in
-  ``signoff/pending``.
+- The readout is simulated here from its netlist, which carries no wire estimates since the drawn readout became
+  its LVS reference, so its 0.24 nA slot settles faster than on the drawn readout (29.3 to 35.0 us at the
+  signed-off corners).
+- The clamp share is largest at ff with either supply (0.64 to 0.66%), as at the signed-off ff corner.
 
 Not run at the crossings: the wake, bar, scan, active, fpn and sweep benches, which are the longer whole-macro runs.

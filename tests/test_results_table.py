@@ -9,7 +9,7 @@ def table(tmp_path, values):
     (tmp_path / "limits.toml").write_text('[[spec]]\nname = "gain"\nfigure = "ac.gain"\nmin = 2\nabout = "Gain"\n')
     (tmp_path / "config.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n'
                                           '[[spec]]\nname = "noise"\nfigure = "model.noise"\nmax = 5\nunit = "%"\nabout = "Noise"\n')
-    (tmp_path / "pending").write_text("# open\nx:spec:noise  not built\n")
+    (tmp_path / "pending").write_text("# open\nconfig:spec:noise  not built\nother:spec:gain  another configuration's row\n")
     (tmp_path / "values.csv").write_text(values)
     return subprocess.run([sys.executable, str(ROOT / "tools" / "results_table.py"), str(tmp_path / "config.toml"),
                            str(tmp_path / "values.csv"), "--pending", str(tmp_path / "pending")],
