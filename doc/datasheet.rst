@@ -512,9 +512,11 @@ carries a few picoamperes, does not settle within a slot, and reads as dark.
 .. end generated: readout settling
 
 The mismatch of the 1:1 mirror is a gain common to every pixel, which cancels in every ratio. Over 20 fixed-seed
-mismatch samples at tt (``signoff sim signoff/newlume.toml readout --corner tt_1v80_27c --samples 20``, on the
-revision before the default code moved, which does not change the readout) the gain error at 1 nA had a mean of
-+0.49% and a standard deviation of 6.76% (-14.2 to +15.6%), and at 0.05 nA +0.85% and 7.18%.
+mismatch samples at tt (``signoff sim signoff/newlume.toml readout --corner tt_1v80_27c --samples 20`` on the
+circuits of revision dee452f, readout from its netlist) the pin's gain against the selected input at 1 nA was off
+by +0.49% on average with a standard deviation of 6.76% (-14.2 to +15.6%), and at 0.05 nA by +0.85% and 7.18%.
+The frame's slot error follows that gain, up to 16% in the worst sample, so a system that needs absolute
+currents calibrates the gain once.
 
 Model
 -----
