@@ -74,7 +74,9 @@ configurations in `signoff/`, side by side; 28 min 38 s on 8 cores). The tables 
 `spec/values.csv` files by `tools/results_table.py`, and the datasheet's tables, records and curves come from the
 same run. The macro's configuration ends SIGNOFF OPEN, with everything that fails listed in `signoff/pending`, and
 the drawn array, bias and readout each end SIGNOFF PASS (zero DRC errors in KLayout and Magic, an LVS match, and
-their row on the block's extraction).
+their row on the block's extraction). A second run of `.ci/run` in the same way on revision 733bcf2, whose later
+commits changed documents, tests and the form of the layout scripts but not their drawn output, took 29 min 57 s
+and wrote the same `spec/values.csv` in all four configurations.
 
 The source column says what each figure is simulated on. "extracted" is the whole macro with the array and the
 bias from their extractions (Magic, capacitance only) and the readout and scanner from their netlists, which
