@@ -76,17 +76,19 @@ DRAWN = ("newlume_array", "newlume_bias", "newlume_readout")
 SETTLING_LEVELS = ("0p05", "0p10", "0p24", "0p50", "1p00")
 
 
+def results_rst(name, run_folder):
+    """The results table of configuration signoff/NAME.toml from its run folder, as a list-table."""
+    done = subprocess.run([sys.executable, str(ROOT / "tools/results_table.py"), str(ROOT / f"signoff/{name}.toml"),
+                           str(Path(run_folder) / "spec/values.csv"), "--rst",
+                           "--pending", str(ROOT / "signoff/pending")], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise TableError(f"results table of {name}: {done.stderr.strip()}")
+    return done.stdout.rstrip()
+
+
 def drawn_tables(run):
     """Results table of each drawn block's own configuration, from the run folders beside the macro's."""
-    tables = []
-    for name in DRAWN:
-        done = subprocess.run([sys.executable, str(ROOT / "tools/results_table.py"), str(ROOT / f"signoff/{name}.toml"),
-                               str(Path(run).parent / name / "spec/values.csv"), "--rst",
-                               "--pending", str(ROOT / "signoff/pending")], capture_output=True, text=True)
-        if done.returncode != 0:
-            raise TableError(f"results table of {name}: {done.stderr.strip()}")
-        tables.append(done.stdout.rstrip())
-    return "\n\n".join(tables)
+    return "\n\n".join(results_rst(name, Path(run).parent / name) for name in DRAWN)
 
 
 def figures_of(log):
@@ -144,16 +146,10 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         records = model_records(options.run)
-        electrical = subprocess.run([sys.executable, str(ROOT / "tools/results_table.py"),
-                                     str(ROOT / "signoff/newlume.toml"),
-                                     str(Path(options.run) / "spec/values.csv"), "--rst",
-                                     "--pending", str(ROOT / "signoff/pending")],
-                                    capture_output=True, text=True)
-        if electrical.returncode != 0:
-            raise TableError(f"results table: {electrical.stderr.strip()}")
+        electrical = results_rst("newlume", options.run)
         listed, swept = code_table(records, Path(options.records) / "codes_tt_1v80_27c.csv")
         text = Path(options.datasheet).read_text()
-        text = replace_block(text, "electrical", electrical.stdout.rstrip(), options.run_name)
+        text = replace_block(text, "electrical", electrical, options.run_name)
         text = replace_block(text, "model", model_table(records), options.run_name)
         text = replace_block(text, "codes", listed, options.run_name)
         text = replace_block(text, "code sweep", swept, f"the model records at tt ({options.run_name})")

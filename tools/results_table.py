@@ -88,10 +88,10 @@ def main():
 
     values = values_of(options.values)
     drawn = kind_of(options.config) == "analog"
-    name = Path(options.config).stem
+    config_name = Path(options.config).stem
     keys = [line.split()[0].split(":") for line in Path(options.pending).read_text().splitlines()
             if line.strip() and not line.startswith("#")]
-    pending = {key[2] for key in keys if len(key) == 3 and key[0] == name and key[1] == "spec"}
+    pending = {key[2] for key in keys if len(key) == 3 and key[0] == config_name and key[1] == "spec"}
     lines = [["Row", "Limit", "Unit", "Source", *CORNERS, "Status"]]
     for row in rows_of(options.config):
         name = row["name"]
