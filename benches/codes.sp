@@ -19,13 +19,7 @@ Rdh1 dh1in dh1 50
 * DUT
 xdut vr vu vg vh vt vcl vcas hold pd dg0 dg1 dh0 dh1 vdd 0 bias
 
-* REFERENCE SENSE
-* A copy of the reference mirror MP2, its terminals following pbias, vdd and nb1 through ideal buffers
-Esg sg 0 xdut.pbias 0 1
-Ess ss 0 vdd 0 1
-Esd sd 0 xdut.nb1 0 1
-Vsense sense sd 0
-Xsense sense sg ss ss sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.include reference_sense.spice
 
 * CONE PAIR
 * The copies sit at the level V0 of the bias, where a pixel carrying Ia sits, so that
