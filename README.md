@@ -76,7 +76,9 @@ same run. The macro's configuration ends SIGNOFF OPEN, with everything that fail
 the drawn array, bias and readout each end SIGNOFF PASS (zero DRC errors in KLayout and Magic, an LVS match, and
 their row on the block's extraction). A second run of `.ci/run` in the same way on revision 733bcf2, whose later
 commits changed documents, tests and the form of the layout scripts but not their drawn output, took 29 min 57 s
-and wrote the same `spec/values.csv` in all four configurations.
+and wrote the same `spec/values.csv` in all four configurations. A third run on revision f98a15c, after the
+bench decks shared one reference-sense include, wrote the same values again in 32 min 43 s, so the job sits at
+about 30 minutes on 8 cores, set by the scan and active benches on the extracted bias.
 
 The source column says what each figure is simulated on. "extracted" is the whole macro with the array and the
 bias from their extractions (Magic, capacitance only) and the readout and scanner from their netlists, which
