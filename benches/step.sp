@@ -57,7 +57,6 @@ set num_threads=1
 save v(ph8) i(vret) @m.xloop.xcl.msky130_fd_pr__nfet_01v8[id] @m.xloop.xcv.msky130_fd_pr__nfet_01v8[id]
 ac dec 20 1 10meg
 let loop = -i(vret)
-write loop.raw loop
 * node time constants of the loop pixel from its operating point, gate capacitance over node conductance
 let cm = @m.xloop.xmi.msky130_fd_pr__pfet_01v8[cgg] + @m.xloop.xmc1.msky130_fd_pr__pfet_01v8[cgg] + @m.xloop.xmc2.msky130_fd_pr__pfet_01v8[cgg]
 let gm = @m.xloop.xmi.msky130_fd_pr__pfet_01v8[gm]
@@ -67,6 +66,11 @@ let tau_m_op_us = 1e6 * cm / gm
 let tau_h_op_us = 1e6 * ch / gh
 echo "tau_m_op_us = $&tau_m_op_us"
 echo "tau_h_op_us = $&tau_h_op_us"
+let tau_h_over_m = tau_h_op_us / tau_m_op_us
+echo "tau_h_over_m = $&tau_h_over_m"
+* The pole fit divides the cone pole by tau_M, so tau_M goes into the raw file at the sweep's length.
+let tau_m_op_us = tau_m_op_us + 0 * real(loop)
+write loop.raw loop tau_m_op_us
 * The break is closed for the transient, where the loop pixel takes no part.
 alter lbrk 1e-9
 alter cbrk 1e-18

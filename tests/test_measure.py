@@ -228,3 +228,11 @@ def test_loop_poles_refuse_a_wrong_sign_and_a_poor_fit():
     delayed = loop * np.exp(-2j * np.pi * frequency * 200e-6)
     with pytest.raises(measure.MeasureError):
         measure.loop_poles(frequency, delayed)
+
+
+def test_cone_over_mirror_divides_the_slow_pole():
+    assert measure.cone_over_mirror(210e-6, np.full(141, 23.0)) == pytest.approx(210 / 23.0)
+    with pytest.raises(measure.MeasureError):
+        measure.cone_over_mirror(210e-6, np.array([23.0, 24.0]))
+    with pytest.raises(measure.MeasureError):
+        measure.cone_over_mirror(210e-6, np.zeros(3))

@@ -180,6 +180,18 @@ def loop_poles(frequency, loop, top=None):
     return gain, [float(tau) for tau in taus], rms_db
 
 
+def cone_over_mirror(tau_slow, tau_mirror_us):
+    """The fitted cone pole in seconds over the mirror node's time constant in microseconds.
+
+    The mirror's figure may come as a vector over the sweep, since ngspice writes every vector of an AC plot at the
+    sweep's length; it must hold one value.
+    """
+    values = np.unique(np.atleast_1d(np.asarray(tau_mirror_us, dtype=float)))
+    if values.size != 1 or not values[0] > 0:
+        raise MeasureError(f"the mirror's time constant must be one positive value, got {values[:4]}")
+    return float(tau_slow * 1e6 / values[0])
+
+
 # COMMAND LINE
 
 def _windows(text):
@@ -239,6 +251,10 @@ def run(options):
             _emit(f"{options.name}_{label}_us", tau * 1e6)
         _emit(f"{options.name}_ratio_slow_mid", taus[0] / taus[1])
         _emit("pole_fit_db", rms_db)
+        # the deck may store the mirror node's time constant from its operating point beside the loop gain
+        mirror = f"{options.name}_m_op_us"
+        if mirror in plot:
+            _emit(f"{options.name}_c_over_m", cone_over_mirror(taus[0], np.real(plot[mirror])))
         return
     time = signal(plot, "time")
     names = [name for name in options.signals.split(",") if name]
