@@ -8,17 +8,17 @@ import klayout.db as db
 SIZES = {
     "XCV": (1, 8),
     "XLK": (1, 8),
-    "XMI": (4, 2),
-    "XMC1": (4, 2),
-    "XMC2": (4, 2),
+    "XMI": (4, 1.32),
+    "XMC1": (4, 1.32),
+    "XMC2": (4, 1.32),
     "XTL": (4, 10),
     "XPC1": (0.42, 20),
     "XPC2": (0.42, 20),
     "XPC3": (0.42, 20),
     "XPC4": (0.42, 20),
-    "XPH": (12, 1),
+    "XPH": (12, 0.55),
     "XCL": (0.42, 8),
-    "XCAP": (4, 10),
+    "XCAP": (4, 5.5),
     "XHD": (0.42, 8),
     "XD": (1, 8),  # every cone and HC diffusor
 }
@@ -45,6 +45,7 @@ TAP_GAP = 300  # diffusion to tap
 WELL_GAP = 400  # well edge to tap or p-diffusion, so that the two psdm shapes keep their space
 TAP = 410
 IMPLANT = 150
+LATCHUP = 13500  # p-diffusion to the nearest n-tap, under the 15 um latch-up rule
 PAD = 320  # metal around a via
 BUS_WIDTH = 320
 
@@ -177,7 +178,10 @@ Y_T2 = Y_CONE + DIFFUSOR_WIDTH + CONTACT_GAP + CUT + 250
 Y_WELL = Y_T2 + TAP + WELL_GAP
 Y_PMOS = Y_WELL + WELL_GAP
 Y_MIRROR = {name: Y_PMOS + sum(height(other) + DIFF_SPACE for other in MIRROR[:k]) for k, name in enumerate(MIRROR)}
-Y_NTAP = Y_MIRROR["XMC2"] + height("XMC2") + TAP_GAP
+# The n-tap sits no lower than the latch-up rule allows for the top of XPH, since a short mirror would pull it
+# away from the pair.
+Y_NTAP = max(Y_MIRROR["XMC2"] + height("XMC2") + TAP_GAP,
+             Y_PMOS + height("XPC1") + DIFF_SPACE + height("XPH") - LATCHUP - TAP)
 Y_TL = Y_NTAP + TAP + TAP_GAP
 Y_PH = max(Y_PMOS + height("XPC1"), Y_TL + height("XTL")) + DIFF_SPACE
 WELL_TOP = Y_PH + height("XPH") + WELL_GAP
@@ -265,7 +269,7 @@ def pixel(layout, devices, pads):
 
     # cone node
     cap_bottom, cap_top = pads["XCAP"]
-    rect(cell, "li", cap_bottom.left, cap_bottom.bottom, cap_bottom.left + 230, cap_top.top)
+    rect(cell, "li", cap_bottom.left, cap_bottom.bottom, cap_bottom.left + 230, max(cap_top.top, pads["XCV"][1].top))
     low = put(cell, "li", span(pads["XCV"][1], pads["XHD"][1], pads["XCL"][1], db.Box(cap_bottom.left, pads["XCV"][1].bottom, cap_bottom.left + 230, pads["XCV"][1].top)))
     gate = pads["XCL.gate"]
     rect(cell, "li", gate.left, gate.bottom, gate.right, low.top)
