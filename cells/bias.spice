@@ -123,7 +123,7 @@ XMPC11 vcl pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 p
 XMNB pb nb1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8  $ about 40 nA
 XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPV v1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ bleed, keeps V1 steady over the DH codes
-XMV1 v1 v1 vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=5  $ sets V1 about 0.08 V above V0, so V(H) - V(C) stays above 4 UT at the dim edge pixel
+XMV1 v1 v1 vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=4  $ sets V1 about 0.09 V above V0, so V(H) - V(C) of the dim edge pixel keeps 4 UT over mismatch
 XMPU vu pb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMRU0 vu vu v1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ leak copy, 2.7 nA each
 XMRU1 vu vu v1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
