@@ -7,7 +7,7 @@ XLK m vu h vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  
 
 * feedback mirror, beta = 2
 * The copies drain into fb, which the array joins to c, so that the step bench can open the loop at the cone node.
-XMI m m vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1.32 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 5.3 um2, above the 4.3 um2 floor so that tau_H stays under 0.65 tau_M; wide and short for weak inversion
+XMI m m vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1.32 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 5.3 um2 rather than the 4.3 um2 floor, so that tau_H stays under 0.65 tau_M at ss, and wide and short for weak inversion
 XMC1 fb m vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1.32 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC2 fb m vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1.32 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two unit copies give beta = 2 with independent draws
 
@@ -23,7 +23,7 @@ XPH vss h tail vdd sky130_fd_pr__pfet_01v8 W=12 L=0.55 ad=3.48 as=3.48 pd=24.58 
 XCL c c vcl vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ diode to the VCL line, narrow and long so it leaks under 1% of x in range
 
 * cone capacitance
-XCAP c vdd c vss sky130_fd_pr__nfet_01v8 W=4 L=5.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 170 fF for a cone pole near 215 us, gate on VDD so the channel stays inverted and the capacitance does not follow V(C)
+XCAP c vdd c vss sky130_fd_pr__nfet_01v8 W=4 L=5.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 170 fF, which holds the cone pole under 220 us at ff, gate on VDD so the channel stays inverted and the capacitance does not follow V(C)
 
 * hold
 * The hold line ties C to the clamp level, which the bias grounds in power-down, so a lit photodiode is never
