@@ -16,7 +16,7 @@ XTL tail vt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=
 XPC1 out c pc1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ four in series make one W=0.42 L=80 device, since the kit's models stop at L=20
 XPC2 pc1 c pc2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPC3 pc2 c pc3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPC4 pc3 c tail vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 34 um2 on C, S_H/S_C near 2300 against the offset of V(H) above V(C)
+XPC4 pc3 c tail vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 34 um2 on C, S_H/S_C near 4200 against the offset of V(H) above V(C)
 XPH vss h tail vdd sky130_fd_pr__pfet_01v8 W=12 L=0.55 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 6.6 um2 matching floor so H stays fast, shortened rather than narrowed to raise the balance K
 
 * clamp
