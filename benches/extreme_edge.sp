@@ -22,20 +22,26 @@ RCLK clks clk 50
 * MEASUREMENT
 .control
 set num_threads=1
-save @m.xdut.xro.xsel7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel8.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp8.msky130_fd_pr__nfet_01v8[id]
+foreach k 7 8
+  save @m.xdut.xro.xsel{$k}.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp{$k}.msky130_fd_pr__nfet_01v8[id]
+end
 tran 10u 2m
-let out7 = @m.xdut.xro.xsel7.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp7.msky130_fd_pr__nfet_01v8[id]
-let out8 = @m.xdut.xro.xsel8.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp8.msky130_fd_pr__nfet_01v8[id]
+foreach k 7 8
+  let out{$k} = @m.xdut.xro.xsel{$k}.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp{$k}.msky130_fd_pr__nfet_01v8[id]
+end
 write extreme_edge_g0h3.raw out7 out8
 alterparam cg0 = 1
 alterparam cg1 = 1
 alterparam ch0 = 0
 alterparam ch1 = 0
 reset
-save @m.xdut.xro.xsel7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel8.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp8.msky130_fd_pr__nfet_01v8[id]
+foreach k 7 8
+  save @m.xdut.xro.xsel{$k}.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp{$k}.msky130_fd_pr__nfet_01v8[id]
+end
 tran 10u 2m
-let out7 = @m.xdut.xro.xsel7.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp7.msky130_fd_pr__nfet_01v8[id]
-let out8 = @m.xdut.xro.xsel8.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp8.msky130_fd_pr__nfet_01v8[id]
+foreach k 7 8
+  let out{$k} = @m.xdut.xro.xsel{$k}.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp{$k}.msky130_fd_pr__nfet_01v8[id]
+end
 write extreme_edge_g3h0.raw out7 out8
 .endc
 .end

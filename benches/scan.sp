@@ -23,24 +23,14 @@ RCLK clks clk 50
 * MEASUREMENT
 .control
 set num_threads=1
-save @m.xdut.xro.xsel0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel8.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp8.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel9.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp9.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel10.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp10.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel11.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp11.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel12.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp12.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel13.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp13.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel14.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp14.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel15.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp15.msky130_fd_pr__nfet_01v8[id] i(vpin) v(frame)
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save @m.xdut.xro.xsel{$k}.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp{$k}.msky130_fd_pr__nfet_01v8[id]
+end
+save i(vpin) v(frame)
 tran 1u 3.7m
-let out0 = @m.xdut.xro.xsel0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp0.msky130_fd_pr__nfet_01v8[id]
-let out1 = @m.xdut.xro.xsel1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp1.msky130_fd_pr__nfet_01v8[id]
-let out2 = @m.xdut.xro.xsel2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp2.msky130_fd_pr__nfet_01v8[id]
-let out3 = @m.xdut.xro.xsel3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp3.msky130_fd_pr__nfet_01v8[id]
-let out4 = @m.xdut.xro.xsel4.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp4.msky130_fd_pr__nfet_01v8[id]
-let out5 = @m.xdut.xro.xsel5.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp5.msky130_fd_pr__nfet_01v8[id]
-let out6 = @m.xdut.xro.xsel6.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp6.msky130_fd_pr__nfet_01v8[id]
-let out7 = @m.xdut.xro.xsel7.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp7.msky130_fd_pr__nfet_01v8[id]
-let out8 = @m.xdut.xro.xsel8.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp8.msky130_fd_pr__nfet_01v8[id]
-let out9 = @m.xdut.xro.xsel9.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp9.msky130_fd_pr__nfet_01v8[id]
-let out10 = @m.xdut.xro.xsel10.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp10.msky130_fd_pr__nfet_01v8[id]
-let out11 = @m.xdut.xro.xsel11.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp11.msky130_fd_pr__nfet_01v8[id]
-let out12 = @m.xdut.xro.xsel12.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp12.msky130_fd_pr__nfet_01v8[id]
-let out13 = @m.xdut.xro.xsel13.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp13.msky130_fd_pr__nfet_01v8[id]
-let out14 = @m.xdut.xro.xsel14.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp14.msky130_fd_pr__nfet_01v8[id]
-let out15 = @m.xdut.xro.xsel15.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp15.msky130_fd_pr__nfet_01v8[id]
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let out{$k} = @m.xdut.xro.xsel{$k}.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp{$k}.msky130_fd_pr__nfet_01v8[id]
+end
 let ipin = -i(vpin)
 let frame_v = v(frame)
 write scan.raw out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 ipin frame_v

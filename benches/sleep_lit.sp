@@ -19,7 +19,10 @@ RCLK clks clk 50
 * MEASUREMENT
 .control
 set num_threads=1
-save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(xdut.vcl)
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save v(ph{$k})
+end
+save v(xdut.vcl)
 tran 5u 1m
 let lowest = v(ph0)
 foreach node ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15

@@ -21,10 +21,13 @@ RCLK clks clk 50
 * MEASUREMENT
 .control
 set num_threads=1
-save @m.xdut.xro.xsel7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel8.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp8.msky130_fd_pr__nfet_01v8[id]
+foreach k 7 8
+  save @m.xdut.xro.xsel{$k}.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp{$k}.msky130_fd_pr__nfet_01v8[id]
+end
 tran 10u 13m
-let out7 = @m.xdut.xro.xsel7.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp7.msky130_fd_pr__nfet_01v8[id]
-let out8 = @m.xdut.xro.xsel8.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp8.msky130_fd_pr__nfet_01v8[id]
+foreach k 7 8
+  let out{$k} = @m.xdut.xro.xsel{$k}.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp{$k}.msky130_fd_pr__nfet_01v8[id]
+end
 write sweep_wide.raw out7 out8
 .endc
 .end
