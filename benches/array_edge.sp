@@ -109,14 +109,15 @@ RSEL15 sel15s sel15 50
 * DIGITAL INPUTS
 VPD pds 0 0
 RPD pds pd 50
-* default code DG = 2, DH = 2
-VDG0 dg0s 0 0
+* default code
+.include default_code.spice
+VDG0 dg0s 0 {vdd*cg0}
 RDG0 dg0s dg0 50
-VDG1 dg1s 0 {vdd}
+VDG1 dg1s 0 {vdd*cg1}
 RDG1 dg1s dg1 50
-VDH0 dh0s 0 0
+VDH0 dh0s 0 {vdd*ch0}
 RDH0 dh0s dh0 50
-VDH1 dh1s 0 {vdd}
+VDH1 dh1s 0 {vdd*ch1}
 RDH1 dh1s dh1 50
 
 * MEASUREMENT

@@ -37,9 +37,9 @@ GPH13 ph13 0 lvl 0 {w13*1n}
 GPH14 ph14 0 lvl 0 {w14*1n}
 GPH15 ph15 0 lvl 0 {w15*1n}
 
-* code pins, default DG = 2 and DH = 2
+* code pins at the default code
 * A bench that needs another code sets the parameters cg0 to ch1 after this include.
-.param cg0=0 cg1=1 ch0=0 ch1=1
+.include default_code.spice
 VDG0 dg0s 0 {vdd*cg0}
 RDG0 dg0s dg0 50
 VDG1 dg1s 0 {vdd*cg1}

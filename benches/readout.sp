@@ -10,11 +10,12 @@ Vddro vddro 0 {vdd}  $ readout alone, for its supply current
 * CASCODE BIAS
 * The bias block is not a cell of the readout's own configuration, so its schematic is part of the fixture here.
 .include ../cells/bias.spice
+.include default_code.spice
 Vpd pdin 0 0
-Vdg0 dg0in 0 0
-Vdg1 dg1in 0 {vdd}
-Vdh0 dh0in 0 0
-Vdh1 dh1in 0 {vdd}
+Vdg0 dg0in 0 {vdd*cg0}
+Vdg1 dg1in 0 {vdd*cg1}
+Vdh0 dh0in 0 {vdd*ch0}
+Vdh1 dh1in 0 {vdd*ch1}
 Rpd pdin pd 50
 Rdg0 dg0in dg0 50
 Rdg1 dg1in dg1 50
