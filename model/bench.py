@@ -22,7 +22,6 @@ import spice  # noqa: E402
 
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_MISMATCH = "sky130A/libs.tech/combined/continuous/models_global.spice"
-DEFAULT_DG, DEFAULT_DH = 1, 2
 FPN_SAMPLES, FPN_SEED = 20, 1
 EDGE_WINDOW = (1.8e-3, 2e-3)
 
@@ -99,7 +98,8 @@ def parameters(codes, pixel, temp_c):
     fit = blocks.fit_pixel(pixel, temp_c)
     fields = {key: fit[key] for key in ("beta", "iu", "slope", "balance", "kappa", "eps", "source_slope",
                                         "clamp_scale", "clamp_level")}
-    return model.Parameters(g=g[DEFAULT_DG], h=h[DEFAULT_DH], **fields), g, h, fit
+    dg, dh = blocks.default_code()
+    return model.Parameters(g=g[dg], h=h[dh], **fields), g, h, fit
 
 
 def main():

@@ -1,5 +1,6 @@
 """Block simulations that give the model its parameters, and the fits that read them."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -23,13 +24,53 @@ CLAMP_HEADROOM = 0.15
 SETTLE = 600e-6
 STEP = 40e-6
 AVERAGE = 10e-6
-CODE_PINS = {"dg0": 0, "dg1": 1, "dh0": 0, "dh1": 1}
 
-# Supply, power-down and code pins through 50 Ohm, and the bias block at the default code
-BIAS_FIXTURE = "\n".join(
-    ["Vdd vdd 0 {vdd}", "Vpd pds 0 0", "Rpd pds pd 50"]
-    + [f"V{pin} {pin}s 0 {{vdd*{level}}}\nR{pin} {pin}s {pin} 50" for pin, level in CODE_PINS.items()]
-    + ["XB vr vu vg vh vt vcl vcas hold pd dg0 dg1 dh0 dh1 vdd 0 bias"])
+# DEFAULT CODE
+# The benches' harness includes the same file, so the model and the transistor benches share one code.
+DEFAULT_CODE = Path(__file__).resolve().parent.parent / "benches" / "default_code.spice"
+CODE_PARAMETERS = {"cg0": "dg0", "cg1": "dg1", "ch0": "dh0", "ch1": "dh1"}
+ASSIGNMENT = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+def code_pins(path=DEFAULT_CODE):
+    """Level (0 or 1) of each code pin, dg0 to dh1, from the .param line of the default code's include."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"default code: cannot read {path} ({error.strerror})") from None
+    pins = {}
+    for line in text.splitlines():
+        fields = line.split(None, 1)
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() not in (".param", "+"):
+            raise ValueError(f"default code: {path} holds more than the code's parameters ({line.strip()})")
+        rest = fields[1] if len(fields) > 1 else ""
+        if ASSIGNMENT.sub("", rest).strip():
+            raise ValueError(f"default code: cannot read the assignments in {path} ({line.strip()})")
+        for name, value in ASSIGNMENT.findall(rest):
+            pin = CODE_PARAMETERS.get(name.lower())
+            if pin is None or pin in pins or value not in ("0", "1"):
+                raise ValueError(f"default code: {name}={value} in {path} is not a code bit set once to 0 or 1")
+            pins[pin] = int(value)
+    missing = [name for name, pin in CODE_PARAMETERS.items() if pin not in pins]
+    if missing:
+        raise ValueError(f"default code: {path} does not set {', '.join(missing)}")
+    return {pin: pins[pin] for pin in CODE_PARAMETERS.values()}
+
+
+def default_code(path=DEFAULT_CODE):
+    """DG and DH of the default code, dg0 and dh0 being the low bits."""
+    pins = code_pins(path)
+    return pins["dg0"] + 2 * pins["dg1"], pins["dh0"] + 2 * pins["dh1"]
+
+
+def bias_fixture():
+    """Supply, power-down and code pins through 50 Ohm, and the bias block at the default code."""
+    return "\n".join(
+        ["Vdd vdd 0 {vdd}", "Vpd pds 0 0", "Rpd pds pd 50"]
+        + [f"V{pin} {pin}s 0 {{vdd*{level}}}\nR{pin} {pin}s {pin} 50" for pin, level in code_pins().items()]
+        + ["XB vr vu vg vh vt vcl vcas hold pd dg0 dg1 dh0 dh1 vdd 0 bias"])
 
 
 def grid():
@@ -80,7 +121,7 @@ def pixel_deck():
         measures.append(f'echo "level_{label} = $&level_{label}"')
     body = f"""
 * BIAS AND PIXEL
-{BIAS_FIXTURE}
+{bias_fixture()}
 XPX c fb h out vr vu vt vcl hold vdd 0 pixel
 
 * FORCED NODES
@@ -198,7 +239,7 @@ NOISE_BAND = (1.0, 10e3)   # the output is read once in each 100 us scan slot
 def noise_deck():
     low, high = NOISE_BAND
     return f"""
-{BIAS_FIXTURE}
+{bias_fixture()}
 XPX c c h out vr vu vt vcl hold vdd 0 pixel
 XPD 0 c sky130_fd_pr__photodiode area=400 perim=80
 Iph c 0 dc {NOISE_LIGHT} ac 1

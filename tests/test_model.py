@@ -1,3 +1,4 @@
+import re
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -7,6 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+import bench  # noqa: E402
 import blocks  # noqa: E402
 import newlume_model as model  # noqa: E402
 import spice  # noqa: E402
@@ -164,6 +166,65 @@ def test_truncated_noise_record_fails(tmp_path):
     path.write_bytes(b"Title: noise\nPlotname: Noise Spectral Density Curves\nNo. Variables: 3\n")
     with pytest.raises(Exception):
         blocks.noise_figures(path)
+
+
+# DEFAULT CODE
+
+def harness_parameters():
+    """Parameters of the benches' harness with its includes expanded, the last assignment of each winning."""
+    values = {}
+    for line in spice.inline(ROOT / "benches" / "harness.spice", set()):
+        fields = line.split(None, 1)
+        if len(fields) == 2 and fields[0].lower() in (".param", "+"):
+            values.update((name.lower(), value) for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", fields[1]))
+    return values
+
+
+def test_model_default_code_is_the_harness_code():
+    harness = harness_parameters()
+    pins = blocks.code_pins()
+    assert pins == {"dg0": int(harness["cg0"]), "dg1": int(harness["cg1"]),
+                    "dh0": int(harness["ch0"]), "dh1": int(harness["ch1"])}
+    driven = dict(re.findall(r"^V(\w+) \w+ 0 \{vdd\*(\d)\}$", blocks.bias_fixture(), re.M))
+    assert {pin: int(level) for pin, level in driven.items()} == pins
+
+
+def test_model_row_takes_g_and_h_at_the_default_code():
+    thermal = blocks.thermal_voltage(27)
+    codes = {f"g_code{code}": 0.1 * (code + 1) for code in range(4)}
+    codes.update({f"h_code{code}": 1.0 + code for code in range(4)})
+    params, _, _, _ = bench.parameters(codes, synthetic_grid(thermal), 27)
+    dg, dh = blocks.default_code()
+    assert (params.g, params.h) == (codes[f"g_code{dg}"], codes[f"h_code{dh}"])
+
+
+def test_code_bits_are_low_bit_first(tmp_path):
+    path = tmp_path / "code.spice"
+    path.write_text("* code\n.param cg0=1 cg1=0\n+ ch0 = 1 ch1 = 1\n")
+    assert blocks.default_code(path) == (1, 3)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "* default code\n",
+    ".param cg0=0 cg1=1 ch0=0\n",
+    ".param cg0=0 cg1=2 ch0=0 ch1=1\n",
+    ".param cg0=0 cg1=1 ch0=0 ch1={vdd}\n",
+    ".param cg0=0 cg1=1 ch0=0 ch1=1 cg0=1\n",
+    ".param cg0=0 cg1=1 ch0=0 ch1\n",
+    ".param cg0=0 cg1=1 cg2=0 ch0=0 ch1=1\n",
+    "VDG0 dg0s 0 0\n.param cg0=0 cg1=1 ch0=0 ch1=1\n",
+])
+def test_garbled_default_code_fails(tmp_path, text):
+    path = tmp_path / "code.spice"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        blocks.default_code(path)
+
+
+def test_missing_default_code_fails(tmp_path):
+    with pytest.raises(ValueError):
+        blocks.code_pins(tmp_path / "code.spice")
 
 
 # DECK ASSEMBLY
