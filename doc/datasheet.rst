@@ -86,6 +86,25 @@ Power-down and wake-up
 - The scanner keeps pixel 0 selected with FRAME low for 16 clocks (one blank frame, 1.6 ms at 10 kHz), so the
   first frame is read after the macro has woken.
 
+The wake bench releases PD at 0.2 ms with a 2:1 edge at 200 pA mean. The first table gives, at each corner, the
+wake-up time, the time until every bias line lies inside its band (VR and VU within 0.5 mV of their final values,
+VG, VH and VCL within 5 mV), the headroom of the dim edge pixel's conveyor and each line's error at HOLD release.
+
+.. begin generated: wake-up
+.. end generated: wake-up
+
+The same bench over fixed-seed mismatch samples at tt:
+
+.. begin generated: wake-up over mismatch
+.. end generated: wake-up over mismatch
+
+The pixel loop (cone node, HC node and feedback mirror) of one pixel at 133 pA, the dim edge pixel's level, from the
+step bench: three real poles fitted to the AC loop gain, with the mirror and HC nodes' time constants from the
+operating point.
+
+.. begin generated: loop
+.. end generated: loop
+
 Electrical characteristics
 --------------------------
 

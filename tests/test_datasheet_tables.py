@@ -42,3 +42,67 @@ def test_settling_table_fails_on_a_missing_figure(tmp_path):
 def test_settling_table_fails_without_a_run(tmp_path):
     with pytest.raises(datasheet_tables.TableError):
         datasheet_tables.settling_table(tmp_path / "newlume")
+
+
+def bench_run(tmp_path, bench, lines_by_corner):
+    for corner, lines in lines_by_corner.items():
+        folder = tmp_path / "newlume" / "spec" / bench / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("\n".join(lines) + "\n")
+    return tmp_path / "newlume"
+
+
+def wake_lines(offset):
+    names = ["time_us", "lines_in_band_us", "headroom_ut"] + [f"err_{line}_mv" for line in datasheet_tables.LINE_ERRORS]
+    return [f"{name} = {index + offset}" for index, name in enumerate(names)]
+
+
+def values_csv(run, rows):
+    run.mkdir(parents=True, exist_ok=True)
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},us,schematic" for row, where, value in rows]
+    (run / "spec").mkdir(exist_ok=True)
+    (run / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+
+
+def test_wake_table_takes_spread_of_samples_only(tmp_path):
+    run = bench_run(tmp_path, "wake", {corner: wake_lines(10 * number)
+                                       for number, corner in enumerate(datasheet_tables.CORNERS)})
+    samples = [("wakeup_time_mismatch", f"tt_1v80_27c sample {k}", value) for k, value in enumerate((300, 420, 360))]
+    samples += [("conveyor_headroom_mismatch", f"tt_1v80_27c sample {k}", value) for k, value in enumerate((4.5, 4.3))]
+    values_csv(run, [("wakeup_time", "tt_1v80_27c", 999)] + samples)
+    corners, spread = datasheet_tables.wake_table(run)
+    lines = corners.splitlines()
+    row = lines.index("   * - wake-up, 200 pA (us)")
+    assert lines[row + 1:row + 4] == ["     - 0", "     - 10", "     - 20"]
+    lines = spread.splitlines()
+    row = lines.index("   * - wake-up, 200 pA (us)")
+    assert lines[row + 1:row + 5] == ["     - 3", "     - 300", "     - 420", "     - 60"]
+    row = lines.index("   * - V(H) - V(C) of the dim edge pixel (UT)")
+    assert lines[row + 1:row + 4] == ["     - 2", "     - 4.30", "     - 4.50"]
+
+
+def test_wake_table_fails_without_samples(tmp_path):
+    run = bench_run(tmp_path, "wake", {corner: wake_lines(0) for corner in datasheet_tables.CORNERS})
+    values_csv(run, [("wakeup_time_mismatch", "tt_1v80_27c", 300)])
+    with pytest.raises(datasheet_tables.TableError):
+        datasheet_tables.wake_table(run)
+
+
+def test_wake_table_fails_on_a_missing_line_error(tmp_path):
+    run = bench_run(tmp_path, "wake", {corner: wake_lines(0)[:-1] for corner in datasheet_tables.CORNERS})
+    with pytest.raises(datasheet_tables.TableError):
+        datasheet_tables.wake_table(run)
+
+
+def test_loop_table_keeps_corners_apart(tmp_path):
+    run = bench_run(tmp_path, "step", {corner: [f"{key} = {index + 100 * number}"
+                                                for index, (_, key, _) in enumerate(datasheet_tables.LOOP_FIGURES)]
+                                       for number, corner in enumerate(datasheet_tables.CORNERS)})
+    lines = datasheet_tables.loop_table(run).splitlines()
+    row = lines.index("   * - cone pole, slowest fitted (us)")
+    assert lines[row + 1:row + 4] == ["     - 0", "     - 100", "     - 200"]
+
+
+def test_loop_table_fails_without_a_run(tmp_path):
+    with pytest.raises(datasheet_tables.TableError):
+        datasheet_tables.loop_table(tmp_path / "newlume")

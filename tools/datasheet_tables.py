@@ -2,8 +2,10 @@
 """Writes the generated tables of the datasheet between their markers, from a signoff run and the model records."""
 
 import argparse
+import csv
 import json
 import re
+import statistics
 import subprocess
 import sys
 from pathlib import Path
@@ -117,6 +119,70 @@ def settling_table(run):
     return list_table(["Slot current (nA)", *CORNERS], rows)
 
 
+# Bias lines at HOLD release, and the loop of one pixel at 133 pA
+LINE_ERRORS = ("vr", "vu", "vg", "vh", "vcl")
+LOOP_FIGURES = (("cone pole, slowest fitted (us)", "tau_slow_us", "{:.0f}"),
+                ("mirror node, operating point (us)", "tau_m_op_us", "{:.1f}"),
+                ("HC node, operating point (us)", "tau_h_op_us", "{:.1f}"),
+                ("cone pole over mirror node", "tau_c_over_m", "{:.2f}"),
+                ("HC node over mirror node", "tau_h_over_m", "{:.3f}"),
+                ("phase margin (deg)", "phase_margin_deg", "{:.1f}"),
+                ("overshoot of V(C), 20% step at 2 nA (%)", "overshoot_pct", "{:.1f}"))
+
+
+def bench_figures(run, bench, corner):
+    log = Path(run) / "spec" / bench / corner / "run.log"
+    try:
+        return figures_of(log)
+    except OSError as error:
+        raise TableError(f"no {bench} log at {corner}: {error}") from None
+
+
+def sample_values(values_csv, row):
+    """The values of a row's mismatch samples in a run's spec/values.csv."""
+    with open(values_csv, newline="") as handle:
+        found = [float(record["value"]) for record in csv.DictReader(handle)
+                 if record["row"] == row and " sample" in record["where"]]
+    if len(found) < 2:
+        raise TableError(f"{values_csv} holds {len(found)} mismatch samples of {row}")
+    return found
+
+
+def wake_table(run):
+    """Wake-up at the corners beside its spread over the mismatch samples at tt, and each bias line's error at HOLD
+    release."""
+    corner_rows = []
+    for label, key, form in (("wake-up, 200 pA (us)", "time_us", "{:.0f}"),
+                             ("bias lines in their bands after PD release (us)", "lines_in_band_us", "{:.1f}"),
+                             ("V(H) - V(C) of the dim edge pixel (UT)", "headroom_ut", "{:.2f}"),
+                             *((f"{line.upper()} error at HOLD release (mV)", f"err_{line}_mv", "{:+.2f}")
+                               for line in LINE_ERRORS)):
+        try:
+            corner_rows.append([label] + [form.format(bench_figures(run, "wake", corner)[key]) for corner in CORNERS])
+        except KeyError as error:
+            raise TableError(f"no wake figure {error}") from None
+    corners = list_table(["Quantity", *CORNERS], corner_rows)
+
+    spread_rows = []
+    for label, row, form in (("wake-up, 200 pA (us)", "wakeup_time_mismatch", "{:.0f}"),
+                             ("V(H) - V(C) of the dim edge pixel (UT)", "conveyor_headroom_mismatch", "{:.2f}")):
+        found = sample_values(Path(run) / "spec" / "values.csv", row)
+        spread_rows.append([label, str(len(found)), form.format(min(found)), form.format(max(found)),
+                            form.format(statistics.stdev(found))])
+    spread = list_table(["Quantity, tt_1v80_27c", "Samples", "Smallest", "Largest", "Sigma"], spread_rows)
+    return corners, spread
+
+
+def loop_table(run):
+    rows = []
+    for label, key, form in LOOP_FIGURES:
+        try:
+            rows.append([label] + [form.format(bench_figures(run, "step", corner)[key]) for corner in CORNERS])
+        except KeyError as error:
+            raise TableError(f"no step figure {error}") from None
+    return list_table(["Quantity", *CORNERS], rows)
+
+
 def area_table(run):
     rows = []
     for name, cell in zip(DRAWN, ("newlume_array", "bias", "readout")):
@@ -156,6 +222,10 @@ def main(argv=None):
         text = replace_block(text, "drawn blocks", drawn_tables(options.run), options.run_name)
         text = replace_block(text, "readout settling", settling_table(options.run), options.run_name)
         text = replace_block(text, "area", area_table(options.run), options.run_name)
+        wake_corners, wake_spread = wake_table(options.run)
+        text = replace_block(text, "wake-up", wake_corners, options.run_name)
+        text = replace_block(text, "wake-up over mismatch", wake_spread, options.run_name)
+        text = replace_block(text, "loop", loop_table(options.run), options.run_name)
         Path(options.datasheet).write_text(text)
     except (TableError, OSError, KeyError) as error:
         print(f"datasheet_tables: {error}", file=sys.stderr)

@@ -42,7 +42,8 @@ def cell(records, corner, larger_is_worse):
 # Figures of one block alone: the bias from its extraction, or the readout and one pixel from their netlists
 # with the extracted bias
 BIAS_ALONE = {"codes", "startup"}
-ONE_BLOCK = {"readout", "step.phase_margin_deg", "step.clamp_share_pct"}
+ONE_BLOCK = {"readout", "step.phase_margin_deg", "step.clamp_share_pct", "step.tau_slow_us", "step.tau_c_over_m",
+             "step.tau_h_over_m"}
 
 
 def source(row, drawn=False):
