@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import measure  # noqa: E402
 import rawfile  # noqa: E402
+from blocks import default_code  # noqa: E402
 from records import read_csv  # noqa: E402
 from results_table import CORNERS  # noqa: E402
 
@@ -22,7 +23,7 @@ COLOURS = {"tt_1v80_27c": "tab:blue", "ss_1v62_0c": "tab:orange", "ff_1v98_70c":
 SWEEP = {0.2: (3.8e-3, 4e-3), 2.0: (5.8e-3, 6e-3), 20.0: (7.8e-3, 8e-3)}
 SWEEP_WIDE = {0.1: (4.8e-3, 5e-3), 0.5: (6.8e-3, 7e-3), 2.0: (8.8e-3, 9e-3), 10.0: (10.8e-3, 11e-3),
               50.0: (12.8e-3, 13e-3)}
-WAKE_RELEASE = 1e-3
+WAKE_RELEASE = 0.2e-3
 
 
 def raw(run, bench, corner):
@@ -103,7 +104,7 @@ def wake(run, target):
 def spatial(records, target):
     fig, axis = figure()
     rows = read_csv(Path(records) / "spatial_tt_1v80_27c.csv")
-    for dg, dh in ((0, 3), (1, 2), (3, 0), (3, 3)):
+    for dg, dh in dict.fromkeys(((0, 3), default_code(), (3, 0), (3, 3))):
         chosen = [row for row in rows if int(row["dg"]) == dg and int(row["dh"]) == dh]
         axis.plot([int(row["pixel"]) for row in chosen], [float(row["out"]) for row in chosen], marker="o",
                   markersize=3, label=f"DG={dg} DH={dh}")
