@@ -1,6 +1,7 @@
 * wake-up from power-down release, 2:1 step at 200 pA mean
 * SUPPLIES
 VSUP vdd 0 {vdd}
+VHALF half 0 {vdd/2}
 
 * DUT
 .include harness.spice
@@ -11,8 +12,8 @@ VLVL lvl 0 0.2
 .param w8=1.3333 w9=1.3333 w10=1.3333 w11=1.3333 w12=1.3333 w13=1.3333 w14=1.3333 w15=1.3333
 
 * DIGITAL INPUTS
-* power-down released at 1 ms
-VPD pds 0 PWL(0 {vdd} 1m {vdd} 1.000005m 0)
+* power-down released at 0.2 ms
+VPD pds 0 PWL(0 {vdd} 0.2m {vdd} 0.200005m 0)
 RPD pds pd 50
 VRST rsts 0 PWL(0 0 5u 0 5.005u {vdd})
 RRST rsts rst_n 50
@@ -25,45 +26,55 @@ BUT ut 0 V = 8.617333e-5*(temper + 273.15)
 * MEASUREMENT
 .control
 set num_threads=1
-save @m.xdut.xro.xsel0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel8.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp8.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel9.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp9.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel10.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp10.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel11.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp11.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel12.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp12.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel13.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp13.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel14.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp14.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xsel15.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp15.msky130_fd_pr__nfet_01v8[id] v(ph7) v(ph8) v(xdut.xarray.h7) v(xdut.xarray.h8) v(xdut.xarray.xp7_m) v(xdut.xarray.xp8_m) v(ut) v(xdut.vr) v(xdut.vu) v(xdut.vg) v(xdut.vh) v(xdut.vt) v(xdut.vcl)
-tran 5u 4m
-let out0 = @m.xdut.xro.xsel0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp0.msky130_fd_pr__nfet_01v8[id]
-let out1 = @m.xdut.xro.xsel1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp1.msky130_fd_pr__nfet_01v8[id]
-let out2 = @m.xdut.xro.xsel2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp2.msky130_fd_pr__nfet_01v8[id]
-let out3 = @m.xdut.xro.xsel3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp3.msky130_fd_pr__nfet_01v8[id]
-let out4 = @m.xdut.xro.xsel4.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp4.msky130_fd_pr__nfet_01v8[id]
-let out5 = @m.xdut.xro.xsel5.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp5.msky130_fd_pr__nfet_01v8[id]
-let out6 = @m.xdut.xro.xsel6.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp6.msky130_fd_pr__nfet_01v8[id]
-let out7 = @m.xdut.xro.xsel7.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp7.msky130_fd_pr__nfet_01v8[id]
-let out8 = @m.xdut.xro.xsel8.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp8.msky130_fd_pr__nfet_01v8[id]
-let out9 = @m.xdut.xro.xsel9.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp9.msky130_fd_pr__nfet_01v8[id]
-let out10 = @m.xdut.xro.xsel10.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp10.msky130_fd_pr__nfet_01v8[id]
-let out11 = @m.xdut.xro.xsel11.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp11.msky130_fd_pr__nfet_01v8[id]
-let out12 = @m.xdut.xro.xsel12.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp12.msky130_fd_pr__nfet_01v8[id]
-let out13 = @m.xdut.xro.xsel13.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp13.msky130_fd_pr__nfet_01v8[id]
-let out14 = @m.xdut.xro.xsel14.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp14.msky130_fd_pr__nfet_01v8[id]
-let out15 = @m.xdut.xro.xsel15.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp15.msky130_fd_pr__nfet_01v8[id]
-* bias lines: last time each lies more than 2 mV from its final value, after the release at 1 ms
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save @m.xdut.xro.xsel{$k}.msky130_fd_pr__nfet_01v8[id] @m.xdut.xro.xdmp{$k}.msky130_fd_pr__nfet_01v8[id]
+end
+save v(ph7) v(ph8) v(xdut.xarray.h7) v(xdut.xarray.h8) v(xdut.xarray.xp7_m) v(xdut.xarray.xp8_m) v(ut) v(half)
+save v(xdut.vr) v(xdut.vu) v(xdut.vg) v(xdut.vh) v(xdut.vt) v(xdut.vcl) v(xdut.hold)
+tran 5u 2.2m
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let out{$k} = @m.xdut.xro.xsel{$k}.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xro.xdmp{$k}.msky130_fd_pr__nfet_01v8[id]
+end
+
+* hold release, the first fall of HOLD through vdd/2 after PD release
+meas tran release when v(xdut.hold)=v(half) fall=1 td=0.2m
+let release_us = (release - 0.2m) * 1e6
+echo "hold_release_us = $&release_us"
+
+* bias lines: settling to 2 mV, error at hold release, and the band of each line
 foreach line vr vu vg vh vt vcl
-  meas tran final_$line find v(xdut.$line) at=4m
+  meas tran final_$line find v(xdut.$line) at=2.2m
+  meas tran held_$line find v(xdut.$line) at=$&release
   let outside = time * (abs(v(xdut.$line) - final_$line) gt 2m)
   meas tran last_$line max outside
-  let settle = max(0, (last_$line - 1m) * 1e6)
+  let settle = max(0, (last_$line - 0.2m) * 1e6)
   echo "settle_{$line}_us = $&settle"
 end
-meas tran vc7 find v(ph7) at=4m
-meas tran vh7 find v(xdut.xarray.h7) at=4m
-meas tran vm7 find v(xdut.xarray.xp7_m) at=4m
-meas tran vc8 find v(ph8) at=4m
-meas tran vh8 find v(xdut.xarray.h8) at=4m
-meas tran vm8 find v(xdut.xarray.xp8_m) at=4m
+foreach line vr vu vg vh vcl
+  let error = (held_$line - final_$line) * 1e3
+  echo "err_{$line}_mv = $&error"
+end
+
+* VR and VU within 0.5 mV, VG, VH and VCL within 5 mV
+let outside = time * ((abs(v(xdut.vr) - final_vr) gt 0.5m) + (abs(v(xdut.vu) - final_vu) gt 0.5m) + (abs(v(xdut.vg) - final_vg) gt 5m) + (abs(v(xdut.vh) - final_vh) gt 5m) + (abs(v(xdut.vcl) - final_vcl) gt 5m) gt 0)
+meas tran last_outside max outside
+let lines_in_band_us = max(0, (last_outside - 0.2m) * 1e6)
+echo "lines_in_band_us = $&lines_in_band_us"
+
+* dim and bright edge pixels
+meas tran vc7 find v(ph7) at=2.2m
+meas tran vh7 find v(xdut.xarray.h7) at=2.2m
+meas tran vm7 find v(xdut.xarray.xp7_m) at=2.2m
+meas tran vc8 find v(ph8) at=2.2m
+meas tran vh8 find v(xdut.xarray.h8) at=2.2m
+meas tran vm8 find v(xdut.xarray.xp8_m) at=2.2m
 echo "vc7 = $&vc7"
 echo "vh7 = $&vh7"
 echo "vm7 = $&vm7"
 echo "vc8 = $&vc8"
 echo "vh8 = $&vh8"
 echo "vm8 = $&vm8"
-meas tran utv find v(ut) at=4m
+meas tran utv find v(ut) at=2.2m
 let headroom_ut = (vh7 - vc7) / utv
 echo "headroom_ut = $&headroom_ut"
 write wake.raw out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15

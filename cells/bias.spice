@@ -109,14 +109,27 @@ XMRG15 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2
 XMV0 v0 v0 vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=14  $ near 0.3 V, same current density as the first cut's W=24 diode at 3.6 nA
 
 * CLAMP LEVEL
-* VCL follows VR through a conveyor copy that carries 1/64 of a unit leg, so it sits where a cone node of a
-* pixel at about 200 pA would sit. The follower sources the photocurrents of the held pixels, and a small
-* diode sinks the clamp currents of pixels whose conveyor has cut off.
+* A conveyor copy that carries 1/64 of a unit leg sits where a cone node of a pixel at about 200 pA would sit.
+* Eight such followers set the reference vclr, and a buffer drives VCL to it, so that the held cone nodes are
+* charged within microseconds and the hold release does not pull the line down.
 XMPL0 cld pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit leg
 XMLD cld cld vss vss sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMLS vcl cld vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 1/64 of the unit leg
-XMFL vdd vr vcl vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ conveyor copy
-XMVL vcl vcl vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sinks the clamp currents, small so the follower still sets the level
+XMLS vclr cld vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8  $ 1/64 of the unit leg for each follower
+XMFL0 vdd vr vclr vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ conveyor copies
+XMFL1 vdd vr vclr vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFL2 vdd vr vclr vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFL3 vdd vr vclr vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFL4 vdd vr vclr vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFL5 vdd vr vclr vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFL6 vdd vr vclr vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFL7 vdd vr vclr vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMVL vclr vclr vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ the first cut's clamp sink, kept for its share of the level
+* buffer
+XMOT ot pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twice MP1, 2 Iref for the tail
+XMOA oa vclr ot vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOB vcl vcl ot vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOM1 oa oa vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOM2 vcl oa vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPC11 vcl pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ grounds the held cone nodes in power-down
 
 * LEVEL V1 AND HORIZONTAL-CELL REPLICAS
@@ -138,18 +151,32 @@ XMSH3 vh hsel3 ah3 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 
 XMRH0 vh vh v1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ HC diffusor copy
 XMRH1 vh vh v1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 
-* VG PRE-CHARGE
-* VG is slewed by its own 128 replica gates, so it is tied to VR while HOLD is high and then settles from above.
-XMPRE vr hold vg vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* WAKE PULSE
+* While WAKE is high after PD release the pa and pb legs are boosted and VG is tied to VR, so every line is
+* slewed past its level and then settles from above on its own replicas.
+XMWU wcap pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMWD wcap nb1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 5 nA
+XMWC vss wcap vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 um2, inverted down to the threshold
+XMWIP wb wcap vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, limits the crowbar current of the slow input
+XMWIN wb wcap vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMWP wake wb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMWN wake wb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBA pa nb1 ba vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 100 nA, enough to charge VG through the tie at ss
+XMBAS ba wake vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBB pb nb1 bb vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 50 nA, a larger boost overshoots VU
+XMBBS bb wake vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPRE vr wake vg vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * HOLD TIMER
-* After PD release the pixels' cone nodes stay grounded until a bias leg has charged a MOS capacitor past an
-* inverter's threshold, about 100 us, so the bias lines are up before the photodiodes are let go.
-XMPT tcap pb vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ about 2 nA, tracks the line legs
-XMTR tcap pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTC vss tcap vss vss sky130_fd_pr__nfet_01v8 W=6 L=8 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 48 um2 gate, about 400 fF once inverted
-XMHP hold tcap vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, limits the crowbar current of the slow input
-XMHN hold tcap vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The cone nodes stay tied to VCL until a leg of Iref has discharged a MOS capacitor, precharged in
+* power-down, past an inverter's threshold.
+XMTU tcap pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTD tcap nb1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=3.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 7 nA
+XMTC vss tcap vss vss sky130_fd_pr__nfet_01v8 W=6 L=8 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 48 um2, inverted down to the threshold
+XMIP tb tcap vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, limits the crowbar current of the slow input
+XMIN tb tcap vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHP hold tb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMHN hold tb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CASCODE BIAS
 * VCAS is a copy of the readout cascode stacked on a wide diode, so the mirror under the cascode keeps its
