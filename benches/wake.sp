@@ -56,7 +56,10 @@ foreach line vr vu vg vh vcl
 end
 
 * VR and VU within 0.5 mV, VG, VH and VCL within 5 mV
-let outside = time * ((abs(v(xdut.vr) - final_vr) gt 0.5m) + (abs(v(xdut.vu) - final_vu) gt 0.5m) + (abs(v(xdut.vg) - final_vg) gt 5m) + (abs(v(xdut.vh) - final_vh) gt 5m) + (abs(v(xdut.vcl) - final_vcl) gt 5m) gt 0)
+let misses = (abs(v(xdut.vr) - final_vr) gt 0.5m) + (abs(v(xdut.vu) - final_vu) gt 0.5m)
+let misses = misses + (abs(v(xdut.vg) - final_vg) gt 5m) + (abs(v(xdut.vh) - final_vh) gt 5m)
+let misses = misses + (abs(v(xdut.vcl) - final_vcl) gt 5m)
+let outside = time * (misses gt 0)
 meas tran last_outside max outside
 let lines_in_band_us = max(0, (last_outside - 0.2m) * 1e6)
 echo "lines_in_band_us = $&lines_in_band_us"

@@ -67,20 +67,33 @@ XMD3C hsel3 dh1 hn3 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436
 XMD3D hn3 dh0 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * LEVEL V0 AND CONE REPLICAS
-XMNA pa nb1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8  $ about 16 nA for four units, so the legs slew their lines within tens of us
+XMNA pa nb1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16  $ about 33 nA for eight units, so pa settles within microseconds under the load of 40 legs
 XMPA0 pa pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit leg, 4.3 nA
 XMPA1 pa pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPA2 pa pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPA3 pa pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPA4 pa pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPA5 pa pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPA6 pa pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPA7 pa pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPR0 vr pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 XMPR1 vr pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 XMPR2 vr pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 XMPR3 vr pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 XMPR4 vr pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-XMRR0 vr vr v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16  $ conveyor copies at Ia each, 64 of them so VR holds still while 16 cone nodes step
+XMPR5 vr pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+XMPR6 vr pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+XMPR7 vr pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+XMPR8 vr pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+XMPR9 vr pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+XMRR0 vr vr v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16  $ conveyor copies at Ia each, 128 of them so VR holds still while the cone nodes settle
 XMRR1 vr vr v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
 XMRR2 vr vr v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
 XMRR3 vr vr v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+XMRR4 vr vr v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+XMRR5 vr vr v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+XMRR6 vr vr v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+XMRR7 vr vr v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
 * The g legs are 16% longer than their width asks for. With 40 mV across it the diffusor in the kit's model
 * carries about 16% more than the ratio of the two saturated replicas, because its source slope is not kT/q.
 XMPG0a ag0 pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=16.6 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ g = 0.02, always on; two in series, each longer than a single leg because the pair carries more than half
@@ -106,12 +119,14 @@ XMRG12 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2
 XMRG13 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 XMRG14 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 XMRG15 vg vg v0 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
-XMV0 v0 v0 vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=14  $ near 0.3 V, same current density as the first cut's W=24 diode at 3.6 nA
+XMV0 v0 v0 vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=40  $ near 0.3 V, about 3.4 nA in each W=24 diode as in the first cut
+XMPV0 v0 pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10  $ bleed of ten unit legs, lowers the impedance of V0 that VR and VG share
 
 * CLAMP LEVEL
 * A conveyor copy that carries 1/64 of a unit leg sits where a cone node of a pixel at about 200 pA would sit.
-* Eight such followers set the reference vclr, and a buffer drives VCL to it, so that the held cone nodes are
-* charged within microseconds and the hold release does not pull the line down.
+* Eight such followers set the reference vclr, and a buffer drives VCL to it. The buffer charges the held cone
+* nodes and takes up the channel charge of the 16 hold devices at HOLD release, from which a single follower
+* at 67 pA took over 100 us to recover.
 XMPL0 cld pa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit leg
 XMLD cld cld vss vss sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMLS vclr cld vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8  $ 1/64 of the unit leg for each follower
@@ -152,16 +167,16 @@ XMRH0 vh vh v1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.
 XMRH1 vh vh v1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 
 * WAKE PULSE
-* While WAKE is high after PD release the pa and pb legs are boosted and VG is tied to VR, so every line is
-* slewed past its level and then settles from above on its own replicas.
+* For about 30 us after PD release (39 us at ss) the pa and pb legs are boosted and VG is tied to VR, so every
+* line is slewed past its level and then settles from above on its own replicas.
 XMWU wcap pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWD wcap nb1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 5 nA
+XMWD wcap nb1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=3.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 7 nA
 XMWC vss wcap vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 um2, inverted down to the threshold
 XMWIP wb wcap vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, limits the crowbar current of the slow input
 XMWIN wb wcap vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMWP wake wb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMWN wake wb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMBA pa nb1 ba vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 100 nA, enough to charge VG through the tie at ss
+XMBA pa nb1 ba vss sky130_fd_pr__nfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ about 150 nA, enough to charge VG through the tie at ss
 XMBAS ba wake vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBB pb nb1 bb vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 50 nA, a larger boost overshoots VU
 XMBBS bb wake vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -169,9 +184,9 @@ XMPRE vr wake vg vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd
 
 * HOLD TIMER
 * The cone nodes stay tied to VCL until a leg of Iref has discharged a MOS capacitor, precharged in
-* power-down, past an inverter's threshold.
+* power-down, past an inverter's threshold, 48 to 81 us after PD release over the corners.
 XMTU tcap pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTD tcap nb1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=3.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 7 nA
+XMTD tcap nb1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 8 nA
 XMTC vss tcap vss vss sky130_fd_pr__nfet_01v8 W=6 L=8 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 48 um2, inverted down to the threshold
 XMIP tb tcap vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, limits the crowbar current of the slow input
 XMIN tb tcap vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -13,18 +13,18 @@ SIZES = {
     "XMSU": (0.42, 20), "XMSD1": (16, 2), "XMSD2": (0.42, 0.5), "XMST1": (0.42, 1), "XMST2": (0.42, 1),
     "XMPI1": (0.84, 0.5), "XMPI2": (0.42, 0.5), "XMPC": (0.42, 0.5),
     "XMIDP": (0.84, 0.5), "XMIDN": (0.42, 0.5), "XMD": (0.84, 0.5),  # code inverters and DH decoder
-    "XMNA": (0.42, 6.5, 8), "XMPA": (1, 10, 4), "XMPR": (1, 10, 10), "XMPL0": (1, 10),
+    "XMNA": (0.42, 6.5, 16), "XMPA": (1, 10, 8), "XMPR": (1, 10, 20), "XMPL0": (1, 10),
     "XMPG0a": (1, 16.6), "XMPG0b": (1, 16.6), "XMPG1": (1, 14.5), "XMPG2": (1, 14.5), "XMPG3": (1, 14.5),
     "XMSG": (0.42, 0.5),
-    "XMRR": (1, 8, 64), "XMRG": (1, 8, 128), "XMRU": (1, 8, 16), "XMRH": (1, 8, 16), "XMFL": (1, 8, 8),
-    "XMV0": (24, 1, 14), "XMV1": (24, 1, 5),
+    "XMRR": (1, 8, 128), "XMRG": (1, 8, 128), "XMRU": (1, 8, 16), "XMRH": (1, 8, 16), "XMFL": (1, 8, 8),
+    "XMV0": (24, 1, 40), "XMPV0": (1, 10, 10), "XMV1": (24, 1, 5),
     "XMLD": (16, 4), "XMLS": (0.42, 6.7, 8), "XMVL": (1, 1, 8),
     "XMOT": (8, 4), "XMOA": (4, 2), "XMOB": (4, 2), "XMOM": (2, 4),  # clamp-level buffer
     "XMNB": (0.42, 2.3, 8), "XMPB": (10, 8), "XMPV": (20, 8), "XMPU": (10, 8),
     "XMPH0": (11.15, 8), "XMPH1": (12.15, 8), "XMPH2": (13.15, 8), "XMPH3": (14.15, 8), "XMSH": (0.84, 0.5),
-    "XMWU": (0.42, 0.5), "XMWD": (1, 5), "XMWC": (4, 4), "XMWIP": (0.42, 4), "XMWIN": (0.42, 4),  # wake pulse
-    "XMWP": (0.84, 0.5), "XMWN": (0.42, 0.5), "XMBA": (4, 1), "XMBB": (2, 1), "XMBS": (0.42, 0.5), "XMPRE": (0.42, 0.5),
-    "XMTU": (0.42, 0.5), "XMTD": (1, 3.5), "XMTC": (6, 8), "XMIP": (0.42, 4), "XMIN": (0.42, 4),
+    "XMWU": (0.42, 0.5), "XMWD": (1, 3.5), "XMWC": (4, 4), "XMWIP": (0.42, 4), "XMWIN": (0.42, 4),  # wake pulse
+    "XMWP": (0.84, 0.5), "XMWN": (0.42, 0.5), "XMBA": (6, 1), "XMBB": (2, 1), "XMBS": (0.42, 0.5), "XMPRE": (0.42, 0.5),
+    "XMTU": (0.42, 0.5), "XMTD": (1, 3), "XMTC": (6, 8), "XMIP": (0.42, 4), "XMIN": (0.42, 4),
     "XMHP": (0.84, 0.5), "XMHN": (0.42, 0.5),
     "XMPK1": (1, 20), "XMPK2": (1, 20), "XMKC": (0.5, 1), "XMKB": (20, 1, 6),
     "XMNT": (0.84, 3.3, 32), "XMTT": (4, 10, 32),
@@ -285,6 +285,7 @@ class Resistor:
 # one channel, and the ports, rise on met3 to the top edge.
 
 PORTS = "vr vu vg vh vt vcl vcas hold pd dg0 dg1 dh0 dh1 vdd vss".split()
+SWITCHING = {"hold", "tb", "wake", "wb"}
 
 
 def n(*args, **kwargs):
@@ -325,12 +326,16 @@ ROWS = [
     ("n", [n("XMND", "vss", "vss", "vss"), n("XMN2", "pbias", "nb1", "nr"), n("XMN2", "pbias", "nb1", "nr"),
            n("XMN1", "nb1", "nb1", "vss"), n("XMN2", "pbias", "nb1", "nr"), n("XMN2", "pbias", "nb1", "nr"),
            n("XMND", "vss", "vss", "vss")]),
-    ("n", copies("n", "XMRR", "vr", "vr", "v0")),
+    ("n", [*(Fingers("n", "XMV0", count("XMV0") // 8, "vss", "v0", "v0") for _ in range(4)),
+           *copies("n", "XMVL", "vclr", "vclr", "vss")]),
+    ("n", copies("n", "XMRR", "vr", "vr", "v0", count("XMRR") // 2)),
+    ("n", copies("n", "XMRR", "vr", "vr", "v0", count("XMRR") // 2)),
     ("n", [*diffusor_columns("XMRG", 13, "vg", "v0"), *diffusor_columns("XMRH", 8, "vh", "v1"),
-           *copies("n", "XMNA", "pa", "nb1", "vss")]),
+           *copies("n", "XMNA", "pa", "nb1", "vss", count("XMNA") // 2)]),
     ("n", [*copies("n", "XMRU", "vu", "vu", "v1"), n("XMTC", "vss", "tcap", "vss"),
            Fingers("n", "XMKB", count("XMKB"), "vss", "scas", "scas"),
-           *(Fingers("n", "XMV0", half, "vss", "v0", "v0") for half in halves("XMV0"))]),
+           *copies("n", "XMNA", "pa", "nb1", "vss", count("XMNA") // 2),
+           *(Fingers("n", "XMV0", count("XMV0") // 8, "vss", "v0", "v0") for _ in range(2))]),
     ("n", [Fingers("n", "XMV1", count("XMV1"), "vss", "v1", "v1"), n("XMLD", "cld", "cld", "vss"),
            *copies("n", "XMNT", "vt", "nb1", "vss"),
            *copies("n", "XMNB", "pb", "nb1", "vss")]),
@@ -340,8 +345,9 @@ ROWS = [
            n("XMPI2", "pdb", "pd", "vss", gate_side="high"), n("XMSD2", "st", "pd", "vss"),
            n("XMST2", "sinj", "pdb", "vss", gate_side="high"), n("XMST1", "pbias", "st", "sinj", gate_side="high"),
            n("XMSD1", "st", "nb1", "vss"), n("XMKC", "vcas", "vcas", "scas"), Resistor("nr", "vss")]),
-    ("n", [*copies("n", "XMFL", "vdd", "vr", "vclr"), *copies("n", "XMLS", "vclr", "cld", "vss"),
-           *copies("n", "XMVL", "vclr", "vclr", "vss"), n("XMOM", "oa", "oa", "vss"), n("XMOM", "vcl", "oa", "vss"),
+    ("n", [*(Fingers("n", "XMV0", count("XMV0") // 8, "vss", "v0", "v0") for _ in range(2)),
+           *copies("n", "XMFL", "vdd", "vr", "vclr"), *copies("n", "XMLS", "vclr", "cld", "vss"),
+           n("XMOM", "oa", "oa", "vss"), n("XMOM", "vcl", "oa", "vss"),
            n("XMWD", "wcap", "nb1", "vss"), n("XMWC", "vss", "wcap", "vss"), n("XMWIN", "wb", "wcap", "vss"),
            n("XMWN", "wake", "wb", "vss"), n("XMBA", "pa", "nb1", "ba"), n("XMBS", "ba", "wake", "vss"),
            n("XMBB", "pb", "nb1", "bb"), n("XMBS", "bb", "wake", "vss"), n("XMPRE", "vr", "wake", "vg"),
@@ -351,22 +357,24 @@ ROWS = [
            *(p("XMSH", "vh", f"hsel{k}", f"ah{k}") for k in range(4)),
            p("XMSG", "vg", "dg0b", "ag1"), p("XMSG", "vg", "dg1b", "ag2"),
            p("XMPI1", "pdb", "pd", "vdd"), *(p("XMPC", line, "pdb", "vdd") for line in ("pbias", "pa", "pb", "vt")),
-           p("XMHP", "hold", "tb", "vdd"), p("XMIP", "tb", "tcap", "vdd"), p("XMWU", "wcap", "pdb", "vdd"),
+           p("XMWU", "wcap", "pdb", "vdd"),
            p("XMWIP", "wb", "wcap", "vdd"), p("XMWP", "wake", "wb", "vdd"),
            p("XMTU", "tcap", "pdb", "vdd"), p("XMP1", "pbias", "pbias", "vdd"), p("XMP2", "nb1", "pbias", "vdd"),
-           p("XMOT", "ot", "pbias", "vdd"), p("XMOA", "oa", "vclr", "ot"), p("XMOB", "vcl", "vcl", "ot"),
+           p("XMOT", "ot", "pbias", "vdd"), p("XMOA", "oa", "vclr", "ot"),
+           p("XMOB", "vcl", "vcl", "ot"), *copies("p", "XMPR", "vr", "pa", "vdd", count("XMPR") // 2),
            Column("p", [("XMPK1", "vdd", "pa", "kc"), ("XMPK2", "vcas", "pa", "kc")], sides=("high", "low", "low"),
-                  inner=["kc"])]),
+                  inner=["kc"]), p("XMIP", "tb", "tcap", "vdd"), p("XMHP", "hold", "tb", "vdd")]),
     ("p", [*(p(f"XMPH{k}", f"ah{k}", "pb", "vdd") for k in range(4)), p("XMPB", "pb", "pb", "vdd"),
            p("XMPU", "vu", "pb", "vdd"), p("XMPV", "v1", "pb", "vdd"),
            start_up_chain()]),
     ("p", [*copies("p", "XMTT", "vt", "vt", "vdd", halves("XMTT")[0]), *copies("p", "XMPA", "pa", "pa", "vdd"),
-           *copies("p", "XMPR", "vr", "pa", "vdd")]),
+           *copies("p", "XMPR", "vr", "pa", "vdd", count("XMPR") // 2),
+           *copies("p", "XMPV0", "v0", "pa", "vdd", count("XMPV0") // 2)]),
     ("p", [*copies("p", "XMTT", "vt", "vt", "vdd", halves("XMTT")[1]), p("XMPL0", "cld", "pa", "vdd"),
            Column("p", [("XMPG0a", "vdd", "pa", "ag0"), ("XMPG0b", "vg", "pa", "ag0")], sides=("high", "low", "low"),
                   inner=["ag0"]),
            Column("p", [("XMPG1", "vdd", "pa", "ag1"), ("XMPG2", "vdd", "pa", "ag2"), ("XMPG3", "vdd", "pa", "ag2")],
-                  sides=("low", "low", "low"))]),
+                  sides=("low", "low", "low")), *copies("p", "XMPV0", "v0", "pa", "vdd", count("XMPV0") // 2)]),
 ]
 
 
@@ -417,15 +425,23 @@ def pack(spans, lower):
 
 
 def riser_slots(spans, needed, right):
-    """One met3 line for each net in `needed`, where it lengthens the tracks least."""
+    """One met3 line for each net in `needed`, where it lengthens the tracks least.
+
+    A net that switches while the bias lines settle gets an empty slot on each side, so that its edge does
+    not couple into a neighbouring riser."""
     slots, taken = {}, set()
     last = (right - RISER_PITCH) // RISER_PITCH
-    for net in sorted(needed, key=lambda net: (-len(spans[net]), net)):
+    for net in sorted(needed, key=lambda net: (net not in SWITCHING, -len(spans[net]), net)):
         ends = [end for span in spans[net] for end in span]
         best = min(ends, key=lambda x: (sum(max(0, low - x, x - high) for low, high in spans[net]), x))
         want = round(best / RISER_PITCH) - 1
-        slot = min((k for k in range(last + 1) if k not in taken), key=lambda k: (abs(k - want), k))
+        free = [k for k in range(last + 1) if k not in taken]
+        if net in SWITCHING:
+            free = [k for k in free if k - 1 not in taken and k + 1 not in taken]
+        slot = min(free, key=lambda k: (abs(k - want), k))
         taken.add(slot)
+        if net in SWITCHING:
+            taken |= {slot - 1, slot + 1}
         slots[net] = RISER_PITCH + slot * RISER_PITCH
     return slots
 
