@@ -2,8 +2,8 @@ import sys
 
 import klayout.db as db
 
-from newlume_array import (CONTACT_GAP, CUT, DIFF_SPACE, ENDCAP, IMPLANT, LAYERS, POLY_SPACE, REACH, SOURCE, TAP,
-                           TAP_GAP, cut_row, nm, rect, square, stack, tap_strip, via, write_gds)
+from newlume_array import (CONTACT_GAP, CUT, DIFF_SPACE, ENDCAP, IMPLANT, LAYERS, PAD, POLY_SPACE, REACH, SOURCE,
+                           TAP, TAP_GAP, cut_row, nm, rect, square, stack, tap_strip, via, write_gds)
 
 # DEVICE SIZES
 # W and L in um as in cells/bias.spice, and the number of devices where a line stands for more than one
@@ -67,6 +67,19 @@ def halves(name):
 
 def via2(cell, x, y):
     square(cell, "via2", x, y, 200)
+
+
+def land(cell, landed, x, y):
+    """A stub's via onto the track at y. Stubs of one net from above and below can meet a track a few hundred nm
+    apart, so a pad too close to another on that track is joined to it on met1, and shares its via if the two
+    vias would be too close."""
+    others = landed.setdefault(y, [])
+    near = min(others, key=lambda other: abs(other - x), default=None)
+    if near is None or abs(near - x) >= VIA_PITCH:
+        via(cell, x, y)
+        others.append(x)
+    if near is not None and abs(near - x) < PAD_PITCH:
+        rect(cell, "met1", min(x, near) - PAD // 2, y - PAD // 2, max(x, near) + PAD // 2, y + PAD // 2)
 
 
 class Terminal:
@@ -386,6 +399,8 @@ ROWS = [
 
 TIE = 300  # x of every tap tie
 STUB_SPACE = 480  # nearest two stubs of different nets that cross one track
+VIA_PITCH = 320  # nearest two vias
+PAD_PITCH = 460  # nearest two met1 pads apart
 
 
 def below_first(below, above):
@@ -518,7 +533,7 @@ def bias(layout):
     wells = [row for row in rows if row["kind"] == "p"]
 
     # DRAWING
-    track_ys = {}
+    track_ys, landed = {}, {}
     for index, ((spans, track_of, _), base) in enumerate(zip(tracks, bases)):
         for key, low, high in spans:
             track_y = base + track_of[key] * TRACK_PITCH
@@ -536,7 +551,7 @@ def bias(layout):
                     if terminal.pad:
                         stack(top, terminal.x, spot_y)
                     rect(top, "met1", terminal.x - 130, spot_y, terminal.x + 130, track(terminal.net, "below"))
-                    via(top, terminal.x, track(terminal.net, "below"))
+                    land(top, landed, terminal.x, track(terminal.net, "below"))
         if index < len(rows):
             row = rows[index]
             top.insert(db.CellInstArray(row["cell"].cell_index(), db.Trans(0, row["device"])))
@@ -547,7 +562,7 @@ def bias(layout):
                 if terminal.pad:
                     stack(top, terminal.x, spot_y)
                 rect(top, "met1", terminal.x - 130, track(terminal.net, "above"), terminal.x + 130, spot_y)
-                via(top, terminal.x, track(terminal.net, "above"))
+                land(top, landed, terminal.x, track(terminal.net, "above"))
     well_top = wells[-1]["device"] + wells[-1]["height"] + WELL_MARGIN
     rect(top, "nwell", -WELL_MARGIN, wells[0]["tap"] - WELL_MARGIN, right + WELL_MARGIN, well_top)
 
