@@ -26,8 +26,8 @@ XBIAS vr vu vg vh vt vcl vcas hold pd dg0 dg1 dh0 dh1 vdd 0 bias
 * INPUTS
 * Outputs of the 2:1 frame at 2 nA, in nA. They are the default code's edge outputs at tt and are retyped when
 * the design changes.
-.param frame0=0.4870 frame1=0.4870 frame2=0.4869 frame3=0.4864 frame4=0.4845 frame5=0.4762 frame6=0.4454 frame7=0.3748
-+ frame8=0.5532 frame9=0.5109 frame10=0.4949 frame11=0.4906 frame12=0.4896 frame13=0.4893 frame14=0.4893 frame15=0.4893
+.param frame0=0.2101 frame1=0.2101 frame2=0.2101 frame3=0.2098 frame4=0.2089 frame5=0.2051 frame6=0.1909 frame7=0.1586
++ frame8=0.2410 frame9=0.2210 frame10=0.2135 frame11=0.2115 frame12=0.2110 frame13=0.2109 frame14=0.2109 frame15=0.2109
 * Each input is a current source with a pixel output's capacitance, read through a zero-volt source.
 * Pixel 2 starts at 0.05 nA for the gain run. Pixel 0 holds 0.36 nA and pixel 1 steps through the sweep levels
 * while the other is selected.

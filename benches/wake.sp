@@ -37,14 +37,17 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * hold release, the first fall of HOLD through vdd/2 after PD release
+* The lines' errors are read 1 us before that crossing, where the cone nodes are let go, because the edge itself
+* kicks VR through the array's hold line and VCL with the hold devices' channel charge.
 meas tran release when v(xdut.hold)=v(half) fall=1 td=0.2m
+let release_start = release - 1u
 let release_us = (release - 0.2m) * 1e6
 echo "hold_release_us = $&release_us"
 
 * bias lines: settling to 2 mV, error at hold release, and the band of each line
 foreach line vr vu vg vh vt vcl
   meas tran final_$line find v(xdut.$line) at=2.2m
-  meas tran held_$line find v(xdut.$line) at=$&release
+  meas tran held_$line find v(xdut.$line) at=$&release_start
   let outside = time * (abs(v(xdut.$line) - final_$line) gt 2m)
   meas tran last_$line max outside
   let settle = max(0, (last_$line - 0.2m) * 1e6)

@@ -23,7 +23,7 @@ XPH vss h tail vdd sky130_fd_pr__pfet_01v8 W=12 L=0.55 ad=3.48 as=3.48 pd=24.58 
 XCL c c vcl vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ diode to the VCL line, narrow and long so it leaks under 1% of x in range
 
 * cone capacitance
-XCAP c vdd c vss sky130_fd_pr__nfet_01v8 W=4 L=5.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 170 fF, which holds the cone pole under 220 us at ff, gate on VDD so the channel stays inverted and the capacitance does not follow V(C)
+XCAP c vdd c vss sky130_fd_pr__nfet_01v8 W=4 L=5.2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 160 fF, which holds the cone pole under 220 us at ff and the wake-up under 500 us over mismatch, gate on VDD so the channel stays inverted and the capacitance does not follow V(C)
 
 * hold
 * The hold line ties C to the clamp level, which the bias grounds in power-down, so a lit photodiode is never

@@ -47,6 +47,46 @@ Pixel and networks
   because the H-side pair gate is already at its 12 um2 matching floor; the overshoot row held with 4.1 points to
   spare at ss in the CI run of revision e482355.
 
+- **Wake-up of up to 571 us over mismatch (now met).** Eight fixed-seed mismatch samples of the wake bench at tt
+  read 417 to 571 us, six over 500 us, although the three corners read 493, 458 and 409 us. The dim edge pixel 7
+  settles last, with its cone node's own pole, and mismatch that leaves it less conveyor current slows it further.
+  The cone capacitor went from W=4 L=10 (about 330 fF) to W=4 L=5.2 (about 160 fF), which moves the loop's slow
+  pole at 133 pA from 332, 301 and 336 us to 209, 190 and 209 us (tt, ss, ff). The mirror shrank to W=4 L=1.32
+  (5.3 um2 each) and the H-side pair gate to W=12 L=0.55 (6.6 um2), shortened rather than narrowed, which keeps the
+  loop at tau_C / tau_M of 8.75, 8.74 and 8.55 and tau_H / tau_M of 0.618, 0.643 and 0.589. The shorter H side
+  raises the balance K, so the edge ratio rose to about 1.52 and the outputs of the 2:1 edge at 2 nA fell from
+  about 0.49 to 0.21 nA. The V1 diode went from 5 to 4 copies (VU about 7 mV higher) for conveyor headroom. The
+  wake bench over 20 samples at tt then reads 315 to 493 us (mean 364 us, sigma 49 us) and the dim edge pixel's
+  V(H) - V(C) 4.43 to 5.37 UT (``signoff sim signoff/newlume.toml wake --corner tt_1v80_27c``, 20 samples, on the
+  circuits committed with this note). The wake row has under 2% of room in its worst sample.
+- **Wake-up bound by the dim edge pixel's slow tail.** After HOLD falls every output is within about 10% of its
+  final value by 200 us, but V(C) of pixel 7 then creeps up by about 4 mV over the next millisecond while V(C) of
+  pixel 6 falls by about as much, and out7 follows with a time constant of about 400 us. Cutting 15 fF from C
+  (W=4 L=4.8) took the wake-up at tt from 380 to 360 us, so the tail scales with the capacitance on C. Raising
+  the hold level by 24 mV (the VCL sink cut from eight W=1 L=1 diodes to one) moved it from 380 to 389 us, so the
+  level that C starts from is not what sets it. Less capacitance is bought with overshoot (below).
+- **Overshoot of 25.5% at ss with the smaller capacitor (now met).** With the cone capacitor at W=4 L=5.5 and the
+  bias as it stood, the step bench read 22.6, 25.5 and 19.9% (tt, ss, ff) against 25%, while the pole ratios
+  predicted under a point more than before. Holding single bias lines with 10 nF in copies of the ss deck showed
+  that VR accounted for 5.4 points, VU for 1.2, and VH and VG for 0.9. Wiring on M (4.4 fF) and H (6.7 fF) did not
+  shrink with the devices, at +0.31 and +0.20 points per fF against -0.105 per fF on C. Four other attempts at ss
+  (a mirror of L=1.2, a 40 fF capacitor from C to H, halved M and H wiring in the netlist, 1 pF more on VR) each
+  missed another row or were not buildable. The bias's VR was then given 128 replicas on 20 legs (Bias), and the
+  step bench reads 21.2, 23.9 and 19.6% with the capacitor at W=4 L=5.2. A further 5.4 pF on VR took only 0.6 points
+  off at ss (schematic), so it was not kept.
+- **Cone capacitor not drawn into the cone node.** With the shorter capacitor the top pad of XCAP ended below the
+  row where the cone-node strip joins it, and LVS of the array reported a port c lacking two source or drain
+  terminals. The strip now runs to the pad row of XCV.
+- **Latch-up spacing at XPH.** The shorter mirror moved the n-tap down, and the top of XPH sat 14.97 um from it
+  (Magic's LU.3). The n-tap is now held within 13.5 um of the top of XPH.
+- **Loop margins over mismatch.** The step bench over 8 fixed-seed samples at tt
+  (``signoff sim signoff/newlume.toml step --corner tt_1v80_27c --samples 8``) reads an overshoot of 18.0 to 24.7%
+  (sigma 2.1 points), a cone pole of 204 to 232 us (sigma 10.6 us), tau_H / tau_M of 0.614 to 0.619 and a phase
+  margin of 91.7 to 101.2 degrees. The overshoot and cone-pole rows are judged at the three corners, where they
+  hold (23.9% and 209 us at their worst corners), but neither has room for the spread of every die at ss or ff:
+  the loop row and the wake-up row pull on the same capacitance, and the wake-up row over 20 samples was given
+  the room.
+
 Bias
 ----
 
@@ -138,6 +178,36 @@ Bias
   by 4 us, so neither was kept. The default code is now DG = 2 and DH = 2 (g = 0.10, h = 1.3), the one code of the
   table that holds both the 1.45 edge target (1.476, 1.454 and 1.468 on the extracted array) and the wake-up row
   (493 us at tt and 458 us at ss). Both margins are small, and a code with a higher edge ratio wakes later.
+
+- **Bias lines late at HOLD release (now met).** On the previous bias VR and VG came within 2 mV of their final
+  values 187 and 212 us after PD release at tt and 344 and 384 us at ss, VU and VH took 118 us and VCL 309 us at ss,
+  and the wake deck's band time (VR and VU within 0.5 mV, VG, VH and VCL within 5 mV) read 208, 373 and 108 us
+  (tt, ss, ff). The causes and their fixes:
+
+  1. VG was tied to VR while HOLD was high, about 90 mV above its own level, and its 128 replica gates (about
+     2.6 pF, slewed by 8.6 nA at tt) pulled VR down. VG is now tied to VR only during a WAKE pulse of 31, 40 and
+     24 us after PD release, made digital by two inverters. A tie driven by the analog ramp opened about 14 us
+     after release, before VR was up, and VG then took 210 us at tt.
+  2. The pa and pb legs are boosted while WAKE is high (W=6 L=1 and W=2 L=1 behind switches). A pb boost of W=4 L=1
+     overshot VU by 75 mV, and a pa boost of W=2 L=1 left VG 172 mV low at ss when the tie ended.
+  3. The 16 hold devices' channel charge kicked VCL to -0.22 V at release, and the 67 pA follower took 163, 308
+     and 53 us to bring it back. VCL is now driven by a five-transistor buffer with a tail of twice Iref from a
+     reference set by eight conveyor-copy followers. A tail of three times Iref made ss worse, so it was reverted.
+  4. The hold timer's NMOS capacitor charged upward from 0 V and stayed in depletion (about 40 fF), so HOLD fell
+     after 9 us. It is now precharged to VDD in power-down and discharged by a leg of Iref, so it stays inverted.
+     A slow HOLD ramp (40 us) held VR 2 mV low through the array's hold line (24.7 fF to VR), so the edge is fast.
+  5. VG's excess current during the tie raised V0 by about 0.7 mV per nA at ss. V0 got a bleed of ten unit legs
+     from pa (XMV0 from 14 to 40 copies). A bleed from pbias lifted V0 by 8 mV at ss and took the conveyor
+     headroom to 3.86 UT, and a single W=10 L=10 bleed carried only 2.4 unit legs.
+  6. The cone nodes couple about 1 nA into VR through the 16 conveyor gates after release, which lifted VR by 1 to
+     1.7 mV for 20 to 30 us with 64 replicas. VR now has 128 replicas on 20 legs and pa eight unit diodes. The same
+     change took about 2.8 points off the step bench's overshoot at ss.
+  7. In the drawing the timer node ran beside nb1 (7.6 fF) and kicked pa by 1.1 mV at release, so it was moved and
+     the risers of nets that switch while the lines settle were spaced from their neighbours.
+
+  With the pixel's smaller cone capacitor the wake bench reads HOLD release at 63, 80 and 47 us, every line inside
+  its band 1 us before the HOLD edge, and the band time of the row ``bias_lines_settled`` in the CI run named in the
+  README. The bias grew from 16,792 to 21,386 um2, and the active current at tt from 1.43 to 1.86 uA.
 
 Readout and scanner
 -------------------

@@ -18,7 +18,7 @@ SIZES = {
     "XPC4": (0.42, 20),
     "XPH": (12, 0.55),
     "XCL": (0.42, 8),
-    "XCAP": (4, 5.5),
+    "XCAP": (4, 5.2),
     "XHD": (0.42, 8),
     "XD": (1, 8),  # every cone and HC diffusor
 }
