@@ -208,6 +208,12 @@ Bias
   With the pixel's smaller cone capacitor the wake bench reads HOLD release at 63, 80 and 47 us, every line inside
   its band 1 us before the HOLD edge, and the band time of the row ``bias_lines_settled`` in the CI run named in the
   README. The bias grew from 16,792 to 21,386 um2, and the active current at tt from 1.43 to 1.86 uA.
+- **Bias lines pushed out of their bands by the HOLD edge.** With the smaller cone capacitor the band time at ss
+  read 114 us against 100, although every line was inside its band 1 us before HOLD fell at 80 us. The HOLD edge
+  kicked VR by -11 mV and VU by -6 mV, and their recovery overshot VR by 1.0 mV and VU by 0.7 mV around 95 to
+  105 us. In the array the hold and vr lines ran side by side on metal 2 (24.7 fF). The gate contacts of XCAP and
+  XHD were swapped in the row, so the XCAP gate's vdd line now runs between hold and vr, and the band time at ss
+  fell to 91 us (``signoff sim signoff/newlume.toml wake --corner ss_1v62_0c``, array redrawn).
 
 Readout and scanner
 -------------------

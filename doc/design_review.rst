@@ -7,7 +7,9 @@ could show. A second reading added rows 10 and 11. The first cut was then read a
 repairs were worked through with a node-equation model and the kit's capacitance and mismatch coefficients, which
 gave rows 12 to 17. The drawn array, the model, the logic and a fresh-clone CI run were then read against the work
 that follows the specification (code table, readout bias, drawn bias and readout), with the readout bench run at
-three corners and the flat bench at tt, which gave rows 18 to 24. Every fix below is in the circuits, and every
+three corners and the flat bench at tt, which gave rows 18 to 24. The drawn bias and readout, the code table and a
+fresh-clone CI run were read again with the wake bench run over eight mismatch samples at tt, and the plan's answer
+was checked by reading and arithmetic, which gave rows 25 to 31. Every fix below is in the circuits, and every
 covering bench or test exists in the project, met or listed in ``signoff/pending``.
 
 .. list-table::
@@ -203,3 +205,49 @@ covering bench or test exists in the project, met or listed in ``signoff/pending
      - The readout row is defined on the frame the specification scans, the outputs of the 2:1 edge at 2 nA in
        scan order; a cut-off pixel reads as dark, and the datasheet gives the settling time against output current.
      - Row ``readout_slot_error`` of the readout configuration on the extraction, every corner.
+   * - 25
+     - The wake-up row held at the corners (493, 458 and 409 us) but eight mismatch samples at tt read 417 to 571 us,
+       six over 500 us, and V(H) - V(C) of the dim edge pixel read 3.95 UT in one.
+     - high
+     - Bias lines inside their bands at HOLD release and a faster cone pole, at the same default code.
+     - Project rows ``wakeup_time_mismatch`` and ``conveyor_headroom_mismatch``, wake bench over 20 fixed-seed
+       samples at tt in every whole run (CI run of revision @REV@: 315 to 493 us and 4.43 to 5.37 UT).
+   * - 26
+     - A cone pole of 150 us with M and H unchanged overshoots 34 to 37%, and a narrower H-side device costs the
+       default code its 1.45.
+     - high
+     - Cone pole at most 220 us with tau_C / tau_M at least 7.6 and tau_H at most 0.65 tau_M; mirror at 5.3 um2 and
+       the H-side gate at 6.6 um2 by a shorter L.
+     - Project rows ``cone_pole``, ``loop_pole_ratio`` and ``loop_hc_pole_share`` and the overshoot and phase-margin
+       rows of the step bench, ``default_code_edge`` and ``fixed_pattern_noise`` (20 samples), CI run of revision
+       @REV@.
+   * - 27
+     - VG was tied to VR while HOLD was high, 90 mV above its level, and its replica gates pulled VR 36 mV low, so no
+       line could be settled 100 us after PD release; one 2 mV band weighted VG like VR.
+     - high
+     - VG tied to VR only during a short WAKE pulse; bands by effect on the output (VR and VU 0.5 mV, VG, VH and
+       VCL 5 mV); VCL from a buffer; VR on twice the replicas.
+     - Wake bench at every corner printing each line's error 1 us before HOLD falls and project row
+       ``bias_lines_settled``, CI run of revision @REV@.
+   * - 28
+     - The 20-sample headroom row failed on the circuit as it stood (about 39% odds of a sample under 4 UT).
+     - high
+     - V1 diode from 5 to 4 copies, paid for by the edge ratio that the shorter H-side device adds.
+     - Project row ``conveyor_headroom_mismatch``, 20 samples at tt, CI run of revision @REV@.
+   * - 29
+     - CI time was counted in wall minutes from the plan, while two machines took 14.5 and 28.6 to 32.7 minutes
+       for the same 83 core-minutes.
+     - medium
+     - Core-minutes from measured bench times; the wake deck releases PD at 0.2 ms and stops 2 ms later.
+     - CI time and core-minutes of the CI run of revision @REV@ in the README.
+   * - 30
+     - The dark-bar row was recorded out of reach on 560 fF on C, which the new pixel no longer has.
+     - low
+     - Bar bench run again at every corner and the analysis rewritten on about 310 fF, with a fourth attempt at 2 nA.
+     - Bar bench at every corner, CI run of revision @REV@; ``doc/attempts/bar_recovery_4.rst``.
+   * - 31
+     - The model took g at DG = 1 while every bench ran at DG = 2, so the model row compared two codes.
+     - medium
+     - One include holds the default code, read by the bench harness and the model.
+     - ``tests/test_model.py`` (the model's code equals the harness's; a garbled definition fails); model row at
+       every corner, CI run of revision @REV@.

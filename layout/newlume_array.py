@@ -158,7 +158,7 @@ def span(*boxes):
 # FLOORPLAN
 # x runs along the row from the left edge of XLK in each pixel, y up from the bottom edge of the array.
 NMOS = ("XLK", "XCV", "XHD", "XCL", "XCAP")
-NMOS_GATE = {"XLK": 1100, "XCV": 1900, "XHD": 2700, "XCAP": 3500, "XCL": 4300}  # contact heights in the row
+NMOS_GATE = {"XLK": 1100, "XCV": 1900, "XCAP": 2700, "XHD": 3500, "XCL": 4300}  # contact heights in the row; the vdd line of XCAP screens hold from vr
 NMOS_LINE = {"XLK": "vu", "XCV": "vr", "XHD": "hold", "XCAP": "vdd_n"}
 MIRROR = ("XMI", "XMC1", "XMC2")  # stacked, drain down
 CHAIN = ("XPC4", "XPC3", "XPC2", "XPC1")
