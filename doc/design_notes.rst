@@ -56,9 +56,8 @@ Pixel and networks
   loop at tau_C / tau_M of 8.75, 8.74 and 8.55 and tau_H / tau_M of 0.618, 0.643 and 0.589. The shorter H side
   raises the balance K, so the edge ratio rose to about 1.52 and the outputs of the 2:1 edge at 2 nA fell from
   about 0.49 to 0.21 nA. The V1 diode went from 5 to 4 copies (VU about 7 mV higher) for conveyor headroom. The
-  wake bench over 20 samples at tt then reads 315 to 493 us (mean 364 us, sigma 49 us) and the dim edge pixel's
-  V(H) - V(C) 4.43 to 5.37 UT (``signoff sim signoff/newlume.toml wake --corner tt_1v80_27c``, 20 samples, on the
-  circuits committed with this note). The wake row has under 2% of room in its worst sample.
+  wake bench over 20 samples at tt then reads 313 to 492 us (sigma 54 us) and the dim edge pixel's V(H) - V(C)
+  4.43 to 5.37 UT in the CI run of revision a4ff3ac. The wake row has under 2% of room in its worst sample.
 - **Wake-up bound by the dim edge pixel's slow tail.** After HOLD falls every output is within about 10% of its
   final value by 200 us, but V(C) of pixel 7 then creeps up by about 4 mV over the next millisecond while V(C) of
   pixel 6 falls by about as much, and out7 follows with a time constant of about 400 us. Cutting 15 fF from C
@@ -147,6 +146,13 @@ Bias
   reach while the loop and clamp-share rows hold. With the present code table and default code the CI run of
   revision dee452f reads 212 to 280 us at 2 nA and 777 to 876 us at 200 pA.
 
+  With the cone capacitor cut to about 160 fF (about 310 fF on C in all) the same argument leaves about 41 fC,
+  about 60 us at 2 nA and about 600 us at 200 pA, so the 2 nA half is no longer out of reach by charge alone, but
+  the 200 pA half still is. A fourth attempt made the clamp as strong as the clamp-share row allows (W=0.42 L=6.5,
+  0.90% at ff) and read 185.5 us against 187.8 us at 2 nA at tt, so it was not kept: the recovery at 2 nA is set by
+  the loop's slow cone pole, about three times the charge floor. The CI run of revision a4ff3ac reads 177, 197 and 143 us at
+  2 nA and 764, 743 and 641 us at 200 pA.
+
 - **Readout cascode bias from the wrong replica.** VCAS came from a W=2 L=8 m=8 device over a W=40 L=0.5 m=8
   diode, although its comment called it a copy of the W=0.5 L=1 readout cascode. It read 0.793, 0.871 and 0.678 V
   (tt, ss, ff), and with the bias block in the readout bench the gain error was 1.10% at tt and 1.68% at ff, all
@@ -205,9 +211,12 @@ Bias
   7. In the drawing the timer node ran beside nb1 (7.6 fF) and kicked pa by 1.1 mV at release, so it was moved and
      the risers of nets that switch while the lines settle were spaced from their neighbours.
 
-  With the pixel's smaller cone capacitor the wake bench reads HOLD release at 63, 80 and 47 us, every line inside
-  its band 1 us before the HOLD edge, and the band time of the row ``bias_lines_settled`` in the CI run named in the
-  README. The bias grew from 16,792 to 21,386 um2, and the active current at tt from 1.43 to 1.86 uA.
+  With the pixel's smaller cone capacitor and the array's screened hold line (below), the CI run of revision
+  a4ff3ac reads HOLD release at 62, 78 and 48 us and the band time of the row ``bias_lines_settled`` at 85, 91 and
+  67 us (tt, ss, ff). One microsecond before HOLD falls every line is inside its band except VCL at ff, 5.3 mV
+  above its final value, because the buffer sinks the held pixels' conveyor and mirror currents. A buffer tail of
+  three or four times Iref took that to 4.0 or 2.9 mV but the band time at ss to 108 and 109 us, so the tail stays
+  at twice Iref. The bias grew from 16,792 to 21,222 um2, and the active current at tt from 1.43 to 1.86 uA.
 - **Bias lines pushed out of their bands by the HOLD edge.** With the smaller cone capacitor the band time at ss
   read 114 us against 100, although every line was inside its band 1 us before HOLD fell at 80 us. The HOLD edge
   kicked VR by -11 mV and VU by -6 mV, and their recovery overshot VR by 1.0 mV and VU by 0.7 mV around 95 to
@@ -290,10 +299,16 @@ Model
   27 C (n = 1.24 to 1.25), as the bias notes found for the diffusors. The model keeps n as a parameter, so the
   clamp law and the forward charge of the output law are read in the transistors' own terms.
 - **No mexican hat at the default code.** The continuum response has a negative lobe only where
-  (g+h)^2 < 4 g h (1+beta). At g = 0.1, h = 1 and beta = 2 that is 1.21 against 1.20, and at the present default
-  (g = 0.06, h = 1.3) 1.85 against 0.94, so the default code is overdamped, and the lattice response of the row
+  (g+h)^2 < 4 g h (1+beta). At g = 0.1, h = 1 and beta = 2 that is 1.21 against 1.20, and at the default code of that
+  time (g = 0.06, h = 1.3) 1.85 against 0.94, so the default code is overdamped, and the lattice response of the row
   has no negative lobe. The regularising-parameter fit therefore takes mu free (the exact row solution) and is
   tested on both forms.
+
+- **Model row compared two codes.** The model bench kept its own copy of the default code (DG = 1, g = 0.06)
+  after the benches moved to DG = 2 (g = 0.10), so the model's edge ratio (1.506 at tt) was set beside a transistor
+  figure at another code. The default code is now one include (``benches/default_code.spice``) that the bench
+  harness and the model both read, with a test that they agree. At tt on the circuits of that time the model read
+  1.458 against 1.476, an error of 1.2% in place of 2.0%.
 
 Scanner flow
 ------------

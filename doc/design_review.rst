@@ -211,7 +211,7 @@ covering bench or test exists in the project, met or listed in ``signoff/pending
      - high
      - Bias lines inside their bands at HOLD release and a faster cone pole, at the same default code.
      - Project rows ``wakeup_time_mismatch`` and ``conveyor_headroom_mismatch``, wake bench over 20 fixed-seed
-       samples at tt in every whole run (CI run of revision @REV@: 315 to 493 us and 4.43 to 5.37 UT).
+       samples at tt in every whole run (CI run of revision a4ff3ac: 313 to 492 us and 4.43 to 5.37 UT).
    * - 26
      - A cone pole of 150 us with M and H unchanged overshoots 34 to 37%, and a narrower H-side device costs the
        default code its 1.45.
@@ -220,7 +220,7 @@ covering bench or test exists in the project, met or listed in ``signoff/pending
        the H-side gate at 6.6 um2 by a shorter L.
      - Project rows ``cone_pole``, ``loop_pole_ratio`` and ``loop_hc_pole_share`` and the overshoot and phase-margin
        rows of the step bench, ``default_code_edge`` and ``fixed_pattern_noise`` (20 samples), CI run of revision
-       @REV@.
+       a4ff3ac.
    * - 27
      - VG was tied to VR while HOLD was high, 90 mV above its level, and its replica gates pulled VR 36 mV low, so no
        line could be settled 100 us after PD release; one 2 mV band weighted VG like VR.
@@ -228,26 +228,26 @@ covering bench or test exists in the project, met or listed in ``signoff/pending
      - VG tied to VR only during a short WAKE pulse; bands by effect on the output (VR and VU 0.5 mV, VG, VH and
        VCL 5 mV); VCL from a buffer; VR on twice the replicas.
      - Wake bench at every corner printing each line's error 1 us before HOLD falls and project row
-       ``bias_lines_settled``, CI run of revision @REV@.
+       ``bias_lines_settled``, CI run of revision a4ff3ac.
    * - 28
      - The 20-sample headroom row failed on the circuit as it stood (about 39% odds of a sample under 4 UT).
      - high
      - V1 diode from 5 to 4 copies, paid for by the edge ratio that the shorter H-side device adds.
-     - Project row ``conveyor_headroom_mismatch``, 20 samples at tt, CI run of revision @REV@.
+     - Project row ``conveyor_headroom_mismatch``, 20 samples at tt, CI run of revision a4ff3ac.
    * - 29
      - CI time was counted in wall minutes from the plan, while two machines took 14.5 and 28.6 to 32.7 minutes
        for the same 83 core-minutes.
      - medium
      - Core-minutes from measured bench times; the wake deck releases PD at 0.2 ms and stops 2 ms later.
-     - CI time and core-minutes of the CI run of revision @REV@ in the README.
+     - CI time and core-minutes of the CI run of revision a4ff3ac in the README.
    * - 30
      - The dark-bar row was recorded out of reach on 560 fF on C, which the new pixel no longer has.
      - low
      - Bar bench run again at every corner and the analysis rewritten on about 310 fF, with a fourth attempt at 2 nA.
-     - Bar bench at every corner, CI run of revision @REV@; ``doc/attempts/bar_recovery_4.rst``.
+     - Bar bench at every corner, CI run of revision a4ff3ac; ``doc/attempts/bar_recovery_4.rst``.
    * - 31
      - The model took g at DG = 1 while every bench ran at DG = 2, so the model row compared two codes.
      - medium
      - One include holds the default code, read by the bench harness and the model.
      - ``tests/test_model.py`` (the model's code equals the harness's; a garbled definition fails); model row at
-       every corner, CI run of revision @REV@.
+       every corner, CI run of revision a4ff3ac.

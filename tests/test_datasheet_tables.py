@@ -53,8 +53,13 @@ def bench_run(tmp_path, bench, lines_by_corner):
 
 
 def wake_lines(offset):
-    names = ["time_us", "lines_in_band_us", "headroom_ut"] + [f"err_{line}_mv" for line in datasheet_tables.LINE_ERRORS]
-    return [f"{name} = {index + offset}" for index, name in enumerate(names)]
+    names = ["lines_in_band_us", "headroom_ut"] + [f"err_{line}_mv" for line in datasheet_tables.LINE_ERRORS]
+    return [f"{name} = {index + 1 + offset}" for index, name in enumerate(names)]
+
+
+def post_lines(run, bench, lines_by_corner):
+    for corner, lines in lines_by_corner.items():
+        (run / "spec" / bench / corner / "post.log").write_text("\n".join(lines) + "\n")
 
 
 def values_csv(run, rows):
@@ -67,6 +72,8 @@ def values_csv(run, rows):
 def test_wake_table_takes_spread_of_samples_only(tmp_path):
     run = bench_run(tmp_path, "wake", {corner: wake_lines(10 * number)
                                        for number, corner in enumerate(datasheet_tables.CORNERS)})
+    post_lines(run, "wake", {corner: [f"time_us = {10 * number}"]
+                             for number, corner in enumerate(datasheet_tables.CORNERS)})
     samples = [("wakeup_time_mismatch", f"tt_1v80_27c sample {k}", value) for k, value in enumerate((300, 420, 360))]
     samples += [("conveyor_headroom_mismatch", f"tt_1v80_27c sample {k}", value) for k, value in enumerate((4.5, 4.3))]
     values_csv(run, [("wakeup_time", "tt_1v80_27c", 999)] + samples)
@@ -83,6 +90,7 @@ def test_wake_table_takes_spread_of_samples_only(tmp_path):
 
 def test_wake_table_fails_without_samples(tmp_path):
     run = bench_run(tmp_path, "wake", {corner: wake_lines(0) for corner in datasheet_tables.CORNERS})
+    post_lines(run, "wake", {corner: ["time_us = 300"] for corner in datasheet_tables.CORNERS})
     values_csv(run, [("wakeup_time_mismatch", "tt_1v80_27c", 300)])
     with pytest.raises(datasheet_tables.TableError):
         datasheet_tables.wake_table(run)
@@ -90,6 +98,7 @@ def test_wake_table_fails_without_samples(tmp_path):
 
 def test_wake_table_fails_on_a_missing_line_error(tmp_path):
     run = bench_run(tmp_path, "wake", {corner: wake_lines(0)[:-1] for corner in datasheet_tables.CORNERS})
+    post_lines(run, "wake", {corner: ["time_us = 300"] for corner in datasheet_tables.CORNERS})
     with pytest.raises(datasheet_tables.TableError):
         datasheet_tables.wake_table(run)
 

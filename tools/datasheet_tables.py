@@ -131,9 +131,13 @@ LOOP_FIGURES = (("cone pole, slowest fitted (us)", "tau_slow_us", "{:.0f}"),
 
 
 def bench_figures(run, bench, corner):
-    log = Path(run) / "spec" / bench / corner / "run.log"
+    """The figures that a bench's deck and its post step printed at one corner."""
+    folder = Path(run) / "spec" / bench / corner
     try:
-        return figures_of(log)
+        figures = figures_of(folder / "run.log")
+        if (folder / "post.log").exists():
+            figures.update(figures_of(folder / "post.log"))
+        return figures
     except OSError as error:
         raise TableError(f"no {bench} log at {corner}: {error}") from None
 

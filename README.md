@@ -25,10 +25,10 @@ sky130_fd_sc_hd cells, and the measurement scripts and the model are Python with
 
 | Block | File | Contents |
 |---|---|---|
-| pixel | `cells/pixel.spice` | cone conveyor, HC leak, feedback mirror (beta = 2), PMOS output pair with its Iu tail, 330 fF cone capacitor, clamp, hold switch to the clamp level |
+| pixel | `cells/pixel.spice` | cone conveyor, HC leak, feedback mirror (beta = 2), PMOS output pair with its Iu tail, 160 fF cone capacitor, clamp, hold switch to the clamp level |
 | cone network | `cells/cone_network.spice` | 15 NMOS diffusors between neighbouring cone nodes, gate VG |
 | HC network | `cells/hc_network.spice` | 15 NMOS diffusors between neighbouring HC nodes, gate VH |
-| bias | `cells/bias.spice`, `layout/bias.py` | beta multiplier on res_high_po, PD-gated start-up, power-down switches, translinear replicas, DG and DH decode, clamp-level follower, VG pre-charge, hold timer, VCAS from a copy of the readout cascode; drawn, and simulated from its extraction in every bench |
+| bias | `cells/bias.spice`, `layout/bias.py` | beta multiplier on res_high_po, PD-gated start-up, power-down switches, translinear replicas, DG and DH decode, clamp-level buffer, wake pulse that boosts the lines and pre-charges VG, hold timer, VCAS from a copy of the readout cascode; drawn, and simulated from its extraction in every bench |
 | readout | `cells/readout.spice`, `layout/readout.py` | 16 steering pairs, dump-line diode, 1:1 low-voltage cascode NMOS mirror to IOUT; drawn and signed off on its extraction in its own configuration, simulated from its netlist in the macro's benches, which read each output at its steering pair |
 | scanner | `rtl/scanner.sv` | 4-bit counter, one-hot select, frame strobe, one blank frame after power-down |
 | array | `cells/newlume_array.spice`, `layout/newlume_array.py` | the 16 pixels and both networks; drawn by a klayout.db script with a dummy pixel at each end, and simulated from its extraction in every bench |
@@ -53,9 +53,9 @@ sky130_fd_sc_hd cells, and the measurement scripts and the model are Python with
 
 The 16-pixel array (pixels and both diffusor networks) is drawn by `layout/newlume_array.py`, a klayout.db script,
 with a dummy pixel at each end, every cone and HC diffusor in one orientation, the mirror copies stacked beside their
-input and the H-side pair device over the C-side chain. It is 237.4 um by 41.2 um (9778.5 um2, reported only) at a
-pixel pitch of 12.9 um. The bias is drawn by `layout/bias.py` (123.5 um by 136.0 um, 16,792 um2, reported only,
-about three times its area budget because every replica is drawn as its own copy of the pixel device) with the
+input and the H-side pair device over the C-side chain. It is 237.4 um by 38.7 um (9,196.9 um2, reported only) at a
+pixel pitch of 12.9 um. The bias is drawn by `layout/bias.py` (124.6 um by 170.3 um, 21,221.5 um2, reported only,
+about three and a half times its area budget because every replica is drawn as its own copy of the pixel device) with the
 beta multiplier's 1:4 pair as a common-centroid row with dummies, the resistor strips side by side between dummy
 strips, and every replica drawn as the pixel device it copies. The readout is drawn by `layout/readout.py` as a
 211 um by 6.9 um strip (1,451.9 um2) whose 16 steering slices sit on the array's pitch, with the mirror and
@@ -68,17 +68,16 @@ cascode pairs between dummy rows. The scanner is routed as a block of its own by
 
 ## Results
 
-Every figure below is from one run: the CI job of revision dee452f (`.ci/run` in a fresh clone with an empty HOME and
-an unwritable copy of the shared folder beside it, which calls `make test` and so `signoff run` on the four
-configurations in `signoff/`, side by side; 28 min 38 s on 8 cores). The tables were written from that run's
-`spec/values.csv` files by `tools/results_table.py`, and the datasheet's tables, records and curves come from the
-same run. The macro's configuration ends SIGNOFF OPEN, with everything that fails listed in `signoff/pending`, and
-the drawn array, bias and readout each end SIGNOFF PASS (zero DRC errors in KLayout and Magic, an LVS match, and
-their row on the block's extraction). A second run of `.ci/run` in the same way on revision 733bcf2, whose later
-commits changed documents, tests and the form of the layout scripts but not their drawn output, took 29 min 57 s
-and wrote the same `spec/values.csv` in all four configurations. A third run on revision f98a15c, after the
-bench decks shared one reference-sense include, wrote the same values again in 32 min 43 s, so the job sits at
-about 30 minutes on 8 cores, set by the scan and active benches on the extracted bias.
+Every figure below is from one run: the CI job of revision a4ff3ac (`.ci/run` in a fresh clone with an empty HOME and
+a copy of the shared folder beside it, which calls `make test` and so `signoff run` on the four configurations in
+`signoff/`, side by side; 35 min 9 s on 8 cores, 227 minutes of user CPU time). The tables were written from that
+run's `spec/values.csv` files by `tools/results_table.py`, and the datasheet's tables, records and curves come from
+the same run. The macro's configuration ends SIGNOFF OPEN, with everything that fails listed in `signoff/pending`,
+and the drawn array, bias and readout each end SIGNOFF PASS (zero DRC errors in KLayout and Magic, an LVS match, and
+their row on the block's extraction). Summed from the run folders, the simulations of the macro's configuration
+took about 225 core-minutes, the bias's 13, the readout's 12.5 and the array's 2. The wall time is set by the scan
+and active benches, which run about 27 minutes each on one core with the clocked scanner and the extracted bias,
+against a CI aim of 30 minutes.
 
 The source column says what each figure is simulated on. "extracted" is the whole macro with the array and the
 bias from their extractions (Magic, capacitance only) and the readout and scanner from their netlists, which
@@ -97,66 +96,73 @@ drawn at the wrong end, and the OUT lines of pixels 7 and 8 crossed at the reado
 
 | Row | Limit | Unit | Source | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | Status |
 |---|---|---|---|---|---|---|---|
-| Edge contrast ratio, bright-side over dim-side edge pixel, 2:1 step at 2 nA mean | at least 1.3 |  | extracted | 1.476 | 1.454 | 1.468 | met |
-| Difference of the outputs four pixels from a 0.4 to 4 nA step and from the row ends | at most 15 | % | extracted | 10.11 | 10.48 | 9.384 | met |
-| Variation of the edge contrast ratio over means of 200 pA, 2 nA and 20 nA | at most 20 | % | extracted | 0.808 | 0.935 | 5.134 | met |
-| Variation of the edge contrast ratio over means from 100 pA to 50 nA | at most 20 | % | extracted | 2.074 | 1.531 | 7.976 | met (stretch) |
-| Fixed-pattern noise, rms over the row as a share of its mean, uniform 1 nA, no trim | at most 10 | % | extracted | worst 6.084 of 20 |  |  | met |
-| Fixed-pattern noise, stretch | at most 5 | % | extracted | worst 6.084 of 20 |  |  | missed (stretch) |
-| Power-down release until every pixel output is within 5% of its final value, 200 pA | at most 500 | us | extracted | 493 | 458.4 | 408.7 | met |
-| Supply current in power-down, dark | at most 100 | nA | extracted | 0.8857 | 0.6833 | 2.426 | met |
-| Supply current, active, 20 nA mean | at most 10 | uA | extracted | 1.43 |  |  | met |
-| Whole macro woken from power-down and scanned: edge contrast ratio read at the output pin, 2:1 step at 2 nA mean | at least 1.3 |  | extracted | 1.474 |  |  | met |
-| Scanned frame at 2 nA, 100 us per pixel: largest error of the pin current against each pixel's own output | at most 5 | % | extracted | 0.1785 | 0.05778 | 0.2335 | met |
-| Stability of the cone, horizontal-cell and mirror loop: overshoot of V(C) of pixel 8 after a 20% uniform light step at 2 nA | at most 25 | % | extracted | 17.66 | 21.17 | 15.16 | met |
-| Start-up of the self-biased current reference after a 1 ms supply ramp and after power-down release | at most 100 | us | bias extracted | 3.428 | 4.92 | 2.632 | met |
-| Model against transistors, edge contrast ratio, same corner | at most 10 | % | model | 2.001 | 0.2085 | 4.669 | met |
+| Edge contrast ratio, bright-side over dim-side edge pixel, 2:1 step at 2 nA mean | at least 1.3 |  | extracted | 1.519 | 1.516 | 1.516 | met |
+| Difference of the outputs four pixels from a 0.4 to 4 nA step and from the row ends | at most 15 | % | extracted | 10.42 | 10.81 | 10.22 | met |
+| Variation of the edge contrast ratio over means of 200 pA, 2 nA and 20 nA | at most 20 | % | extracted | 0.8983 | 1.196 | 5.526 | met |
+| Variation of the edge contrast ratio over means from 100 pA to 50 nA | at most 20 | % | extracted | 2.269 | 1.687 | 8.554 | met (stretch) |
+| Fixed-pattern noise, rms over the row as a share of its mean, uniform 1 nA, no trim | at most 10 | % | extracted | worst 7.603 of 20 |  |  | met |
+| Fixed-pattern noise, stretch | at most 5 | % | extracted | worst 7.603 of 20 |  |  | missed (stretch) |
+| Power-down release until every pixel output is within 5% of its final value, 200 pA | at most 500 | us | extracted | 372.7 | 376.8 | 314 | met |
+| Supply current in power-down, dark | at most 100 | nA | extracted | 0.9764 | 0.7622 | 2.561 | met |
+| Supply current, active, 20 nA mean | at most 10 | uA | extracted | 1.861 |  |  | met |
+| Whole macro woken from power-down and scanned: edge contrast ratio read at the output pin, 2:1 step at 2 nA mean | at least 1.3 |  | extracted | 1.513 |  |  | met |
+| Scanned frame at 2 nA, 100 us per pixel: largest error of the pin current against each pixel's own output | at most 5 | % | extracted | 0.793 | 0.18 | 0.8368 | met |
+| Stability of the cone, horizontal-cell and mirror loop: overshoot of V(C) of pixel 8 after a 20% uniform light step at 2 nA | at most 25 | % | extracted | 21.19 | 23.89 | 19.63 | met |
+| Start-up of the self-biased current reference after a 1 ms supply ramp and after power-down release | at most 100 | us | bias extracted | 3.777 | 5.34 | 2.905 | met |
+| Model against transistors, edge contrast ratio, same corner | at most 10 | % | model | 2.231 | 3.638 | 0.5055 | met |
 | Scanner self-checking bench failures | at most 0 |  | logic | 0 |  |  | met |
 | Scanner outputs unknown after reset | at most 0 |  | logic | 0 |  |  | met |
 | Scanner worst setup slack, slow and fast corners | at least 0 | ns | logic | 6.8 |  |  | met |
 | Scanner worst hold slack, slow and fast corners | at least 0 | ns | logic | 0.2816 |  |  | met |
 | Scanner routing, DRC and antenna violations | at most 0 |  | logic | 0 |  |  | met |
-| Largest error of g over the four DG codes and of h over the four DH codes against their listed values | at most 10 | % | bias extracted | 0.7067 | 3.271 | 5.254 | met |
-| Phase margin of the cone, horizontal-cell and mirror loop of one pixel at 133 pA | at least 60 | deg | schematic | 102.1 | 101.6 | 102.4 | met |
-| Recovery of pixel 8 to 5% of its output within one scan slot after a 1 ms dark bar, at 2 nA and at 200 pA | at most 100 | us | extracted | 875.8 | 836.3 | 776.9 | pending |
-| Readout alone: pin current against the selected pixel's current at 0.05 and 1 nA, settled | at most 1 | % | schematic | 0.357 | 0.1699 | 0.2361 | met |
-| Clamp current of a pixel at 133 pA as a share of its conveyor current, settled | at most 1 | % | schematic | 0.01455 | 0.0003502 | 0.7618 | met |
-| V(H) - V(C) of the dim edge pixel 7, settled after wake-up at 200 pA, in thermal voltages | at least 4 | UT | extracted | 4.408 | 4.205 | 4.772 | met |
+| Largest error of g over the four DG codes and of h over the four DH codes against their listed values | at most 10 | % | bias extracted | 0.7403 | 3.315 | 5.521 | met |
+| Phase margin of the cone, horizontal-cell and mirror loop of one pixel at 133 pA | at least 60 | deg | schematic | 99.16 | 98.66 | 99.36 | met |
+| Recovery of pixel 8 to 5% of its output within one scan slot after a 1 ms dark bar, at 2 nA and at 200 pA | at most 100 | us | extracted | 763.7 | 743.3 | 641 | pending |
+| Readout alone: pin current against the selected pixel's current at 0.05 and 1 nA, settled | at most 1 | % | schematic | 0.357 | 0.1699 | 0.2431 | met |
+| Clamp current of a pixel at 133 pA as a share of its conveyor current, settled | at most 1 | % | schematic | 0.01365 | 0.0003225 | 0.7168 | met |
+| V(H) - V(C) of the dim edge pixel 7, settled after wake-up at 200 pA, in thermal voltages | at least 4 | UT | extracted | 4.799 | 4.591 | 5.166 | met |
+| V(H) - V(C) of the dim edge pixel 7 after wake-up at 200 pA, every one of 20 mismatch samples | at least 4 | UT | extracted | worst 4.434 of 20 |  |  | met |
+| Power-down release until every pixel output is within 5% of its final value, 200 pA, every one of 20 mismatch samples | at most 500 | us | extracted | worst 491.6 of 20 |  |  | met |
+| Power-down release until VR and VU lie within 0.5 mV and VG, VH and VCL within 5 mV of their final values | at most 100 | us | extracted | 85 | 91.17 | 66.5 | met |
+| Cone pole of one pixel at 133 pA, the slowest of three real poles fitted to the loop gain | at most 220 | us | schematic | 208.5 | 190.1 | 209.4 | met |
+| Cone pole over the mirror node's time constant, one pixel at 133 pA | at least 7.6 |  | schematic | 8.753 | 8.74 | 8.55 | met |
+| HC node's time constant over the mirror node's, one pixel at 133 pA | at most 0.65 |  | schematic | 0.6175 | 0.6428 | 0.5888 | met |
 | Lowest cone node voltage in power-down with 20 nA on every pixel | at least -0.1 | V | extracted | -0.003297 | -0.00384 | -0.003135 | met |
-| Edge ratio of a 2:1 step at 2 nA at the default code, extracted array, with the margin that the code table keeps over the other codes | at least 1.45 |  | extracted | 1.476 | 1.454 | 1.468 | met |
-| Edge ratio of a 2:1 step at 2 nA, DG = 0 and DH = 3 | at least 1.3 |  | extracted | 1.619 | 1.59 | 1.607 | met |
-| Edge ratio of a 2:1 step at 2 nA, DG = 3 and DH = 0, the code with the lowest edge ratio | at least 1.3 |  | extracted | 1.4 | 1.384 | 1.393 | met |
-| Flat difference of a 0.4 to 4 nA step, DG = 0 and DH = 3, the code with the largest flat difference | at most 15 | % | extracted | 11.99 | 12.28 | 11.16 | met |
-| Flat difference of a 0.4 to 4 nA step, DG = 3 and DH = 0 | at most 15 | % | extracted | 6.829 | 7.256 | 6.367 | met |
+| Edge ratio of a 2:1 step at 2 nA at the default code, extracted array, with the margin that the code table keeps over the other codes | at least 1.45 |  | extracted | 1.519 | 1.516 | 1.516 | met |
+| Edge ratio of a 2:1 step at 2 nA, DG = 0 and DH = 3 | at least 1.3 |  | extracted | 1.683 | 1.68 | 1.676 | met |
+| Edge ratio of a 2:1 step at 2 nA, DG = 3 and DH = 0, the code with the lowest edge ratio | at least 1.3 |  | extracted | 1.433 | 1.431 | 1.429 | met |
+| Flat difference of a 0.4 to 4 nA step, DG = 0 and DH = 3, the code with the largest flat difference | at most 15 | % | extracted | 12.5 | 12.93 | 12.19 | met |
+| Flat difference of a 0.4 to 4 nA step, DG = 3 and DH = 0 | at most 15 | % | extracted | 6.888 | 7.193 | 6.931 | met |
 
 The drawn blocks, each in its own configuration:
 
 | Row | Limit | Unit | Source | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | Status |
 |---|---|---|---|---|---|---|---|
-| Edge contrast ratio of the extracted array, bright-side over dim-side edge pixel, 2:1 step at 2 nA mean | at least 1.3 |  | extracted | 1.475 | 1.453 | 1.468 | met |
-| Start-up of the extracted bias block's reference after a 1 ms supply ramp and after power-down release | at most 100 | us | extracted | 3.428 | 4.92 | 2.632 | met |
-| Extracted readout with the bias block, pin at 0.9 V through 10 kOhm, inputs at the outputs of the 2:1 frame at 2 nA in scan order: largest error of the pin current at the end of each 100 us slot against the selected input | at most 5 | % | extracted | 0.0706 | 0.06446 | 0.03026 | met |
+| Edge contrast ratio of the extracted array, bright-side over dim-side edge pixel, 2:1 step at 2 nA mean | at least 1.3 |  | extracted | 1.517 | 1.514 | 1.514 | met |
+| Start-up of the extracted bias block's reference after a 1 ms supply ramp and after power-down release | at most 100 | us | extracted | 3.777 | 5.34 | 2.905 | met |
+| Extracted readout with the bias block, pin at 0.9 V through 10 kOhm, inputs at the outputs of the 2:1 frame at 2 nA in scan order: largest error of the pin current at the end of each 100 us slot against the selected input | at most 5 | % | extracted | 0.2062 | 0.1543 | 0.2439 | met |
 
 Other figures of the same run, each at tt, ss and ff:
 
-- Model (parameters from block simulations at each corner): edge ratio 1.506, 1.457 and 1.537 against 1.476, 1.454
-  and 1.468 on the extracted array; fixed-pattern noise at 1 nA from the kit's mismatch coefficients, worst of 20
-  rows, 5.16, 5.37 and 4.56% (the transistors' fpn bench, worst of 20 at tt, 6.08%); output noise of one pixel,
-  an estimate from .noise over 1 Hz to 10 kHz with the photocurrent's shot noise, 1.42, 1.49 and 1.81 pA rms
-  (0.29, 0.29 and 0.27% of the output).
-- Every one of the 16 codes meets an edge ratio of 1.3 and a flat difference of 15% at every corner in the model's
-  records (lowest edge ratio 1.347 at ss, largest flat difference 10.2% at ff), with lambda from 0.0069 to 0.069.
-- Loop of one pixel at 133 pA, three real poles fitted to the AC loop gain: DC gain 2.03, 2.01 and 2.03; slow pole
-  (C) 332, 301 and 336 us; the M and H poles fit as a pair at 35, 33 and 34 us. From the operating point, tau_M is
-  35.6, 32.9 and 36.1 us and tau_H 22.6, 21.1 and 22.4 us.
-- Bias lines after PD release, last time more than 2 mV from final: VR 187, 344 and 94 us; VG 212, 384 and 114 us;
-  VU 75, 118 and 49 us; VT 23, 33 and 15 us. The wake-up row is set by the dim edge pixel 7.
-- Dark bar: peak V(C) of pixel 8 0.83, 0.95 and 0.67 V at 2 nA, and 0.49, 0.51 and 0.44 V at 200 pA.
-- Readout alone, drawn and extracted: a 0.24 nA slot after a 0.36 nA one settles in 31.7, 29.3 and 35.0 us; VCAS
-  0.63, 0.74 and 0.47 V.
+- Model (parameters from block simulations at each corner, at the benches' default code): edge ratio 1.486, 1.461
+  and 1.523 against 1.519, 1.516 and 1.516 on the extracted array; fixed-pattern noise at 1 nA from the kit's
+  mismatch coefficients, worst of 20 rows, 6.20, 6.66 and 5.64% (the transistors' fpn bench, worst of 20 at tt,
+  7.60%); output noise of one pixel, an estimate from .noise over 1 Hz to 10 kHz with the photocurrent's shot noise,
+  0.74, 0.84 and 0.91 pA rms (0.35, 0.34 and 0.32% of the output).
+- Loop of one pixel at 133 pA, three real poles fitted to the AC loop gain: DC gain 2.04, 2.03 and 2.04; slow pole
+  (C) 209, 190 and 209 us; the M and H poles fit as a pair at 26, 25 and 26 us. From the operating point, tau_M is
+  23.8, 21.8 and 24.5 us and tau_H 14.7, 14.0 and 14.4 us.
+- Wake-up at 200 pA: HOLD falls 62, 78 and 48 us after PD release, and every bias line is inside its band (VR and VU
+  0.5 mV, VG, VH and VCL 5 mV) 85, 91 and 67 us after it. One microsecond before HOLD falls VCL is 5.3 mV above its
+  final value at ff, just outside its band; every other line is inside. Over 20 fixed-seed mismatch samples at tt
+  the wake-up reads 313 to 492 us (sigma 54 us) and V(H) - V(C) of the dim edge pixel 4.43 to 5.37 UT.
+- Dark bar: recovery at 2 nA 177, 197 and 143 us and at 200 pA 764, 743 and 641 us; peak V(C) of pixel 8 0.80, 0.90
+  and 0.65 V at 2 nA, and 0.54, 0.55 and 0.48 V at 200 pA.
+- Readout alone, drawn and extracted: a 0.24 nA slot after a 0.36 nA one settles in 24.3, 22.5 and 23.8 us; VCAS
+  0.63, 0.74 and 0.47 V. The outputs of the 2:1 edge at 2 nA sit at 0.16 to 0.24 nA.
 - Scanner's share of the power-down current 0.35, 0.25 and 1.52 nA. Settling of the pin after the select edge of
-  pixel 8: 9.1, 7.5 and 8.2 us. Scanner flow: setup slack 6.80 ns, hold slack 0.28 ns, no violation.
-- Area, reported only: array 9,778.5 um2, bias 16,792.3 um2, readout 1,451.9 um2.
+  pixel 8: 21.0, 15.9 and 19.3 us. Scanner flow: setup slack 6.80 ns, hold slack 0.28 ns, no violation.
+- Area, reported only: array 9,196.9 um2, bias 21,221.5 um2, readout 1,451.9 um2.
 
 ## How to run
 
