@@ -4,12 +4,13 @@ Crossings
 Before the corners were counted as closed we ran each block's shortest bench once at the crossings of the
 specification's ranges that the three signed-off corners do not cover. The crossings are corners of
 ``signoff/crossings/newlume_crossings.toml``, and ``make crossings`` runs every bench below at each of them with
-``signoff sim`` (about 3 minutes on 8 cores). It is not part of CI.
+``signoff sim``. It is not part of CI.
 
 Every figure here is from one run of ``make crossings`` on 2026-12-21, on the circuits and benches of revision
-dee452f (the present code table, default code DG = 2 and DH = 2), with the array and the bias simulated from their
-extractions and the readout and scanner from their netlists. Each line was read from ``build/crossings/BENCH.log``
-of that run.
+a4ff3ac (the smaller cone capacitor, the new bias sequence and the screened hold line, default code DG = 2 and
+DH = 2), with the array and the bias simulated from their extractions and the readout and scanner from their
+netlists. Each line was read from ``build/crossings/BENCH.log`` of that run. The run took about 48 minutes on
+8 cores, most of it the readout bench, while a CI run shared the machine.
 
 Corners
 -------
@@ -67,54 +68,68 @@ Results
      - ss low RC
      - ff high RC
    * - ``edge``, ratio (at least 1.3)
-     - 1.451
-     - 1.492
-     - 1.478
-     - 1.474
-     - 1.447
-     - 1.471
+     - 1.515
+     - 1.535
+     - 1.519
+     - 1.520
+     - 1.513
+     - 1.517
    * - ``step``, overshoot % (at most 25)
-     - 20.9
-     - 15.5
-     - 17.9
-     - 17.5
-     - 20.6
-     - 15.4
+     - 23.7
+     - 19.7
+     - 21.3
+     - 21.1
+     - 23.4
+     - 19.8
    * - ``step``, phase margin deg (at least 60)
-     - 101.5
-     - 102.4
-     - 102.1
-     - 102.0
-     - 101.5
-     - 102.5
+     - 98.6
+     - 99.6
+     - 99.2
+     - 99.1
+     - 98.6
+     - 99.4
    * - ``step``, clamp share % (at most 1)
-     - 0.00039
-     - 0.66
+     - 0.00036
+     - 0.62
      - 0.013
-     - 0.016
-     - 0.00044
-     - 0.64
-   * - ``step``, fitted slow and fast poles, us
-     - 301, 33
-     - 331, 34
-     - 333, 35
-     - 331, 35
-     - 300, 33
-     - 339, 34
+     - 0.015
+     - 0.00041
+     - 0.6
+   * - ``step``, cone pole us (at most 220)
+     - 189
+     - 207
+     - 209
+     - 208
+     - 189
+     - 211
+   * - ``step``, cone pole over tau_M (at least 7.6)
+     - 8.72
+     - 8.52
+     - 8.77
+     - 8.73
+     - 8.69
+     - 8.60
+   * - ``step``, tau_H over tau_M (at most 0.65)
+     - 0.647
+     - 0.604
+     - 0.613
+     - 0.623
+     - 0.653
+     - 0.579
    * - ``codes``, largest g or h error % (at most 10)
-     - 3.02
-     - 5.04
-     - 0.93
-     - 0.44
-     - 2.83
-     - 4.77
+     - 3.06
+     - 5.29
+     - 0.96
+     - 0.52
+     - 2.82
+     - 5.03
    * - ``startup``, reference start-up us (at most 100)
-     - 4.83
-     - 3.88
-     - 3.52
-     - 3.28
-     - 4.68
-     - 2.87
+     - 5.26
+     - 4.31
+     - 3.86
+     - 3.62
+     - 5.12
+     - 3.17
    * - ``startup``, Iref nA
      - 184
      - 212
@@ -124,42 +139,45 @@ Results
      - 194
    * - ``readout``, gain error % (at most 1)
      - 0.20
-     - 0.39
+     - 0.40
      - 0.30
      - 0.43
      - 0.25
-     - 0.42
+     - 0.43
    * - ``readout``, slot error % (at most 5)
-     - 0.064
-     - 0.038
-     - 0.070
-     - 0.070
-     - 0.065
-     - 0.035
+     - 0.076
+     - 0.207
+     - 0.090
+     - 0.099
+     - 0.078
+     - 0.216
    * - ``readout``, 0.24 nA slot settling us
-     - 15.6
-     - 22.2
-     - 19.2
-     - 19.2
-     - 15.6
-     - 21.1
+     - 0.9
+     - 8.4
+     - 7.2
+     - 7.2
+     - 0.9
+     - 1.6
    * - ``sleep``, power-down current nA (at most 100)
-     - 0.68
-     - 1.61
-     - 0.89
-     - 0.89
-     - 0.68
-     - 2.43
+     - 0.76
+     - 1.72
+     - 0.98
+     - 0.98
+     - 0.76
+     - 2.56
 
 Every row of the specification and of the macro's configuration that these benches hold was met at every
-crossing, except the project row ``default_code_edge`` (the default code's edge ratio of at least 1.45, judged at
-the three signed-off corners): at ss with low resistors it reads 1.447, and at ss with typical resistors 1.451.
-The specification's edge row (1.3) holds there with room. This miss is listed in ``signoff/pending`` under the
-crossings configuration. Two more figures are worth a note.
+crossing, except the project row ``loop_hc_pole_share`` (tau_H at most 0.65 tau_M, judged at the three signed-off
+corners): at ss with low resistors it reads 0.653, and at ss with typical resistors 0.647. The overshoot and
+phase-margin rows that the ratio stands for hold there (23.4% and 98.6 degrees). A mirror large enough to bring the
+ratio under 0.65 there would, by the loop's own rule of about 20 points of overshoot per e-fold of tau_C / tau_M,
+add about a point of overshoot at ss, where it reads 23.9% (an estimate, not run). The miss is listed in
+``signoff/pending`` under the crossings configuration. The default code's edge ratio, which missed 1.45 at ss with low resistors before the pixel change,
+now reads 1.513 there. Two more figures are worth a note.
 
 - The readout is simulated here from its netlist, which carries no wire estimates since the drawn readout became
-  its LVS reference, so its 0.24 nA slot settles faster than on the drawn readout (29.3 to 35.0 us at the
+  its LVS reference, so its 0.24 nA slot settles faster than on the drawn readout (22.5 to 24.3 us at the
   signed-off corners).
-- The clamp share is largest at ff with either supply (0.64 to 0.66%), as at the signed-off ff corner.
+- The clamp share is largest at ff with either supply (0.60 to 0.62%), as at the signed-off ff corner (0.72%).
 
 Not run at the crossings: the wake, bar, scan, active, fpn and sweep benches, which are the longer whole-macro runs.
