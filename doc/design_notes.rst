@@ -84,7 +84,8 @@ Pixel and networks
   margin of 91.7 to 101.2 degrees. The overshoot and cone-pole rows are judged at the three corners, where they
   hold (23.9% and 209 us at their worst corners), but neither has room for the spread of every die at ss or ff:
   the loop row and the wake-up row pull on the same capacitance, and the wake-up row over 20 samples was given
-  the room.
+  the room. At the crossing of ss with low resistors tau_H / tau_M reads 0.653 against 0.65 (``make crossings``,
+  ``doc/crossings.rst``), which is listed in ``signoff/pending``.
 
 Bias
 ----
