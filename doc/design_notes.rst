@@ -338,6 +338,11 @@ Benches
   L=1 diode with no junction areas, and the loop pixel of the step bench drove a W=2 L=8 diode. Both now drive the
   readout itself, unselected, with VCAS from the bias block. The array bench reads 1.50 at ss on the extraction,
   and the step bench 21.4% overshoot and 101.6 degrees at ss.
+- **Clocked benches past their time limit.** With the larger extracted bias the scan and active benches run about
+  27 minutes each at every corner (CI run of revision a4ff3ac), three times as long as the wake bench per
+  millisecond, because every clock edge forces short steps on a larger matrix. In a second CI run that shared the
+  machine with ``make crossings`` they passed signoff's default limit of 30 minutes for one run and gave no value.
+  Both benches now allow 60 minutes. Their speed was not worked on.
 - **Settling read on a stepping record.** Device currents alternated between two values on successive time
   points, so the last sample was no final value. The settling measure now takes the mean over the last 2% of the
   record as the final value, and the runs use Gear integration.

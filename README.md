@@ -77,7 +77,9 @@ and the drawn array, bias and readout each end SIGNOFF PASS (zero DRC errors in 
 their row on the block's extraction). Summed from the run folders, the simulations of the macro's configuration
 took about 225 core-minutes, the bias's 13, the readout's 12.5 and the array's 2. The wall time is set by the scan
 and active benches, which run about 27 minutes each on one core with the clocked scanner and the extracted bias,
-against a CI aim of 30 minutes.
+against a CI aim of 30 minutes. A second `.ci/run` of revision c701a40, whose later commits changed documents only,
+ran while `make crossings` shared the machine: those two benches passed signoff's default limit of 30 minutes for
+one run, their rows gave no value, and the job failed after 38 min 43 s. Both benches now allow 60 minutes a run.
 
 The source column says what each figure is simulated on. "extracted" is the whole macro with the array and the
 bias from their extractions (Magic, capacitance only) and the readout and scanner from their netlists, which
