@@ -218,6 +218,10 @@ Bias
   above its final value, because the buffer sinks the held pixels' conveyor and mirror currents. A buffer tail of
   three or four times Iref took that to 4.0 or 2.9 mV but the band time at ss to 108 and 109 us, so the tail stays
   at twice Iref. The bias grew from 16,792 to 21,222 um2, and the active current at tt from 1.43 to 1.86 uA.
+  Over the 20 mismatch samples of the wake row at tt in the same run the band time reads 74.8 to 93.7 us (85.0 us
+  without mismatch), VCL 1.7 to 4.9 mV above its final value 1 us before HOLD falls, and VR -0.62 to +0.20 mV, so
+  one sample has VR outside its 0.5 mV band at release. The band row is judged at the corners, where it holds, but
+  at ss (91.2 us) a spread like that of tt would take some dies past 100 us.
 - **Bias lines pushed out of their bands by the HOLD edge.** With the smaller cone capacitor the band time at ss
   read 114 us against 100, although every line was inside its band 1 us before HOLD fell at 80 us. The HOLD edge
   kicked VR by -11 mV and VU by -6 mV, and their recovery overshot VR by 1.0 mV and VU by 0.7 mV around 95 to
