@@ -2,7 +2,6 @@
 """Writes the generated tables of the datasheet between their markers, from a signoff run and the model records."""
 
 import argparse
-import csv
 import json
 import re
 import statistics
@@ -13,7 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 from records import read_csv  # noqa: E402
-from results_table import CORNERS, list_table  # noqa: E402
+from results_table import CORNERS, list_table, values_of  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -142,35 +141,44 @@ def bench_figures(run, bench, corner):
         raise TableError(f"no {bench} log at {corner}: {error}") from None
 
 
-def sample_values(values_csv, row):
-    """The values of a row's mismatch samples in a run's spec/values.csv."""
-    with open(values_csv, newline="") as handle:
-        found = [float(record["value"]) for record in csv.DictReader(handle)
-                 if record["row"] == row and " sample" in record["where"]]
+def sample_values(values, row):
+    """The values of a row's mismatch samples, from the table that results_table.values_of reads."""
+    found = [value for where, value in values.get(row, []) if " sample" in where]
     if len(found) < 2:
-        raise TableError(f"{values_csv} holds {len(found)} mismatch samples of {row}")
+        raise TableError(f"the run holds {len(found)} mismatch samples of {row}")
     return found
+
+
+def corner_table(run, bench, quantities):
+    """One row per (label, figure, format) of a bench, one column per corner, each corner's logs read once."""
+    figures = {corner: bench_figures(run, bench, corner) for corner in CORNERS}
+    rows = []
+    for label, key, form in quantities:
+        try:
+            rows.append([label] + [form.format(figures[corner][key]) for corner in CORNERS])
+        except KeyError as error:
+            raise TableError(f"no {bench} figure {error}") from None
+    return list_table(["Quantity", *CORNERS], rows)
+
+
+WAKE_FIGURES = (("wake-up, 200 pA (us)", "time_us", "{:.0f}"),
+                ("bias lines in their bands after PD release (us)", "lines_in_band_us", "{:.1f}"),
+                ("V(H) - V(C) of the dim edge pixel (UT)", "headroom_ut", "{:.2f}"),
+                *((f"{line.upper()} error at HOLD release (mV)", f"err_{line}_mv", "{:+.2f}") for line in LINE_ERRORS))
 
 
 def wake_table(run):
     """Wake-up at the corners beside its spread over the mismatch samples at tt, and each bias line's error at HOLD
     release."""
-    corner_rows = []
-    for label, key, form in (("wake-up, 200 pA (us)", "time_us", "{:.0f}"),
-                             ("bias lines in their bands after PD release (us)", "lines_in_band_us", "{:.1f}"),
-                             ("V(H) - V(C) of the dim edge pixel (UT)", "headroom_ut", "{:.2f}"),
-                             *((f"{line.upper()} error at HOLD release (mV)", f"err_{line}_mv", "{:+.2f}")
-                               for line in LINE_ERRORS)):
-        try:
-            corner_rows.append([label] + [form.format(bench_figures(run, "wake", corner)[key]) for corner in CORNERS])
-        except KeyError as error:
-            raise TableError(f"no wake figure {error}") from None
-    corners = list_table(["Quantity", *CORNERS], corner_rows)
-
+    corners = corner_table(run, "wake", WAKE_FIGURES)
+    try:
+        values = values_of(Path(run) / "spec" / "values.csv")
+    except SystemExit as error:
+        raise TableError(str(error)) from None
     spread_rows = []
     for label, row, form in (("wake-up, 200 pA (us)", "wakeup_time_mismatch", "{:.0f}"),
                              ("V(H) - V(C) of the dim edge pixel (UT)", "conveyor_headroom_mismatch", "{:.2f}")):
-        found = sample_values(Path(run) / "spec" / "values.csv", row)
+        found = sample_values(values, row)
         spread_rows.append([label, str(len(found)), form.format(min(found)), form.format(max(found)),
                             form.format(statistics.stdev(found))])
     spread = list_table(["Quantity, tt_1v80_27c", "Samples", "Smallest", "Largest", "Sigma"], spread_rows)
@@ -178,13 +186,7 @@ def wake_table(run):
 
 
 def loop_table(run):
-    rows = []
-    for label, key, form in LOOP_FIGURES:
-        try:
-            rows.append([label] + [form.format(bench_figures(run, "step", corner)[key]) for corner in CORNERS])
-        except KeyError as error:
-            raise TableError(f"no step figure {error}") from None
-    return list_table(["Quantity", *CORNERS], rows)
+    return corner_table(run, "step", LOOP_FIGURES)
 
 
 def area_table(run):
