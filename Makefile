@@ -51,13 +51,13 @@ include flow/flow.mk
 .PHONY: layout
 layout: build/gds/newlume_array.gds build/gds/bias.gds build/gds/readout.gds
 
-build/gds/newlume_array.gds: layout/newlume_array.py | setup
+build/gds/newlume_array.gds: layout/newlume_array.py layout/kit.py | setup
 	$(PYTHON) layout/newlume_array.py $@
 
-build/gds/bias.gds: layout/bias.py layout/newlume_array.py | setup
+build/gds/bias.gds: layout/bias.py layout/kit.py | setup
 	$(PYTHON) layout/bias.py $@
 
-build/gds/readout.gds: layout/readout.py layout/newlume_array.py | setup
+build/gds/readout.gds: layout/readout.py layout/newlume_array.py layout/kit.py | setup
 	$(PYTHON) layout/readout.py $@
 
 doc/array_layout.png: build/gds/newlume_array.gds layout/plot_layout.py

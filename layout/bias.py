@@ -2,8 +2,8 @@ import sys
 
 import klayout.db as db
 
-from newlume_array import (CONTACT_GAP, CUT, DIFF_SPACE, ENDCAP, IMPLANT, LAYERS, PAD, POLY_SPACE, REACH, SOURCE,
-                           TAP, TAP_GAP, cut_row, nm, rect, square, stack, tap_strip, via, write_gds)
+from kit import (CONTACT_GAP, CUT, DIFF_SPACE, ENDCAP, IMPLANT, PAD, POLY_SPACE, REACH, SOURCE, TAP, TAP_GAP,
+                 cut_row, label, nm, rect, square, stack, tap_strip, via, write_gds)
 
 # DEVICE SIZES
 # W and L in um as in cells/bias.spice, and the number of devices where a line stands for more than one
@@ -575,9 +575,8 @@ def bias(layout):
         for track_y in track_ys[net]:
             via2(top, riser_x, track_y)
         if net in PORTS:
-            top.shapes(layout.layer(*LAYERS["met3_label"])).insert(db.Text(net, riser_x, height - 200))
+            label(top, net, "met3_label", riser_x, height - 200)
     return top
-
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
 import sys
-from pathlib import Path
 
 import klayout.db as db
+
+from kit import (CONTACT_GAP, CUT, DIFF_SPACE, ENDCAP, IMPLANT, LATCHUP, POLY_SPACE, REACH, SOURCE, TAP, TAP_GAP,
+                 WELL_GAP, center, cut_row, label, nm, put, rect, span, spot, square, stack, tap_strip, via, write_gds)
 
 # DEVICE SIZES
 # W and L in um, as in cells/pixel.spice and the two network files
@@ -23,35 +25,7 @@ SIZES = {
     "XD": (1, 8),  # every cone and HC diffusor
 }
 PIXELS = 16
-
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "met1_label": (68, 5), "met2_label": (69, 5),
-    "via2": (69, 44), "met3": (70, 20), "met3_label": (70, 5), "polyres": (66, 13), "rpm": (86, 20),
-}
-
-# RULES
-# Lengths in nm, a little above the kit's minimum where that costs nothing.
-CUT = 170  # licon and mcon
-CUT_PITCH = 360
-SOURCE = 305  # diffusion beyond the gate: contact, its space to the gate and its enclosure
-ENDCAP = 150
-REACH = 500  # poly beyond the diffusion on the gate-contact side
-CONTACT_GAP = 250  # poly contact to diffusion
-POLY_SPACE = 250
-DIFF_SPACE = 300
-TAP_GAP = 300  # diffusion to tap
-WELL_GAP = 400  # well edge to tap or p-diffusion, so that the two psdm shapes keep their space
-TAP = 410
-IMPLANT = 150
-LATCHUP = 13500  # p-diffusion to the nearest n-tap, under the 15 um latch-up rule
-PAD = 320  # metal around a via
 BUS_WIDTH = 320
-
-
-def nm(um):
-    return 5 * round(um * 200)
 
 
 def size(name):
@@ -62,61 +36,12 @@ def size(name):
 # DRAWING
 
 
-def put(cell, layer, box):
-    cell.shapes(cell.layout().layer(*LAYERS[layer])).insert(box)
-    return box
-
-
-def rect(cell, layer, x1, y1, x2, y2):
-    return put(cell, layer, db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def spot(x, y, side):
-    return db.Box(x - side // 2, y - side // 2, x + side // 2, y + side // 2)
-
-
-def square(cell, layer, x, y, side):
-    return put(cell, layer, spot(x, y, side))
-
-
-def cut_row(cell, layer, x1, x2, y):
-    """Cuts of 170 nm centred along [x1, x2], 60 nm in from its ends, with their bottom at y."""
-    count = max(1, (x2 - x1 - 120 - CUT) // CUT_PITCH + 1)
-    start = (x1 + x2 - (count - 1) * CUT_PITCH - CUT) // 2
-    start -= start % 5
-    for k in range(count):
-        rect(cell, layer, start + k * CUT_PITCH, y, start + k * CUT_PITCH + CUT, y + CUT)
-    return db.Box(start, y, start + (count - 1) * CUT_PITCH + CUT, y + CUT)
-
-
-def via(cell, x, y):
-    square(cell, "met1", x, y, PAD)
-    square(cell, "via", x, y, 150)
-    square(cell, "met2", x, y, PAD)
-
-
-def stack(cell, x, y):
-    """li to met1 at one spot; the li must already be there."""
-    square(cell, "mcon", x, y, CUT)
-    square(cell, "met1", x, y, PAD)
-
-
 def tie(cell, x, y, line):
     """li at (x, y) to a bias line, by a met1 run where the line's bus lies elsewhere."""
     stack(cell, x, y)
     if y != BUS[line]:
         rect(cell, "met1", x - 130, y, x + 130, BUS[line])
     via(cell, x, BUS[line])
-
-
-def tap_strip(cell, kind, x1, x2, y, rail=False):
-    rect(cell, "tap", x1, y, x2, y + TAP)
-    rect(cell, "nsdm" if kind == "n" else "psdm", x1 - IMPLANT, y - IMPLANT, x2 + IMPLANT, y + TAP + IMPLANT)
-    cut_row(cell, "licon", x1 + 120, x2 - 120, y + (TAP - CUT) // 2)
-    rect(cell, "li", x1, y, x2, y + TAP)
-    if rail:
-        cut_row(cell, "mcon", x1 + 120, x2 - 120, y + (TAP - CUT) // 2)
-        rect(cell, "met1", x1, y, x2, y + TAP)
 
 
 def transistors(cell, kind, x, y, names, side, gate_y):
@@ -145,14 +70,6 @@ def transistors(cell, kind, x, y, names, side, gate_y):
     rect(cell, "npc", cut.left - 100, cut.bottom - 100, cut.right + 100, cut.top + 100)
     gate = rect(cell, "li", cut.left - 80, cut.bottom - 80, cut.right + 80, cut.top + 80)
     return pads, gate
-
-
-def center(box):
-    return box.center().x, box.center().y
-
-
-def span(*boxes):
-    return sum(boxes, db.Box())
 
 
 # FLOORPLAN
@@ -372,29 +289,16 @@ def array(layout):
             via(top, supply, BUS[line])
 
     # PORT LABELS
-    def label(text, layer, x, y):
-        top.shapes(layout.layer(*LAYERS[layer])).insert(db.Text(text, x, y))
-
     for line, y in BUS.items():
         if line != "vdd_n":
-            label(line, "met2_label", left + 100, y)
-    label("vss", "met1_label", left + 100, TAP // 2)
+            label(top, line, "met2_label", left + 100, y)
+    label(top, "vss", "met1_label", left + 100, TAP // 2)
     out = center(pads["XPC1"][1])[0]
     for index in range(PIXELS):
-        label(f"c{index}", "met1_label", origin[index] + C_SPINE, Y_CONE + DIFFUSOR_WIDTH // 2)
-        label(f"out{index}", "met2_label", origin[index] + out, HEIGHT - 200)
+        label(top, f"c{index}", "met1_label", origin[index] + C_SPINE, Y_CONE + DIFFUSOR_WIDTH // 2)
+        label(top, f"out{index}", "met2_label", origin[index] + out, HEIGHT - 200)
     return top
 
-
-
-def write_gds(build, target):
-    """Draws one block with build(layout) and writes it to the GDS file target."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    build(layout)
-    target = Path(target)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(target))
 
 
 if __name__ == "__main__":

@@ -2,8 +2,9 @@ import sys
 
 import klayout.db as db
 
-from newlume_array import (CONTACT_GAP, CUT, CUT_PITCH, DIFF_SPACE, ENDCAP, IMPLANT, LAYERS, PITCH, REACH, SOURCE, TAP,
-                           TAP_GAP, center, cut_row, nm, rect, square, stack, tap_strip, via, write_gds)
+from kit import (CONTACT_GAP, CUT, CUT_PITCH, DIFF_SPACE, ENDCAP, IMPLANT, REACH, SOURCE, TAP, TAP_GAP, center,
+                 cut_row, label, nm, rect, square, stack, tap_strip, via, write_gds)
+from newlume_array import PITCH
 
 PIXELS = 16
 
@@ -357,18 +358,14 @@ def readout(layout):
     rect(top, "met3", vcas_x - 250, LINE["vcas"] - 250, ports["vcas"] + 250, LINE["vcas"] + 250)
 
     # PORT LABELS
-    def label(text, layer, x, y):
-        top.shapes(layout.layer(*LAYERS[layer])).insert(db.Text(text, x, y))
-
     for index in range(PIXELS):
-        label(f"out{index}", "met2_label", index * PITCH + X_OUT, HEIGHT - 200)
-        label(f"sel{index}", "met2_label", index * PITCH + X_SEL, 200)
-    label("iout", "met2_label", ports["iout"], 200)
-    label("vcas", "met3_label", vcas_x, LINE["vcas"])
-    label("vdd", "met1_label", X_TAP + TAP // 2, LINE["vdd"])
-    label("vss", "met1_label", left + 350, TAP // 2)
+        label(top, f"out{index}", "met2_label", index * PITCH + X_OUT, HEIGHT - 200)
+        label(top, f"sel{index}", "met2_label", index * PITCH + X_SEL, 200)
+    label(top, "iout", "met2_label", ports["iout"], 200)
+    label(top, "vcas", "met3_label", vcas_x, LINE["vcas"])
+    label(top, "vdd", "met1_label", X_TAP + TAP // 2, LINE["vdd"])
+    label(top, "vss", "met1_label", left + 350, TAP // 2)
     return top
-
 
 
 if __name__ == "__main__":
