@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: build signoff
 
-build: setup tools scanner stimulus layout
+build: setup tools scanner stimulus layout macro
 
 # PYTHON PACKAGES
 # The packages that the project imports, at the pinned versions of requirements.txt.
@@ -68,6 +68,31 @@ doc/bias_layout.png: build/gds/bias.gds layout/plot_layout.py
 
 doc/readout_layout.png: build/gds/readout.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@ 1200
+
+# MACRO
+# The whole macro from the drawn blocks and the routed scanner, its LEF abstract, and the reference for its LVS.
+.PHONY: macro
+macro: build/gds/newlume.gds build/lef/newlume.lef build/lvs/newlume.spice
+
+build/gds/newlume.gds: layout/newlume.py layout/kit.py build/gds/newlume_array.gds build/gds/bias.gds build/gds/readout.gds $(FLOW_GDS) | setup
+	$(PYTHON) layout/newlume.py $@
+
+build/lef/newlume.lef: build/gds/newlume.gds layout/newlume_lef.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/newlume_lef.tcl > build/lef.log 2>&1 \
+		|| { tail -n 20 build/lef.log >&2; exit 1; }
+	@test -s $@ || { echo "make: Magic wrote no $@, see build/lef.log" >&2; exit 1; }
+
+build/scanner_routed.spice: $(FLOW_GDS) flow/routed_netlist.ys tools/spice_ports.py build/scanner.spice
+	TMPDIR=/tmp yosys -q -s flow/routed_netlist.ys
+	$(PYTHON) tools/spice_ports.py build/scanner/scanner_routed_yosys.spice build/scanner_syn.v \
+		build/scanner/sc_hd/verilog/sky130_fd_sc_hd__blackbox_pp.v \
+		build/scanner/sc_hd/spice/sky130_fd_sc_hd.spice $@
+
+build/lvs/newlume.spice: cells/newlume.spice build/scanner_routed.spice tools/lvs_reference.py
+	$(PYTHON) tools/lvs_reference.py cells/newlume.spice build/scanner_routed.spice $@
+
+doc/newlume_layout.png: build/gds/newlume.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $< $@ 900
 
 unit: setup build/scanner.spice scanner-test
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,7 @@
 * NEWLUME MACRO
 .include newlume_array.spice
+.include bias.spice
+.include readout.spice
 .include ../build/scanner.spice
 
 .subckt newlume ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 iout pd clk rst_n dg0 dg1 dh0 dh1 frame vdd vss

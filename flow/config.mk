@@ -12,10 +12,19 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# CELLS
+# Magic's full rules find licon.8a errors inside the kit's clkdlybuf4s cells, which the macro's DRC would carry,
+# so hold repair uses other buffers.
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2 \
+	sky130_fd_sc_hd__clkdlybuf4s18_1 sky130_fd_sc_hd__clkdlybuf4s18_2 sky130_fd_sc_hd__clkdlybuf4s25_1 \
+	sky130_fd_sc_hd__clkdlybuf4s25_2 sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2
+
 # FLOORPLAN
 export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.74 54.4
 export PLACE_DENSITY = 0.5
+
+export IO_CONSTRAINTS = $(DESIGN_DIR)/io.tcl
 
 # PORT BUFFERS
 # buf_8 is the smallest cell whose input accepts the 3 ns edges at the pins, so it buffers the inputs and roots the clock tree.
