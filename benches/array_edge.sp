@@ -7,7 +7,7 @@ VSUP vdd 0 {vdd}
 * the fixture, like the photodiodes. They are signed off in their own configurations and with the macro.
 .include ../cells/newlume_array.spice
 .include ../cells/bias.spice
-XARRAY ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 vr vu vg vh vt vcl hold vdd 0 newlume_array
+XARRAY ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 open_cl open_hl open_cr open_hr vr vu vg vh vt vcl hold vdd 0 newlume_array
 XBIAS vr vu vg vh vt vcl vcas hold pd dg0 dg1 dh0 dh1 vdd 0 bias
 
 * PHOTODIODES

@@ -53,5 +53,6 @@ RDH1 dh1s dh1 50
 RPIN iout pin 10k
 VPIN pin 0 0.9
 
-XDUT ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 iout pd clk rst_n dg0 dg1 dh0 dh1 frame vdd 0 newlume
+* macro with its abutment pins open
+XDUT ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 iout pd clk rst_n dg0 dg1 dh0 dh1 frame open_cl open_hl open_cr open_hr vdd 0 newlume
 CFRAME frame 0 20f

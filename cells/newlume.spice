@@ -2,9 +2,9 @@
 .include newlume_array.spice
 .include ../build/scanner.spice
 
-.subckt newlume ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 iout pd clk rst_n dg0 dg1 dh0 dh1 frame vdd vss
+.subckt newlume ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 iout pd clk rst_n dg0 dg1 dh0 dh1 frame cl hl cr hr vdd vss
 
-XARRAY ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 vr vu vg vh vt vcl hold vdd vss newlume_array
+XARRAY ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 cl hl cr hr vr vu vg vh vt vcl hold vdd vss newlume_array
 XBIAS vr vu vg vh vt vcl vcas hold pd dg0 dg1 dh0 dh1 vdd vss bias
 XRO out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 iout vcas vdd vss readout
 XSCAN clk rst_n pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 frame vdd vss scanner

@@ -2,10 +2,10 @@
 .include pixel.spice
 .include cone_network.spice
 .include hc_network.spice
-.subckt newlume_array c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 vr vu vg vh vt vcl hold vdd vss
+.subckt newlume_array c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 cl hl cr hr vr vu vg vh vt vcl hold vdd vss
 
 * pixels
-XP0 c0 c0 h0 out0 vr vu vt vcl hold vdd vss pixel
+XP0 c0 c0 hl out0 vr vu vt vcl hold vdd vss pixel
 XP1 c1 c1 h1 out1 vr vu vt vcl hold vdd vss pixel
 XP2 c2 c2 h2 out2 vr vu vt vcl hold vdd vss pixel
 XP3 c3 c3 h3 out3 vr vu vt vcl hold vdd vss pixel
@@ -24,5 +24,11 @@ XP15 c15 c15 h15 out15 vr vu vt vcl hold vdd vss pixel
 
 * networks
 XCONE c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 vg vss cone_network
-XHC h0 h1 h2 h3 h4 h5 h6 h7 h8 h9 h10 h11 h12 h13 h14 h15 vh vss hc_network
+XHC hl h1 h2 h3 h4 h5 h6 h7 h8 h9 h10 h11 h12 h13 h14 h15 vh vss hc_network
+
+* row ends
+* The cone link is a stretch of met1 under the resistor marker, which keeps cl a port of its own beside c0.
+RCL cl c0 sky130_fd_pr__res_generic_m1 w=0.5 l=0.5  $ about 0.13 Ohm
+XDCR c15 vg cr vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one more cone diffusor, the seam to the next macro
+XDHR h15 vh hr vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one more HC diffusor
 .ends

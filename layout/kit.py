@@ -10,7 +10,7 @@ LAYERS = {
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "met1_label": (68, 5), "met2_label": (69, 5),
     "via2": (69, 44), "met3": (70, 20), "met3_label": (70, 5), "polyres": (66, 13), "rpm": (86, 20),
     "met1_pin": (68, 16), "met2_pin": (69, 16), "met3_pin": (70, 16), "via3": (70, 44), "met4": (71, 20),
-    "met4_label": (71, 5), "met4_pin": (71, 16),
+    "met4_label": (71, 5), "met4_pin": (71, 16), "met1res": (68, 13),
 }
 
 # RULES

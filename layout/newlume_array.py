@@ -2,11 +2,11 @@ import sys
 
 import klayout.db as db
 
-from kit import (CONTACT_GAP, CUT, DIFF_SPACE, ENDCAP, IMPLANT, LATCHUP, POLY_SPACE, REACH, SOURCE, TAP, TAP_GAP,
+from kit import (CONTACT_GAP, CUT, DIFF_SPACE, ENDCAP, IMPLANT, LATCHUP, PAD, POLY_SPACE, REACH, SOURCE, TAP, TAP_GAP,
                  WELL_GAP, center, cut_row, label, nm, put, rect, span, spot, square, stack, tap_strip, via, write_gds)
 
 # DEVICE SIZES
-# W and L in um, as in cells/pixel.spice and the two network files
+# W and L in um, as in cells/pixel.spice, the two network files and the array's row ends
 SIZES = {
     "XCV": (1, 8),
     "XLK": (1, 8),
@@ -23,6 +23,7 @@ SIZES = {
     "XCAP": (4, 5.2),
     "XHD": (0.42, 8),
     "XD": (1, 8),  # every cone and HC diffusor
+    "RCL": (0.5, 0.5),  # met1 link from pixel 0's cone node to cl
 }
 PIXELS = 16
 BUS_WIDTH = 320
@@ -255,12 +256,13 @@ def array(layout):
         top.insert(db.CellInstArray(cells[kind].cell_index(), db.Trans(origin[slot], 0)))
 
     # DIFFUSORS
+    # Slot 15 leads from pixel 15 to the right pins, and slot -1 stays a dummy.
     for slot in slots:
         for network, y, spine, line, tap in ROWS:
             place = db.Trans(db.Trans.R90, origin[slot] + spine + 430 + DIFFUSOR_SPAN, y)
             top.insert(db.CellInstArray(unit.cell_index(), place))
             drawn = [place * box for box in (*ends, gate)]
-            if 0 <= slot < PIXELS - 1:
+            if 0 <= slot < PIXELS:
                 middle = y + DIFFUSOR_WIDTH // 2
                 rect(top, "li", origin[slot] + spine - 165, middle - 165, drawn[1].right, middle + 165)
                 rect(top, "li", drawn[0].left, middle - 165, origin[slot + 1] + spine + 165, middle + 165)
@@ -268,6 +270,26 @@ def array(layout):
             else:
                 for box in drawn:
                     rect(top, "li", box.left, min(box.bottom, tap), box.right, max(box.top, tap + TAP))
+
+    # ROW ENDS
+    # Each pin leaves on met2 along its row's middle and runs to the array's edge, between the bias buses.
+    hc, cone = (y + DIFFUSOR_WIDTH // 2 for _, y, *_ in ROWS)
+    for spine, y in ((H_SPINE, hc), (C_SPINE, cone)):
+        end = origin[PIXELS] + spine
+        square(top, "li", end, y, 330)
+        stack(top, end, y)
+        via(top, end, y)
+        rect(top, "met2", end, y - PAD // 2, right, y + PAD // 2)
+    via(top, origin[0] + H_SPINE, hc)
+    rect(top, "met2", left, hc - PAD // 2, origin[0] + H_SPINE, hc + PAD // 2)
+
+    # The cone link is met1 under the resistor marker, so that cl extracts as a net of its own beside c0.
+    width, length = size("RCL")
+    start = origin[0] + C_SPINE + 130
+    link = rect(top, "met1", start, cone - width // 2, start + length + 400, cone + width // 2)
+    rect(top, "met1res", start, link.bottom, start + length, link.top)
+    via(top, start + length + 200, cone)
+    rect(top, "met2", left, cone - PAD // 2, start + length + 200, cone + PAD // 2)
 
     # TAPS, WELL AND LINES
     tap_strip(top, "p", left, right, 0, rail=True)
@@ -293,6 +315,10 @@ def array(layout):
         if line != "vdd_n":
             label(top, line, "met2_label", left + 100, y)
     label(top, "vss", "met1_label", left + 100, TAP // 2)
+    for name, y in (("hl", hc), ("cl", cone)):
+        label(top, name, "met2_label", left + 100, y)
+    for name, y in (("hr", hc), ("cr", cone)):
+        label(top, name, "met2_label", right - 100, y)
     out = center(pads["XPC1"][1])[0]
     for index in range(PIXELS):
         label(top, f"c{index}", "met1_label", origin[index] + C_SPINE, Y_CONE + DIFFUSOR_WIDTH // 2)
