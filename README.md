@@ -31,7 +31,7 @@ sky130_fd_sc_hd cells, and the measurement scripts and the model are Python with
 | bias | `cells/bias.spice`, `layout/bias.py` | beta multiplier on res_high_po, PD-gated start-up, power-down switches, translinear replicas, DG and DH decode, clamp-level buffer, wake pulse that boosts the lines and pre-charges VG, hold timer, VCAS from a copy of the readout cascode; drawn, and simulated from its extraction in every bench |
 | readout | `cells/readout.spice`, `layout/readout.py` | 16 steering pairs, dump-line diode, 1:1 low-voltage cascode NMOS mirror to IOUT; drawn and signed off on its extraction in its own configuration, simulated from its netlist in the macro's benches, which read each output at its steering pair |
 | scanner | `rtl/scanner.sv` | 4-bit counter, one-hot select, frame strobe, one blank frame after power-down |
-| array | `cells/newlume_array.spice`, `layout/newlume_array.py` | the 16 pixels and both networks; drawn by a klayout.db script with a dummy pixel at each end, and simulated from its extraction in every bench |
+| array | `cells/newlume_array.spice`, `layout/newlume_array.py` | the 16 pixels and both networks, a met1 link from pixel 0's cone node to CL and one more diffusor in each layer from pixel 15 to CR and HR; drawn by a klayout.db script with a dummy pixel at each end, and simulated from its extraction in every bench |
 | macro | `cells/newlume.spice` | the top level that joins the array, bias, readout and scanner, included by the benches |
 | model | `model/` | the node equations of the row with the clamp and the output law (numpy, scipy), the block simulations that give its parameters at each corner, and its long records |
 | scanner testbenches | `tb/`, `tools/logic_bench.py` | a self-checking testbench around a reference model and a reset test, in Icarus on the RTL and the gate netlist |
@@ -48,6 +48,8 @@ sky130_fd_sc_hd cells, and the measurement scripts and the model are Python with
 | CLK, RST_N | in | scan clock (10 kHz for 100 us per pixel), asynchronous reset |
 | DG[1:0], DH[1:0] | in | cone and HC diffusivity codes, g = 0.02, 0.06, 0.10, 0.14 and h = 1.1, 1.2, 1.3, 1.4 (default DG = 2, DH = 2) |
 | FRAME | out | high while pixel 0 is read |
+| CL, HL | analog | cone and HC nodes of pixel 0, joined to CR and HR of the macro on the left when macros abut, and left open at a row end |
+| CR, HR | analog | cone and HC nodes of pixel 15 through one more diffusor each (gates VG and VH), joined to CL and HL of the macro on the right, and left open at a row end |
 
 ## Layout
 
