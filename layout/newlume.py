@@ -19,7 +19,8 @@ MET3 = 400
 STRAP = 1600  # met4 supply straps, as wide as the scanner's own
 MET2_PITCH = 800
 MET3_PITCH = 900
-PIN_WIRE = 280  # met2 from the scanner's pins, which meets each pin at the die edge
+PIN_WIRE = 280  # met2 from the scanner's pins
+PIN_REACH = 500  # the flow draws each pin's metal 0.245 um inside the die edge, so the wire reaches in along the pin
 
 # FLOORPLAN
 # y up from the bottom edge. The bias and the scanner stand on the pin band, the bias band and the select band
@@ -37,6 +38,7 @@ SCANNER_VSS_BRANCH = 205000  # the analog VSS branch climbs beside the scanner
 READOUT_GAP = 1500
 FAN_IN = 3600
 FAN_IN_STEP = 800
+LANDING = 530  # from the cone label along the spine, clear of the link and the CL wire beside pixel 0
 
 ANALOG = ("vh", "vu", "vg", "vt", "vcl", "vr", "hold")
 DIGITAL = ("dg0", "dg1", "dh0", "dh1", "pd")
@@ -189,9 +191,19 @@ def newlume(layout):
         pin(top, f"PH{index}", "met3", db.Box(x_pin - 200, height - 600, x_pin + 200, height))
         vwire(top, "met3", x_pin, level, height, MET3, edge=height)
         hwire(top, "met3", x_pin, node.x, level, MET3)
-        vwire(top, "met3", node.x, node.y, level, MET3)
-        via1(top, node.x, node.y)
-        via2(top, node.x, node.y)
+        land = node.y + LANDING
+        vwire(top, "met3", node.x, land, level, MET3)
+        square(top, "via", node.x, land, 150)
+        rect(top, "met1", node.x - 130, land - 160, node.x + 130, land + 160)
+        rect(top, "met2", node.x - 200, land - 185, node.x + 200, land + 185)
+        square(top, "via2", node.x, land, 200)
+        square(top, "met3", node.x, land, 500)
+
+    # ABUTMENT PINS
+    # The row ends of the cone and HC networks, on the array's own wires out to the side edges
+    for name, edge in (("cl", 0), ("hl", 0), ("cr", width), ("hr", width)):
+        point = array[name]
+        pin(top, name.upper(), "met2", db.Box(min(edge, point.x), point.y - 160, max(edge, point.x), point.y + 160))
 
     # BIAS LINES
     # Each line climbs from its port to its track, runs left, and climbs again beside the readout to its bus.
@@ -220,6 +232,7 @@ def newlume(layout):
     for index in range(PIXELS):
         start, end = scanner[f"sel[{index}]"], readout[f"sel{index}"]
         y = select_y[index]
+        rect(top, "met2", start.x - 70, scanner_at.top - PIN_REACH, start.x + 70, scanner_at.top)
         vwire(top, "met2", start.x, scanner_at.top, y, PIN_WIRE, edge=scanner_at.top)
         via2(top, start.x, y)
         hwire(top, "met3", end.x, start.x, y, MET3)
@@ -233,6 +246,7 @@ def newlume(layout):
         start = scanner[name]
         x = scanner_at.left + 36000 + 1000 * k
         y = 1500 + 1000 * k
+        rect(top, "met2", start.x - 70, scanner_at.bottom, start.x + 70, scanner_at.bottom + PIN_REACH)
         vwire(top, "met2", start.x, y, scanner_at.bottom, PIN_WIRE, edge=scanner_at.bottom)
         via2(top, start.x, y)
         hwire(top, "met3", start.x, x, y, MET3)
@@ -280,7 +294,7 @@ def newlume(layout):
 
     # analog VSS: up beside the scanner, over it to the left edge, then up to the array
     hwire(top, "met4", vss_strap, SCANNER_VSS_BRANCH, 1000, STRAP)
-    vwire(top, "met4", SCANNER_VSS_BRANCH, 200, select_band - 600, STRAP)
+    vwire(top, "met4", SCANNER_VSS_BRANCH, 1000, select_band - 600, STRAP)
     hwire(top, "met4", VSS_X, SCANNER_VSS_BRANCH, select_band - 600, STRAP)
     vwire(top, "met4", VSS_X, track_y["vss"] - 800, array_at.top - 1000, STRAP)
 
