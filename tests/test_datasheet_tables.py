@@ -115,3 +115,52 @@ def test_loop_table_keeps_corners_apart(tmp_path):
 def test_loop_table_fails_without_a_run(tmp_path):
     with pytest.raises(datasheet_tables.TableError):
         datasheet_tables.loop_table(tmp_path / "newlume")
+
+
+# PIN MAP
+
+LEF = """MACRO newlume
+  SIZE 100.000 BY 50.000 ;
+  PIN PH0
+    PORT
+      LAYER met3 ;
+        RECT 10.000 49.000 10.400 50.000 ;
+    END
+  END PH0
+  PIN CL
+    PORT
+      LAYER met2 ;
+        RECT 0.000 20.000 5.000 20.320 ;
+    END
+  END CL
+  PIN VDD
+    USE POWER ;
+    PORT
+      LAYER met4 ;
+        RECT 40.000 0.000 41.600 2.000 ;
+    END
+  END VDD
+END newlume
+"""
+
+
+def test_pin_map_places_each_pin_on_its_edge(tmp_path):
+    lef = tmp_path / "newlume.lef"
+    lef.write_text(LEF)
+    table, size = datasheet_tables.pin_map(lef)
+    assert size == (100.0, 50.0)
+    rows = [block.split("\n     - ") for block in table.split("\n   * - ")[2:]]
+    assert [row[:4] for row in rows] == [["PH0", "top", "met3", "10.20"], ["CL", "left", "met2", "20.16"],
+                                         ["VDD", "bottom", "met4", "40.80"]]
+
+
+def test_pin_map_fails_on_a_pin_inside_the_macro(tmp_path):
+    lef = tmp_path / "newlume.lef"
+    lef.write_text(LEF.replace("RECT 0.000 20.000", "RECT 1.000 20.000"))
+    with pytest.raises(datasheet_tables.TableError, match="CL"):
+        datasheet_tables.pin_map(lef)
+
+
+def test_pin_map_fails_without_an_abstract(tmp_path):
+    with pytest.raises(datasheet_tables.TableError, match="no LEF"):
+        datasheet_tables.pin_map(tmp_path / "absent.lef")

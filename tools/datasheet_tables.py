@@ -73,7 +73,8 @@ def code_table(records, codes_csv):
     return listed, swept
 
 
-DRAWN = ("newlume_array", "newlume_bias", "newlume_readout")
+DRAWN = ("newlume_array", "newlume_bias", "newlume_readout", "newlume_macro")
+DRAWN_CELLS = ("newlume_array", "bias", "readout", "newlume")
 SETTLING_LEVELS = ("0p05", "0p10", "0p24", "0p50", "1p00")
 
 
@@ -191,13 +192,41 @@ def loop_table(run):
 
 def area_table(run):
     rows = []
-    for name, cell in zip(DRAWN, ("newlume_array", "bias", "readout")):
+    for name, cell in zip(DRAWN, DRAWN_CELLS):
         try:
             figures = json.loads((Path(run).parent / name / "report.json").read_text())["figures"]
             rows.append([cell, f"{figures[f'{cell}.area_um2']:.1f}"])
         except (OSError, ValueError, KeyError) as error:
             raise TableError(f"no area of {cell}: {error}") from None
     return list_table(["Block", "Area (um2)"], rows)
+
+
+def pin_map(lef):
+    """Pin, edge, layer and place of every pin of the macro's LEF abstract, in um from the lower left corner."""
+    try:
+        text = Path(lef).read_text()
+    except OSError as error:
+        raise TableError(f"no LEF abstract: {error}") from None
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.M)
+    pins = re.findall(r"^\s*PIN (\S+)\n(.*?)^\s*END \1", text, re.M | re.S)
+    if not size or not pins:
+        raise TableError(f"{lef} has no SIZE or no PIN")
+    width, height = map(float, size.groups())
+    rows = []
+    for name, body in pins:
+        shape = re.search(r"LAYER (\S+) ;\s*RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", body)
+        if not shape:
+            raise TableError(f"pin {name} of {lef} has no shape")
+        layer, (x1, y1, x2, y2) = shape[1], map(float, shape.groups()[1:])
+        edges = {"bottom": y1 <= 0.001, "top": y2 >= height - 0.001, "left": x1 <= 0.001, "right": x2 >= width - 0.001}
+        edge = next((side for side, on in edges.items() if on), None)
+        if edge is None:
+            raise TableError(f"pin {name} of {lef} is on no edge")
+        along = (x1 + x2) / 2 if edge in ("bottom", "top") else (y1 + y2) / 2
+        rows.append([name, edge, layer, f"{along:.2f}", f"{x2 - x1:.2f} by {y2 - y1:.2f}"])
+    order = {"top": 0, "left": 1, "right": 2, "bottom": 3}
+    rows.sort(key=lambda row: (order[row[1]], float(row[3])))
+    return list_table(["Pin", "Edge", "Layer", "Centre along the edge (um)", "Shape (um)"], rows), (width, height)
 
 
 def replace_block(text, name, body, source):
@@ -228,6 +257,8 @@ def main(argv=None):
         text = replace_block(text, "drawn blocks", drawn_tables(options.run), options.run_name)
         text = replace_block(text, "readout settling", settling_table(options.run), options.run_name)
         text = replace_block(text, "area", area_table(options.run), options.run_name)
+        pins, _ = pin_map(Path(options.run).parent.parent / "lef" / "newlume.lef")
+        text = replace_block(text, "pin map", pins, f"the LEF abstract that the build of {options.run_name} wrote")
         wake_corners, wake_spread = wake_table(options.run)
         text = replace_block(text, "wake-up", wake_corners, options.run_name)
         text = replace_block(text, "wake-up over mismatch", wake_spread, options.run_name)
