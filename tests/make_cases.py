@@ -59,6 +59,32 @@ def scan():
     return names, [time, *outputs, pin + spike, frame]
 
 
+def pin_scan(levels, rises=True, end=2e-3):
+    """A frame read at the pin alone: 16 slots of 100 us after FRAME rises at 0.3 ms. After each select edge the pin
+    current carries a 20 nA spike, 10 ns long, and settles from the last slot's level with a 5 us time constant."""
+    edges = 0.3e-3 + 100e-6 * np.arange(17)
+    time = np.unique(np.concatenate([np.linspace(0, 2e-3, 2001), *(edge + np.array([0, 5e-9, 10e-9, 15e-9]) for edge in edges)]))
+
+    # the first level holds before the frame and the last after it
+    held = np.concatenate([[levels[0]], levels, [levels[-1]]])
+    slot = np.clip(((time - 0.3e-3) // 100e-6).astype(int), -1, 16)
+    previous, target = held[np.maximum(slot, 0)], held[slot + 1]
+    since = time - (0.3e-3 + 100e-6 * slot)
+    pin = target + (previous - target) * np.exp(-since / 5e-6)
+    for edge in edges:
+        pin[(time > edge) & (time < edge + 10e-9)] += 20e-9
+
+    frame = np.where((time >= 0.3e-3) & (time < 0.4e-3) & rises, 1.8, 0.0)
+    keep = time <= end
+    return ["time", "ipin", "frame_v"], [time[keep], pin[keep], frame[keep]]
+
+
+def pin_levels():
+    """A dim half near 1.3 nA and a bright half near 2.7 nA, each pixel distinct, with the edge pixels 7 and 8 at
+    1.1 and 1.65 nA: a ratio of exactly 1.5."""
+    return np.concatenate([np.linspace(1.36e-9, 1.22e-9, 7), [1.1e-9, 1.65e-9], np.linspace(2.2e-9, 2.74e-9, 7)])
+
+
 def main():
     CASES.mkdir(exist_ok=True)
     names, columns = edge()
@@ -73,6 +99,15 @@ def main():
     (CASES / "settling.raw").write_bytes(raw_text(names, columns))
     names, columns = scan()
     (CASES / "scan.raw").write_bytes(raw_text(names, columns))
+    levels = pin_levels()
+    swapped = levels.copy()
+    swapped[[7, 8]] = levels[[8, 7]]
+    dead = levels.copy()
+    dead[3] = -2e-12
+    for case, arguments in [("scan_pin", (levels,)), ("scan_pin_swapped", (swapped,)), ("scan_pin_dead", (dead,)),
+                            ("scan_pin_dark", (levels, False)), ("scan_pin_truncated", (levels, True, 1.89e-3))]:
+        names, columns = pin_scan(*arguments)
+        (CASES / f"{case}.raw").write_bytes(raw_text(names, columns))
 
 
 if __name__ == "__main__":

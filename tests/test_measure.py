@@ -173,6 +173,52 @@ def test_scan_reversed_edge():
     assert scan_figures(7, 8)["edge_ratio"] == pytest.approx(1 / 1.5, rel=1e-3)
 
 
+# FRAME READ AT THE PIN ALONE
+
+def pin_scan(case, *words, bright=8, dim=7):
+    return run("scan", CASES / case, "--pin", "ipin", "--slot", "100e-6", "--bright", bright, "--dim", dim,
+               "--name", "edge_ratio", *(words or ("--frame", "frame_v")))
+
+
+def pin_figures(case, *words, **edge):
+    done = pin_scan(case, *words, **edge)
+    assert done.returncode == 0, done.stderr
+    return {key: float(value) for key, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
+
+
+def test_pin_scan_known_answer():
+    figures = pin_figures("scan_pin.raw")
+    assert figures["edge_ratio"] == pytest.approx(1.5, rel=1e-3)
+    assert figures["pin_min_na"] == pytest.approx(1.1, rel=1e-3)
+    assert figures["pin_max_na"] == pytest.approx(2.74, rel=1e-3)
+    assert set(figures) == {"edge_ratio", "pin_min_na", "pin_max_na"}
+
+
+def test_pin_scan_from_first_slot_time():
+    assert pin_figures("scan_pin.raw", "--first", "0.3e-3")["edge_ratio"] == pytest.approx(1.5, rel=1e-3)
+
+
+def test_pin_scan_swapped_edge_pixels():
+    assert pin_figures("scan_pin_swapped.raw")["edge_ratio"] == pytest.approx(1 / 1.5, rel=1e-3)
+    assert pin_figures("scan_pin.raw", bright=7, dim=8)["edge_ratio"] == pytest.approx(1 / 1.5, rel=1e-3)
+
+
+def test_pin_scan_agrees_with_full_scan():
+    assert pin_figures("scan.raw")["edge_ratio"] == pytest.approx(scan_figures(8, 7)["edge_ratio"], rel=1e-9)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("scan_pin_truncated.raw", "truncated"),
+    ("scan_pin_dark.raw", "never rises"),
+    ("scan_pin_dead.raw", "slot 3 has no pin current"),
+])
+def test_pin_scan_refuses_a_broken_frame(case, message):
+    done = pin_scan(case)
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert done.stdout == ""
+
+
 # BROKEN INPUTS
 
 @pytest.mark.parametrize("case, message", [("edge_truncated.raw", "truncated"), ("edge_garbled.raw", "garbled")])

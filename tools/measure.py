@@ -314,24 +314,37 @@ def first_rise(time, values):
     return float(time[index - 1] + share * (time[index] - time[index - 1]))
 
 
+def frame_start(plot, time, options):
+    if options.first is not None:
+        return options.first
+    if options.frame is None:
+        raise MeasureError("scan needs --first or --frame")
+    return first_rise(time, signal(plot, options.frame))
+
+
+def slot_window(first, slot, pixel):
+    start = first + pixel * slot
+    return start + 0.75 * slot, start + 0.95 * slot
+
+
 def scan(plot, time, options):
     """Pin current in each pixel's slot against that pixel's own output.
 
     Both are averaged from 75% to 95% of the slot, so the window closes before the next select edge, whose charge
     injection would otherwise enter the average. The settling of the pin current after the select edges of the
-    first pixel and of the two edge pixels is printed too.
+    first pixel and of the two edge pixels is printed too. Without --signals only the pin is read.
     """
+    if not options.signals:
+        scan_pin(plot, time, options)
+        return
     if None in (options.pin, options.slot, options.bright, options.dim) or len(names := options.signals.split(",")) < 2:
         raise MeasureError("scan takes --pin, --slot, --bright, --dim, --first or --frame, and the pixel outputs as --signals")
     pin = signal(plot, options.pin)
-    if options.first is None:
-        if options.frame is None:
-            raise MeasureError("scan needs --first or --frame")
-        options.first = first_rise(time, signal(plot, options.frame))
+    options.first = frame_start(plot, time, options)
     errors, at_pin = [], []
     for pixel, name in enumerate(names):
         start = options.first + pixel * options.slot
-        window = (start + 0.75 * options.slot, start + 0.95 * options.slot)
+        window = slot_window(options.first, options.slot, pixel)
         read = window_mean(time, pin, *window)
         own = window_mean(time, signal(plot, name), *window)
         if own <= 0:
@@ -346,6 +359,34 @@ def scan(plot, time, options):
     print(f"worst_pixel = {index}")
     _emit("error_pct", value)
     _emit(options.name, edge_ratio(at_pin[options.bright], at_pin[options.dim]))
+
+
+def scan_pin(plot, time, options, pixels=16):
+    """The frame read at the pin alone, as on the extracted macro: the mean pin current of each slot, from 75% to
+    95% of it, and the edge ratio of two slots."""
+    if None in (options.pin, options.slot, options.bright, options.dim):
+        raise MeasureError("scan takes --pin, --slot, --bright, --dim and --first or --frame")
+    if not (0 <= options.bright < pixels and 0 <= options.dim < pixels):
+        raise MeasureError(f"--bright and --dim must name slots 0 to {pixels - 1}")
+    pin = signal(plot, options.pin)
+    first = frame_start(plot, time, options)
+
+    # whole frame present
+    closing = slot_window(first, options.slot, pixels - 1)[1]
+    if time[-1] < closing:
+        raise MeasureError(f"the record is truncated: it ends at {time[-1]:g} s, before the last slot's window closes "
+                           f"at {closing:g} s")
+
+    # slot means
+    levels = []
+    for pixel in range(pixels):
+        level = window_mean(time, pin, *slot_window(first, options.slot, pixel))
+        if not level > 0:
+            raise MeasureError(f"slot {pixel} has no pin current ({level:g} A)")
+        levels.append(level)
+    _emit("pin_min_na", min(levels) * 1e9)
+    _emit("pin_max_na", max(levels) * 1e9)
+    _emit(options.name, edge_ratio(levels[options.bright], levels[options.dim]))
 
 
 if __name__ == "__main__":
