@@ -323,6 +323,25 @@ Scanner flow
   three max-slew violations at the input buffers and the clock root. RST_N and PD are buffered with buf_8, kept
   from resizing, and the clock tree's root buffer is buf_8.
 
+- **Magic's full rules in the kit's delay buffers.** The first assembled macro had 34 licon.8a errors from Magic, all
+  inside the 17 clkdlybuf4s15_1 cells that hold repair had placed, and none from KLayout. The flow now lists the
+  clkdlybuf4s cells as don't-use, and hold repair takes buf_1 instead (hold slack 0.28 ns).
+
+Hard macro
+----------
+
+- **Scanner pins not joined.** The macro's wires met the scanner's pins at the die edge, where only the pin layer
+  reaches; the flow draws each pin's metal from 0.245 um inside the edge. LVS found CLK, RST_N, PD, FRAME and every
+  select open. The wires now run 0.5 um into the die along each pin's metal.
+- **PH0 shorted to CL.** The fan-in's via stack landed on pixel 0's cone label, where the met2 wire of CL runs
+  past the link to the macro edge. Every fan-in now lands 0.53 um along the spine, between the VH bus and the CL
+  wire.
+- **VDD shorted to VSS.** Wires became square-ended (half a width past each end) so that bends meet cleanly, and
+  the analog VSS branch, still drawn from the left edge of the VSS strap, reached over the VDD strap by 0.2 um.
+  Branches are now drawn between strap centres.
+- **Bends narrower than met3's width.** An L of two wires ending at each other's centre lines left a 0.2 um step
+  at the outer corner, which KLayout reads as a width error. The square ends remove it.
+
 Benches
 -------
 
