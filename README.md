@@ -32,7 +32,7 @@ sky130_fd_sc_hd cells, and the measurement scripts and the model are Python with
 | readout | `cells/readout.spice`, `layout/readout.py` | 16 steering pairs, dump-line diode, 1:1 low-voltage cascode NMOS mirror to IOUT; drawn and signed off on its extraction in its own configuration, simulated from its netlist in the macro's benches, which read each output at its steering pair |
 | scanner | `rtl/scanner.sv` | 4-bit counter, one-hot select, frame strobe, one blank frame after power-down |
 | array | `cells/newlume_array.spice`, `layout/newlume_array.py` | the 16 pixels and both networks, a met1 link from pixel 0's cone node to CL and one more diffusor in each layer from pixel 15 to CR and HR; drawn by a klayout.db script with a dummy pixel at each end, and simulated from its extraction in every bench |
-| macro | `cells/newlume.spice` | the top level that joins the array, bias, readout and scanner, included by the benches |
+| macro | `cells/newlume.spice`, `layout/newlume.py`, `cells/newlume.v` | the top level that joins the array, bias, readout and scanner, with wire estimates of its routes for the benches that simulate the blocks one by one; drawn whole by a klayout.db script with the routed scanner, signed off on its full extraction, with a LEF abstract from Magic and a blackbox Verilog view |
 | model | `model/` | the node equations of the row with the clamp and the output law (numpy, scipy), the block simulations that give its parameters at each corner, and its long records |
 | scanner testbenches | `tb/`, `tools/logic_bench.py` | a self-checking testbench around a reference model and a reset test, in Icarus on the RTL and the gate netlist |
 | scanner flow | `flow/` | the scanner through the kit's stock OpenROAD flow, slow and fast corners with a 5% derate |
@@ -51,6 +51,17 @@ sky130_fd_sc_hd cells, and the measurement scripts and the model are Python with
 | CL, HL | analog | cone and HC nodes of pixel 0, joined to CR and HR of the macro on the left when macros abut, and left open at a row end |
 | CR, HR | analog | cone and HC nodes of pixel 15 through one more diffusor each (gates VG and VH), joined to CL and HL of the macro on the right, and left open at a row end |
 
+## Integration
+
+The build writes the macro's GDS (`build/gds/newlume.gds`), its LEF abstract (`build/lef/newlume.lef`), and the
+reference netlist of its LVS (`build/lvs/newlume.spice`); `cells/newlume.v` is its blackbox Verilog view, with VDD and
+VSS under `USE_POWER_PINS`. VDD and VSS are metal 4 pins on the bottom edge, and each feeds the scanner and the analog
+blocks by separate straps. The digital pins and IOUT are on metal 3 at the bottom edge. Each photodiode's cathode
+goes to its PH pin on the top edge (metal 3, a pitch of 14.84 um, the macro width over 16) and its anode to ground,
+and the PH wires are picoampere nodes to keep short and away from clocks. Macros abut side by side into longer lines:
+CR and HR of one meet CL and HL of the next on metal 2, every macro of a line takes the same PD, DG and DH, and the
+line's two ends are left open. The datasheet gives the pin map.
+
 ## Layout
 
 The 16-pixel array (pixels and both diffusor networks) is drawn by `layout/newlume_array.py`, a klayout.db script,
@@ -62,7 +73,10 @@ beta multiplier's 1:4 pair as a common-centroid row with dummies, the resistor s
 strips, and every replica drawn as the pixel device it copies. The readout is drawn by `layout/readout.py` as a
 211 um by 6.9 um strip (1,451.9 um2) whose 16 steering slices sit on the array's pitch, with the mirror and
 cascode pairs between dummy rows. The scanner is routed as a block of its own by the OpenROAD flow (60 um by
-60 um, `doc/scanner_layout.png`). The whole macro is not assembled yet.
+60 um, `doc/scanner_layout.png`). `layout/newlume.py` assembles the macro from the drawn blocks and the routed
+scanner (237.44 um by 257.89 um), and Magic writes its LEF abstract.
+
+![macro layout](doc/newlume_layout.png)
 
 ![array layout](doc/array_layout.png)
 
@@ -183,13 +197,14 @@ On a fresh machine, `make` and then `make test` do all the set-up.
 |---|---|
 | `make` | installs the pinned Python packages, checks the tools, builds everything and runs `signoff run` on each configuration in `signoff/`, side by side, printing each log and `signoff/pending` |
 | `make test` | builds, runs the unit tests (`make unit`), then signs off as `make` does; CI (`.ci/run`) calls this |
-| `make build` | installs the Python packages, checks the tools, and builds the scanner netlist, the bench clocks and the layouts of the array, bias and readout into `build/` |
+| `make build` | installs the Python packages, checks the tools, and builds the scanner netlist, the bench clocks, the layouts of the array, bias and readout, the routed scanner (the flow) and the whole macro with its LEF abstract and LVS reference into `build/` |
+| `make macro` | assembles the whole macro from the built blocks and the routed scanner, writes its LEF abstract with Magic and its LVS reference |
 | `make unit` | runs the measurement, model and table tests with pytest and the scanner's Icarus testbenches on the RTL |
 | `make logic` | runs the scanner's model testbench and reset test in Icarus on the RTL and on the gate netlist, as the `logic` bench does (logs in `build/logic/`) |
 | `make flow` | takes the scanner through the stock OpenROAD flow into `build/flow/` and prints its slack and violations, as the `flow` bench does |
 | `make records` | draws the model's long records (edge ratio from 20 pA to 200 nA, all 16 codes through the edge and flat stimuli, the spatial response and fitted lambda at each code) into `doc/records/`, from the model parameters of the last `make` run (`SIGNOFF_RUN=` names another run's folder); it stops with a message when there is no such run |
 | `make datasheet` | runs `make records`, draws the datasheet's curves and writes its generated tables from the same run |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI (see `doc/crossings.rst`) |
-| `make doc/array_layout.png` (`bias`, `readout`) | draws the picture of a block's layout |
+| `make doc/array_layout.png` (`bias`, `readout`, `newlume`) | draws the picture of a block's or the macro's layout |
 
 While designing, one bench at one corner is run with `signoff sim signoff/newlume.toml BENCH --corner tt_1v80_27c`.
