@@ -58,6 +58,17 @@ Pixel and networks
   about 0.49 to 0.21 nA. The V1 diode went from 5 to 4 copies (VU about 7 mV higher) for conveyor headroom. The
   wake bench over 20 samples at tt then reads 313 to 492 us (sigma 54 us) and the dim edge pixel's V(H) - V(C)
   4.43 to 5.37 UT in the CI run of revision a4ff3ac. The wake row has under 2% of room in its worst sample.
+- **Wake-up over a new set of mismatch samples (open).** The abutment pins added three devices to the array (the
+  CL link and one more diffusor in each layer), so the 20 fixed-seed samples draw each device's mismatch anew and
+  form a different set of dies. On that set the wake row reads 301 to 677 us at tt with two samples over 500 us
+  (622 and 677 us), while V(H) - V(C) of the dim edge pixel reads 4.16 to 5.20 UT and the nominal run is unchanged
+  (368 us, 4.80 UT) (``signoff sim signoff/newlume.toml wake --corner tt_1v80_27c`` on revision 94c9970). In both
+  late samples the dim edge pixel's final output is about 20% under the nominal one (0.124 and 0.127 nA against
+  0.155 nA), it overshoots by 20% instead of 10%, and the overshoot decays with a time constant of about 325 us
+  instead of 200 us: the same slow tail as below, in dies whose mismatch gives pixel 7 a higher local contrast.
+  The 313 to 492 us of the earlier samples was a fortunate draw. A V1 diode of three copies instead of four raised
+  the headroom by 0.41 UT (4.35 to 5.74 UT over the samples) but took the worst sample to 704 us with three over
+  500 us, so the headroom is not what sets the tail, and it was not kept. The row stands in ``signoff/pending``.
 - **Wake-up bound by the dim edge pixel's slow tail.** After HOLD falls every output is within about 10% of its
   final value by 200 us, but V(C) of pixel 7 then creeps up by about 4 mV over the next millisecond while V(C) of
   pixel 6 falls by about as much, and out7 follows with a time constant of about 400 us. Cutting 15 fF from C
