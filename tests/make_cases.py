@@ -59,6 +59,28 @@ def scan():
     return names, [time, *outputs, pin + spike, frame]
 
 
+def abutted_line(seam_step=None, edges=False):
+    """Outputs of two abutted macros of 16 pixels, settled by 0.5 ms, as outa0 to outa15 and outb0 to outb15.
+
+    Uniform light gives 250 pA with a known ripple whose largest inside step is 6 pA (between outb4 and outb5), and
+    the seam step is seam_step. With edges, each macro holds a step between pixels 7 and 8 whose edge pixels are 150
+    and 225 pA (ratio 1.5), and the seam joins outa15 at 222 pA to outb0 at 150 pA (ratio 1.48).
+    """
+    time = np.linspace(0, 1e-3, 201)
+    settle = 1 - np.exp(-time / 50e-6)
+    if edges:
+        half = np.array([170.0] * 6 + [160.0, 150.0, 225.0, 215.0] + [210.0] * 5 + [222.0])
+        line = np.concatenate([half, half])
+        line[16] = 150.0
+    else:
+        ripple = np.array([0, 2, -1, 1, 0, 3, 1, -1, 0, 2, 0, 1, -1, 0, 2, 0], dtype=float)
+        line = np.concatenate([250 + ripple, 250 + np.roll(ripple, 2)])
+        line[20], line[21] = 247.0, 253.0
+        line[16:] += line[15] + seam_step - line[16]
+    names = ["time"] + [f"out{side}{k}" for side in "ab" for k in range(16)]
+    return names, [time] + [level * 1e-12 * settle for level in line]
+
+
 def main():
     CASES.mkdir(exist_ok=True)
     names, columns = edge()
@@ -73,6 +95,13 @@ def main():
     (CASES / "settling.raw").write_bytes(raw_text(names, columns))
     names, columns = scan()
     (CASES / "scan.raw").write_bytes(raw_text(names, columns))
+    names, columns = abutted_line(edges=True)
+    (CASES / "abut_edge.raw").write_bytes(raw_text(names, columns))
+    for label, step in (("small", 3.0), ("large", 9.0)):
+        names, columns = abutted_line(seam_step=step)
+        (CASES / f"abut_uniform_{label}.raw").write_bytes(raw_text(names, columns))
+    whole = raw_text(names, columns)
+    (CASES / "abut_uniform_truncated.raw").write_bytes(whole[: len(whole) // 2])
 
 
 if __name__ == "__main__":

@@ -195,6 +195,90 @@ def test_missing_vector_fails():
     assert done.returncode != 0 and "no vector out9" in done.stderr
 
 
+# ABUTTED MACROS
+
+LINE = ",".join(f"out{side}{k}" for side in "ab" for k in range(16))
+
+
+def figures_of(done):
+    assert done.returncode == 0, done.stderr
+    return {key: float(value) for key, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
+
+
+def test_seam_ratio_known_answer():
+    done = run("seam_ratio", CASES / "abut_edge.raw", "--signals", "outa15,outb0,outa8,outa7,outb8,outb7",
+               "--windows", "0.8e-3:1e-3", "--name", "seam_deviation_pct")
+    figures = figures_of(done)
+    assert figures["seam_ratio"] == pytest.approx(1.48, rel=1e-4)
+    assert figures["inside_ratio0"] == pytest.approx(1.5, rel=1e-4)
+    assert figures["inside_ratio1"] == pytest.approx(1.5, rel=1e-4)
+    assert figures["seam_deviation_pct"] == pytest.approx(100 * (1 - 1.48 / 1.5), rel=1e-3)
+
+
+def test_seam_deviation_takes_the_larger_side():
+    assert measure.seam_deviation_pct(1.5, [1.5, 1.4]) == pytest.approx(100 * (1.5 / 1.4 - 1))
+    assert measure.seam_deviation_pct(1.5, [1.4, 1.5]) == pytest.approx(100 * (1.5 / 1.4 - 1))
+    with pytest.raises(measure.MeasureError):
+        measure.seam_deviation_pct(1.5, [])
+
+
+def seam_step(case):
+    return run("seam_step", CASES / case, "--signals", LINE, "--seam", 16, "--windows", "0.8e-3:1e-3", "--name", "seam_excess")
+
+
+def test_seam_step_known_answer():
+    figures = figures_of(seam_step("abut_uniform_small.raw"))
+    assert figures["seam_excess"] == pytest.approx(0.5, rel=1e-4)
+    assert figures["largest_inside_step"] == 20
+    assert figures["inside_step_pct"] == pytest.approx(100 * 6 / np.mean(
+        [250, 252, 249, 251, 250, 253, 251, 249, 250, 252, 250, 251, 249, 250, 252, 250,
+         253, 251, 251, 253, 248, 254, 251, 254, 252, 250, 251, 253, 251, 252, 250, 251]), rel=1e-4)
+
+
+def test_seam_step_above_every_inside_step():
+    figures = figures_of(seam_step("abut_uniform_large.raw"))
+    assert figures["seam_excess"] == pytest.approx(1.5, rel=1e-4)
+    assert figures["seam_excess"] > 1
+
+
+def test_seam_excess_skips_only_the_seam_step():
+    # the largest step lies beside the seam on either side, and its index is in the whole line
+    assert measure.seam_excess([1.0, 1.0, 1.4, 1.0, 1.0], 3)[2:] == pytest.approx((0.4, 1))
+    assert measure.seam_excess([1.0, 1.0, 1.0, 1.1, 1.5], 2)[2:] == pytest.approx((0.4, 3))
+    assert measure.seam_excess([1.0, 1.1, 1.0, 1.4, 1.3], 3)[:2] == pytest.approx((4.0, 0.4))
+
+
+@pytest.mark.parametrize("levels, seam", [([1.0, 1.0, 1.2, 1.2], 2), ([1.0, 1.1, 1.0, 1.1], 1), ([1.0, 0.0, 1.0, 1.0], 2)])
+def test_seam_excess_refuses_what_it_cannot_judge(levels, seam):
+    with pytest.raises(measure.MeasureError):
+        measure.seam_excess(levels, seam)
+
+
+def test_seam_step_fails_on_a_missing_vector():
+    done = run("seam_step", CASES / "abut_uniform_small.raw", "--signals", LINE.replace("outb7", "outb16"), "--seam", 16,
+               "--windows", "0.8e-3:1e-3", "--name", "seam_excess")
+    assert done.returncode != 0 and "no vector outb16" in done.stderr
+    assert "seam_excess" not in done.stdout
+
+
+def test_seam_figures_fail_on_a_truncated_record():
+    done = seam_step("abut_uniform_truncated.raw")
+    assert done.returncode != 0 and "truncated" in done.stderr
+    assert done.stdout == ""
+    done = run("seam_ratio", CASES / "abut_uniform_truncated.raw", "--signals", "outa15,outb0,outa8,outa7,outb8,outb7",
+               "--windows", "0.8e-3:1e-3", "--name", "seam_deviation_pct")
+    assert done.returncode != 0 and done.stdout == ""
+
+
+def test_seam_figures_refuse_a_short_list():
+    done = run("seam_ratio", CASES / "abut_edge.raw", "--signals", "outa15,outb0", "--windows", "0.8e-3:1e-3",
+               "--name", "seam_deviation_pct")
+    assert done.returncode != 0 and done.stdout == ""
+    done = run("seam_step", CASES / "abut_uniform_small.raw", "--signals", LINE, "--windows", "0.8e-3:1e-3",
+               "--name", "seam_excess")
+    assert done.returncode != 0 and done.stdout == ""
+
+
 # LOOP POLES
 
 def three_pole_loop(frequency, gain, taus):

@@ -65,6 +65,34 @@ def rms_pct(values):
     return float(100 * np.std(values) / mean)
 
 
+def seam_deviation_pct(seam, inside):
+    """Largest deviation of the seam's edge ratio from each inside edge's ratio, in % of the inside one."""
+    inside = np.asarray(inside, dtype=float)
+    if inside.size == 0:
+        raise MeasureError("a seam deviation needs at least one inside edge")
+    return float(100 * np.max(np.abs(seam / inside - 1)))
+
+
+def seam_excess(levels, seam):
+    """Step across the seam over the largest step between neighbours on either side of it.
+
+    levels are the outputs of the line in order, and seam is the index of the first pixel past the seam. Returns the
+    excess, the seam step, the largest inside step and the index k of that step (between pixels k and k + 1).
+    """
+    levels = np.asarray(levels, dtype=float)
+    if not 2 <= seam <= levels.size - 2:
+        raise MeasureError(f"the seam must have at least two pixels on each side, got {seam} of {levels.size}")
+    if np.min(levels) <= 0:
+        raise MeasureError(f"every output must be positive, got {np.min(levels):g}")
+    steps = np.abs(np.diff(levels))
+    inside = np.delete(steps, seam - 1)
+    largest, index = worst(inside)
+    if largest <= 0:
+        raise MeasureError("no step between neighbours inside either side, so the seam has nothing to be judged against")
+    index += index >= seam - 1
+    return float(steps[seam - 1] / largest), float(steps[seam - 1]), largest, index
+
+
 def worst(values, largest=True):
     """The worst of a set of figures: its value and its index."""
     values = np.asarray(values, dtype=float)
@@ -208,7 +236,8 @@ def _emit(name, value):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=["ratio", "spread", "rms", "settle", "overshoot", "scan", "margin", "poles"])
+    parser.add_argument("figure", choices=["ratio", "spread", "rms", "settle", "overshoot", "scan", "margin", "poles",
+                                           "seam_ratio", "seam_step"])
     parser.add_argument("raw")
     parser.add_argument("--signals", default="", help="comma-separated vectors")
     parser.add_argument("--windows", default="", help="start:stop[,start:stop...] in seconds")
@@ -222,6 +251,7 @@ def main(argv=None):
     parser.add_argument("--first", type=float, help="scan: start of the first slot of the frame")
     parser.add_argument("--bright", type=int, help="scan: bright-side edge pixel")
     parser.add_argument("--dim", type=int, help="scan: dim-side edge pixel")
+    parser.add_argument("--seam", type=int, help="seam_step: position in --signals of the first pixel past the seam")
     options = parser.parse_args(argv)
     try:
         run(options)
@@ -275,6 +305,29 @@ def run(options):
             raise MeasureError(f"{options.figure} takes at least two --signals and one window")
         levels = [window_mean(time, signal(plot, name), *windows[0]) for name in names]
         _emit(options.name, spread_pct(levels) if options.figure == "spread" else rms_pct(levels))
+
+    elif options.figure == "seam_ratio":
+        # bright,dim pairs, the seam's first and then the inside edges'
+        if len(windows) != 1 or len(names) < 4 or len(names) % 2:
+            raise MeasureError("seam_ratio takes one window and --signals BRIGHT,DIM for the seam and each inside edge")
+        levels = [window_mean(time, signal(plot, name), *windows[0]) for name in names]
+        ratios = [edge_ratio(bright, dim) for bright, dim in zip(levels[::2], levels[1::2])]
+        deviation = seam_deviation_pct(ratios[0], ratios[1:])
+        _emit("seam_ratio", ratios[0])
+        for index, value in enumerate(ratios[1:]):
+            _emit(f"inside_ratio{index}", value)
+        _emit(options.name, deviation)
+
+    elif options.figure == "seam_step":
+        if len(windows) != 1 or options.seam is None:
+            raise MeasureError("seam_step takes one window, --seam and the outputs of the line in order as --signals")
+        levels = [window_mean(time, signal(plot, name), *windows[0]) for name in names]
+        excess, step, largest, index = seam_excess(levels, options.seam)
+        mean = float(np.mean(levels))
+        _emit("seam_step_pct", 100 * step / mean)
+        _emit("inside_step_pct", 100 * largest / mean)
+        print(f"largest_inside_step = {index}")
+        _emit(options.name, excess)
 
     elif options.figure == "settle":
         if not names or options.t0 is None or options.design is None:
