@@ -5,6 +5,10 @@ VSUP vdd 0 {vdd}
 * DUT
 .include harness.spice
 
+* SOLVER
+* KLU halves the run of the clocked decks, whose every clock edge forces short steps on a large matrix.
+.options klu
+
 * STIMULUS
 .include scan_stimulus.spice
 

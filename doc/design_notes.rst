@@ -376,7 +376,9 @@ Benches
   27 minutes each at every corner (CI run of revision a4ff3ac), three times as long as the wake bench per
   millisecond, because every clock edge forces short steps on a larger matrix. In a second CI run that shared the
   machine with ``make crossings`` they passed signoff's default limit of 30 minutes for one run and gave no value.
-  Both benches now allow 60 minutes. Their speed was not worked on.
+  Both benches now allow 60 minutes. With ngspice's KLU solver in the clocked decks the scan bench took 13.8
+  minutes at tt instead of about 23 on the same loaded machine, and the whole macro's scan on its full extraction
+  18.2 minutes instead of 34.8, with the same figures to the last printed digit (1.5124 and 1.5137).
 - **Settling read on a stepping record.** Device currents alternated between two values on successive time
   points, so the last sample was no final value. The settling measure now takes the mean over the last 2% of the
   record as the final value, and the runs use Gear integration.
