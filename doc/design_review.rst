@@ -9,7 +9,8 @@ gave rows 12 to 17. The drawn array, the model, the logic and a fresh-clone CI r
 that follows the specification (code table, readout bias, drawn bias and readout), with the readout bench run at
 three corners and the flat bench at tt, which gave rows 18 to 24. The drawn bias and readout, the code table and a
 fresh-clone CI run were read again with the wake bench run over eight mismatch samples at tt, and the plan's answer
-was checked by reading and arithmetic, which gave rows 25 to 31. Every fix below is in the circuits, and every
+was checked by reading and arithmetic, which gave rows 25 to 31. The plan for the whole macro and for abutted
+macros was read for CI time and for the photodiode pitch across a seam, which gave rows 32 and 33. Every fix below is in the circuits, and every
 covering bench or test exists in the project, met or listed in ``signoff/pending``.
 
 .. list-table::
@@ -251,3 +252,19 @@ covering bench or test exists in the project, met or listed in ``signoff/pending
      - One include holds the default code, read by the bench harness and the model.
      - ``tests/test_model.py`` (the model's code equals the harness's; a garbled definition fails); model row at
        every corner, CI run of revision a4ff3ac.
+   * - 32
+     - Configurations run one after another would sum the models configuration, the whole macro's extraction and
+       scan, the hexagonal tile and the three small blocks past 31 minutes, and a 20-sample row in a configuration
+       runs in every whole signoff run, so it can't also be a make target.
+     - medium
+     - ``make signoff`` runs every configuration side by side, each into its own log; the rows with samples stay in
+       CI; the clocked decks use ngspice's KLU solver.
+     - CI time and the core-minutes of each configuration in the README, CI run of revision 862a39c.
+   * - 33
+     - Abutted macros would put the seam pixels 3.4 pitches apart (a dummy pixel at each array end), so a uniform
+       line of photodiodes could not sit on the PH pins across a seam.
+     - medium
+     - PH[15:0] on a uniform pitch of the macro width over 16 (14.84 um) with short fan-in wires to the cone nodes;
+       CL, HL, CR and HR join the networks across the seam.
+     - Project rows ``abut_seam_edge`` and ``abut_seam_step`` on two abutted macros and the pin map in the datasheet,
+       CI run of revision 862a39c.

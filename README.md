@@ -84,33 +84,34 @@ scanner (237.44 um by 257.89 um), and Magic writes its LEF abstract.
 
 ## Results
 
-Every figure below is from one run: the CI job of revision a4ff3ac (`.ci/run` in a fresh clone with an empty HOME and
-a copy of the shared folder beside it, which calls `make test` and so `signoff run` on the four configurations in
-`signoff/`, side by side; 35 min 9 s on 8 cores, 227 minutes of user CPU time). The tables were written from that
-run's `spec/values.csv` files by `tools/results_table.py`, and the datasheet's tables, records and curves come from
-the same run. The macro's configuration ends SIGNOFF OPEN, with everything that fails listed in `signoff/pending`,
-and the drawn array, bias and readout each end SIGNOFF PASS (zero DRC errors in KLayout and Magic, an LVS match, and
-their row on the block's extraction). Summed from the run folders, the simulations of the macro's configuration
-took about 225 core-minutes, the bias's 13, the readout's 12.5 and the array's 2. The wall time is set by the scan
-and active benches, which run about 27 minutes each on one core with the clocked scanner and the extracted bias,
-against a CI aim of 30 minutes. A second `.ci/run` of revision c701a40, whose later commits changed documents only,
-ran while `make crossings` shared the machine: those two benches passed signoff's default limit of 30 minutes for
-one run, their rows gave no value, and the job failed after 38 min 43 s. Both benches now allow 60 minutes a run.
+Every figure below is from one run: the CI job of revision 862a39c (`.ci/run` in a fresh clone with an empty HOME and
+a copy of the shared folder beside it, which calls `make test` and so `signoff run` on the five configurations in
+`signoff/`, side by side; 38 min 6 s on 8 cores, 261 minutes of user CPU time). The tables were written from that
+run's `spec/values.csv` files by `tools/results_table.py`, and the datasheet's tables, records, curves and pin map
+come from the same run. The macro's models configuration ends SIGNOFF OPEN, with everything that fails listed in
+`signoff/pending`, and the drawn array, bias, readout and whole macro each end SIGNOFF PASS (zero DRC errors in
+KLayout and Magic, an LVS match, and their row on the extraction; the whole macro also passes the LEF check).
+Summed from the run folders, the simulations of the models configuration took about 257 core-minutes, the whole
+macro's 96, the bias's 12.5, the readout's 12 and the array's 1. The wall time is set by the whole macro's scan on
+its full extraction, 32 minutes on one core while the machine is full (18 minutes alone), which starts after the
+build (about 4 minutes, the scanner flow included) and the macro's extraction; the models configuration's scan and
+active benches take about 23 minutes each. The job is 8 minutes over the 30-minute aim.
 
 The source column says what each figure is simulated on. "extracted" is the whole macro with the array and the
 bias from their extractions (Magic, capacitance only) and the readout and scanner from their netlists, which
 signoff labels "on the schematic"; "bias extracted" is the bias alone from its extraction; "schematic" is the
 readout alone or one pixel, with the extracted bias; "model" is the node-equation model against the transistors'
 edge deck; "logic" is the scanner in Icarus and in the OpenROAD flow. In a drawn block's own configuration every
-row is on that block's extraction. The scanner is simulated as synthesised sky130_fd_sc_hd cells in the macro
-benches. The fixed-pattern row is 20 fixed-seed mismatch samples at tt. Benches run at the default code, DG = 2 and
-DH = 2.
+row is on that block's extraction, and the whole macro's row is on the full extraction of the assembled macro,
+scanner included. The scanner is simulated as synthesised sky130_fd_sc_hd cells in the other macro benches. The
+rows with samples are fixed-seed mismatch samples at tt. Benches run at the default code, DG = 2 and DH = 2.
 
-All six planted faults are caught: the cone diffusor gates tied to the HC line at the macro top fail the edge row;
+All seven planted faults are caught: the cone diffusor gates tied to the HC line at the macro top fail the edge row;
 the bias replica leg of the default HC code sized at the width of the DH = 0 leg, in the schematic and the drawing,
 fails the code row (and moves the model's h at that code); FRAME registered one clock late fails the scanner's
 testbench; one HC diffusor of the array drawn with its gate on the cone line, the bias resistor string's jumper
-drawn at the wrong end, and the OUT lines of pixels 7 and 8 crossed at the readout each fail LVS of their block.
+drawn at the wrong end, and the OUT lines of pixels 7 and 8 crossed at the readout each fail LVS of their block; and
+the select bus taken in reverse order where the macro joins the scanner to the readout fails LVS of the whole macro.
 
 | Row | Limit | Unit | Source | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | Status |
 |---|---|---|---|---|---|---|---|
@@ -118,20 +119,20 @@ drawn at the wrong end, and the OUT lines of pixels 7 and 8 crossed at the reado
 | Difference of the outputs four pixels from a 0.4 to 4 nA step and from the row ends | at most 15 | % | extracted | 10.42 | 10.81 | 10.22 | met |
 | Variation of the edge contrast ratio over means of 200 pA, 2 nA and 20 nA | at most 20 | % | extracted | 0.8983 | 1.196 | 5.526 | met |
 | Variation of the edge contrast ratio over means from 100 pA to 50 nA | at most 20 | % | extracted | 2.269 | 1.687 | 8.554 | met (stretch) |
-| Fixed-pattern noise, rms over the row as a share of its mean, uniform 1 nA, no trim | at most 10 | % | extracted | worst 7.603 of 20 |  |  | met |
-| Fixed-pattern noise, stretch | at most 5 | % | extracted | worst 7.603 of 20 |  |  | missed (stretch) |
-| Power-down release until every pixel output is within 5% of its final value, 200 pA | at most 500 | us | extracted | 372.7 | 376.8 | 314 | met |
+| Fixed-pattern noise, rms over the row as a share of its mean, uniform 1 nA, no trim | at most 10 | % | extracted | worst 7.102 of 20 |  |  | met |
+| Fixed-pattern noise, stretch | at most 5 | % | extracted | worst 7.102 of 20 |  |  | missed (stretch) |
+| Power-down release until every pixel output is within 5% of its final value, 200 pA | at most 500 | us | extracted | 368.2 | 377 | 309.7 | met |
 | Supply current in power-down, dark | at most 100 | nA | extracted | 0.9764 | 0.7622 | 2.561 | met |
-| Supply current, active, 20 nA mean | at most 10 | uA | extracted | 1.861 |  |  | met |
-| Whole macro woken from power-down and scanned: edge contrast ratio read at the output pin, 2:1 step at 2 nA mean | at least 1.3 |  | extracted | 1.513 |  |  | met |
-| Scanned frame at 2 nA, 100 us per pixel: largest error of the pin current against each pixel's own output | at most 5 | % | extracted | 0.793 | 0.18 | 0.8368 | met |
-| Stability of the cone, horizontal-cell and mirror loop: overshoot of V(C) of pixel 8 after a 20% uniform light step at 2 nA | at most 25 | % | extracted | 21.19 | 23.89 | 19.63 | met |
+| Supply current, active, 20 nA mean | at most 10 | uA | extracted | 1.862 |  |  | met |
+| Whole macro woken from power-down and scanned: edge contrast ratio read at the output pin, 2:1 step at 2 nA mean | at least 1.3 |  | extracted | 1.512 |  |  | met |
+| Scanned frame at 2 nA, 100 us per pixel: largest error of the pin current against each pixel's own output | at most 5 | % | extracted | 0.7968 | 0.1805 | 0.8378 | met |
+| Stability of the cone, horizontal-cell and mirror loop: overshoot of V(C) of pixel 8 after a 20% uniform light step at 2 nA | at most 25 | % | extracted | 21.22 | 23.91 | 19.64 | met |
 | Start-up of the self-biased current reference after a 1 ms supply ramp and after power-down release | at most 100 | us | bias extracted | 3.777 | 5.34 | 2.905 | met |
 | Model against transistors, edge contrast ratio, same corner | at most 10 | % | model | 2.231 | 3.638 | 0.5055 | met |
 | Scanner self-checking bench failures | at most 0 |  | logic | 0 |  |  | met |
 | Scanner outputs unknown after reset | at most 0 |  | logic | 0 |  |  | met |
-| Scanner worst setup slack, slow and fast corners | at least 0 | ns | logic | 6.8 |  |  | met |
-| Scanner worst hold slack, slow and fast corners | at least 0 | ns | logic | 0.2816 |  |  | met |
+| Scanner worst setup slack, slow and fast corners | at least 0 | ns | logic | 6.868 |  |  | met |
+| Scanner worst hold slack, slow and fast corners | at least 0 | ns | logic | 0.2786 |  |  | met |
 | Scanner routing, DRC and antenna violations | at most 0 |  | logic | 0 |  |  | met |
 | Largest error of g over the four DG codes and of h over the four DH codes against their listed values | at most 10 | % | bias extracted | 0.7403 | 3.315 | 5.521 | met |
 | Phase margin of the cone, horizontal-cell and mirror loop of one pixel at 133 pA | at least 60 | deg | schematic | 99.16 | 98.66 | 99.36 | met |
@@ -139,9 +140,9 @@ drawn at the wrong end, and the OUT lines of pixels 7 and 8 crossed at the reado
 | Readout alone: pin current against the selected pixel's current at 0.05 and 1 nA, settled | at most 1 | % | schematic | 0.357 | 0.1699 | 0.2431 | met |
 | Clamp current of a pixel at 133 pA as a share of its conveyor current, settled | at most 1 | % | schematic | 0.01365 | 0.0003225 | 0.7168 | met |
 | V(H) - V(C) of the dim edge pixel 7, settled after wake-up at 200 pA, in thermal voltages | at least 4 | UT | extracted | 4.799 | 4.591 | 5.166 | met |
-| V(H) - V(C) of the dim edge pixel 7 after wake-up at 200 pA, every one of 20 mismatch samples | at least 4 | UT | extracted | worst 4.434 of 20 |  |  | met |
-| Power-down release until every pixel output is within 5% of its final value, 200 pA, every one of 20 mismatch samples | at most 500 | us | extracted | worst 491.6 of 20 |  |  | met |
-| Power-down release until VR and VU lie within 0.5 mV and VG, VH and VCL within 5 mV of their final values | at most 100 | us | extracted | 85 | 91.17 | 66.5 | met |
+| V(H) - V(C) of the dim edge pixel 7 after wake-up at 200 pA, every one of 20 mismatch samples | at least 4 | UT | extracted | worst 4.165 of 20 |  |  | met |
+| Power-down release until every pixel output is within 5% of its final value, 200 pA, every one of 20 mismatch samples | at most 500 | us | extracted | worst 676.9 of 20 |  |  | pending |
+| Power-down release until VR and VU lie within 0.5 mV and VG, VH and VCL within 5 mV of their final values | at most 100 | us | extracted | 91.78 | 91.37 | 69.27 | met |
 | Cone pole of one pixel at 133 pA, the slowest of three real poles fitted to the loop gain | at most 220 | us | schematic | 208.5 | 190.1 | 209.4 | met |
 | Cone pole over the mirror node's time constant, one pixel at 133 pA | at least 7.6 |  | schematic | 8.753 | 8.74 | 8.55 | met |
 | HC node's time constant over the mirror node's, one pixel at 133 pA | at most 0.65 |  | schematic | 0.6175 | 0.6428 | 0.5888 | met |
@@ -150,37 +151,45 @@ drawn at the wrong end, and the OUT lines of pixels 7 and 8 crossed at the reado
 | Edge ratio of a 2:1 step at 2 nA, DG = 0 and DH = 3 | at least 1.3 |  | extracted | 1.683 | 1.68 | 1.676 | met |
 | Edge ratio of a 2:1 step at 2 nA, DG = 3 and DH = 0, the code with the lowest edge ratio | at least 1.3 |  | extracted | 1.433 | 1.431 | 1.429 | met |
 | Flat difference of a 0.4 to 4 nA step, DG = 0 and DH = 3, the code with the largest flat difference | at most 15 | % | extracted | 12.5 | 12.93 | 12.19 | met |
-| Flat difference of a 0.4 to 4 nA step, DG = 3 and DH = 0 | at most 15 | % | extracted | 6.888 | 7.193 | 6.931 | met |
+| Flat difference of a 0.4 to 4 nA step, DG = 3 and DH = 0 | at most 15 | % | extracted | 6.888 | 7.192 | 6.93 | met |
+| Largest deviation of the edge ratio at the seam from that of the step inside either macro, two abutted macros with 2:1 steps at 2 nA | at most 5 | % | extracted | 0.01472 | 0.01481 | 0.01644 | met |
+| Output step across the seam over the largest step between neighbours inside either macro, two abutted macros at uniform 2 nA, every one of 8 mismatch samples | at most 1 |  | extracted | worst 0.7947 of 8 |  |  | met |
 
-The drawn blocks, each in its own configuration:
+The drawn blocks and the whole macro, each in its own configuration:
 
 | Row | Limit | Unit | Source | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | Status |
 |---|---|---|---|---|---|---|---|
 | Edge contrast ratio of the extracted array, bright-side over dim-side edge pixel, 2:1 step at 2 nA mean | at least 1.3 |  | extracted | 1.517 | 1.514 | 1.514 | met |
 | Start-up of the extracted bias block's reference after a 1 ms supply ramp and after power-down release | at most 100 | us | extracted | 3.777 | 5.34 | 2.905 | met |
 | Extracted readout with the bias block, pin at 0.9 V through 10 kOhm, inputs at the outputs of the 2:1 frame at 2 nA in scan order: largest error of the pin current at the end of each 100 us slot against the selected input | at most 5 | % | extracted | 0.2062 | 0.1543 | 0.2439 | met |
+| Whole macro drawn and extracted, woken from power-down and scanned: edge contrast ratio read from the output pin alone, 2:1 step at 2 nA mean | at least 1.3 |  | extracted | 1.514 | 1.512 | 1.51 | met |
 
 Other figures of the same run, each at tt, ss and ff:
 
 - Model (parameters from block simulations at each corner, at the benches' default code): edge ratio 1.486, 1.461
   and 1.523 against 1.519, 1.516 and 1.516 on the extracted array; fixed-pattern noise at 1 nA from the kit's
   mismatch coefficients, worst of 20 rows, 6.20, 6.66 and 5.64% (the transistors' fpn bench, worst of 20 at tt,
-  7.60%); output noise of one pixel, an estimate from .noise over 1 Hz to 10 kHz with the photocurrent's shot noise,
-  0.74, 0.84 and 0.91 pA rms (0.35, 0.34 and 0.32% of the output).
+  7.10%); output noise of one pixel, an estimate from .noise over 1 Hz to 10 kHz with the photocurrent's shot noise,
+  0.73 pA rms at tt (0.35% of the output).
 - Loop of one pixel at 133 pA, three real poles fitted to the AC loop gain: DC gain 2.04, 2.03 and 2.04; slow pole
   (C) 209, 190 and 209 us; the M and H poles fit as a pair at 26, 25 and 26 us. From the operating point, tau_M is
   23.8, 21.8 and 24.5 us and tau_H 14.7, 14.0 and 14.4 us.
-- Wake-up at 200 pA: HOLD falls 62, 78 and 48 us after PD release, and every bias line is inside its band (VR and VU
-  0.5 mV, VG, VH and VCL 5 mV) 85, 91 and 67 us after it. One microsecond before HOLD falls VCL is 5.3 mV above its
+- Wake-up at 200 pA: HOLD falls 63, 79 and 48 us after PD release, and every bias line is inside its band (VR and VU
+  0.5 mV, VG, VH and VCL 5 mV) 92, 91 and 69 us after it. One microsecond before HOLD falls VCL is 5.3 mV above its
   final value at ff, just outside its band; every other line is inside. Over 20 fixed-seed mismatch samples at tt
-  the wake-up reads 313 to 492 us (sigma 54 us) and V(H) - V(C) of the dim edge pixel 4.43 to 5.37 UT.
+  the wake-up reads 301 to 677 us, two samples over 500 us (the row is open, see the design notes), and V(H) - V(C)
+  of the dim edge pixel 4.16 to 5.20 UT.
+- Two abutted macros: edge ratio at the seam 1.519, 1.516 and 1.515 against 1.519, 1.516 and 1.516 inside either
+  macro; in uniform light over 8 mismatch samples the step across the seam is at most 0.79 of the largest step
+  between neighbours inside a macro.
 - Dark bar: recovery at 2 nA 177, 197 and 143 us and at 200 pA 764, 743 and 641 us; peak V(C) of pixel 8 0.80, 0.90
   and 0.65 V at 2 nA, and 0.54, 0.55 and 0.48 V at 200 pA.
-- Readout alone, drawn and extracted: a 0.24 nA slot after a 0.36 nA one settles in 24.3, 22.5 and 23.8 us; VCAS
-  0.63, 0.74 and 0.47 V. The outputs of the 2:1 edge at 2 nA sit at 0.16 to 0.24 nA.
+- Readout alone, drawn and extracted: VCAS 0.63, 0.74 and 0.47 V. The outputs of the 2:1 edge at 2 nA sit at 0.16
+  to 0.24 nA.
 - Scanner's share of the power-down current 0.35, 0.25 and 1.52 nA. Settling of the pin after the select edge of
-  pixel 8: 21.0, 15.9 and 19.3 us. Scanner flow: setup slack 6.80 ns, hold slack 0.28 ns, no violation.
-- Area, reported only: array 9,196.9 um2, bias 21,221.5 um2, readout 1,451.9 um2.
+  pixel 8: 19.3, 13.6 and 17.4 us. Scanner flow: setup slack 6.87 ns, hold slack 0.28 ns, no violation.
+- Area, reported only: array 9,196.9 um2, bias 21,221.5 um2, readout 1,451.9 um2, whole macro 61,233 um2 (237.44 um
+  by 257.89 um).
 
 ## How to run
 
