@@ -175,6 +175,11 @@ def newlume(layout):
     scanner_at, scanner = place(layout, top, "scanner", scanner_trans)
     ring(top, scanner_at.enlarged(RING_GAP, RING_GAP))
 
+    # SEAM
+    # The array's well and its tap strips' implant run to both side edges, so that abutted macros merge them
+    # rather than leave them a few tenths of a micron apart.
+    seam(top, layout, array_trans, width)
+
     # OUTPUT LINES
     # The array's outputs drop straight onto the readout's inputs.
     for index in range(PIXELS):
@@ -334,6 +339,19 @@ def newlume(layout):
     # OUTLINE
     rect(top, "boundary", 0, 0, width, height)
     return top
+
+
+def seam(top, layout, trans, width):
+    array = next(cell for cell in layout.each_cell() if cell.name == "newlume_array")
+    for name in ("nwell", "psdm"):
+        shapes = db.Region(array.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged().transformed(trans)
+        box = shapes.bbox()
+        for polygon in shapes.each():
+            part = polygon.bbox()
+            if part.left == box.left:
+                rect(top, name, 0, part.bottom, part.left, part.top)
+            if part.right == box.right:
+                rect(top, name, part.right, part.bottom, width, part.top)
 
 
 def fan_in_levels(pins, nodes):
