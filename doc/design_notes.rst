@@ -351,7 +351,7 @@ Hard macro
 - **VDD shorted to VSS.** Wires became square-ended (half a width past each end) so that bends meet cleanly, and
   the analog VSS branch, still drawn from the left edge of the VSS strap, reached over the VDD strap by 0.2 um.
   Branches are now drawn between strap centres.
-- - **Abutted macros left well and implant gaps at the seam.** The array's n-well and its tap strips' p implant
+- **Abutted macros left well and implant gaps at the seam.** The array's n-well and its tap strips' p implant
   stopped 0.15 and 0 um inside the macro's left edge and 0.19 and 0.04 um inside its right edge, so two macros side
   by side left a 0.34 um n-well gap and 0.04 um p-implant gaps. The kit's KLayout deck, run once on a GDS of two
   macros abutted (``sky130A_mr.drc`` with the options that signoff gives it), found five errors (psdm.1 four times,
