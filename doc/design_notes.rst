@@ -97,7 +97,10 @@ Pixel and networks
   hold (23.9% and 209 us at their worst corners), but neither has room for the spread of every die at ss or ff:
   the loop row and the wake-up row pull on the same capacitance, and the wake-up row over 20 samples was given
   the room. At the crossing of ss with low resistors tau_H / tau_M reads 0.653 against 0.65 (``make crossings``,
-  ``doc/crossings.rst``), which is listed in ``signoff/pending``.
+  ``doc/crossings.rst``), which is listed in ``signoff/pending``. On the set of dies that the array's abutment
+  devices draw, the same command (revision 2e3f7c7) reads an overshoot of 18.1 to 27.0% (sigma 3.2 points) and a
+  cone pole of 184 to 268 us (sigma 27 us), so one die in eight is past both limits at tt, though the rows hold at
+  every corner.
 
 Bias
 ----
