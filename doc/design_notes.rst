@@ -63,7 +63,7 @@ Pixel and networks
   form a different set of dies. On that set the wake row reads 301 to 677 us at tt with two samples over 500 us
   (622 and 677 us), while V(H) - V(C) of the dim edge pixel reads 4.16 to 5.20 UT and the nominal run is unchanged
   (368 us, 4.80 UT) (``signoff sim signoff/newlume.toml wake --corner tt_1v80_27c`` on revision 94c9970, and the
-  same figures in the CI run of revision 862a39c). In both
+  same figures in the CI run of revision a324cbe). In both
   late samples the dim edge pixel's final output is about 20% under the nominal one (0.124 and 0.127 nA against
   0.155 nA), it overshoots by 20% instead of 10%, and the overshoot decays with a time constant of about 325 us
   instead of 200 us: the same slow tail as below, in dies whose mismatch gives pixel 7 a higher local contrast.

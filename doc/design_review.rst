@@ -259,7 +259,7 @@ covering bench or test exists in the project, met or listed in ``signoff/pending
      - medium
      - ``make signoff`` runs every configuration side by side, each into its own log; the rows with samples stay in
        CI; the clocked decks use ngspice's KLU solver.
-     - CI time and the core-minutes of each configuration in the README, CI run of revision 862a39c.
+     - CI time and the core-minutes of each configuration in the README, CI run of revision a324cbe.
    * - 33
      - Abutted macros would put the seam pixels 3.4 pitches apart (a dummy pixel at each array end), so a uniform
        line of photodiodes could not sit on the PH pins across a seam.
@@ -267,4 +267,4 @@ covering bench or test exists in the project, met or listed in ``signoff/pending
      - PH[15:0] on a uniform pitch of the macro width over 16 (14.84 um) with short fan-in wires to the cone nodes;
        CL, HL, CR and HR join the networks across the seam.
      - Project rows ``abut_seam_edge`` and ``abut_seam_step`` on two abutted macros and the pin map in the datasheet,
-       CI run of revision 862a39c.
+       CI run of revision a324cbe.

@@ -84,18 +84,20 @@ scanner (237.44 um by 257.89 um), and Magic writes its LEF abstract.
 
 ## Results
 
-Every figure below is from one run: the CI job of revision 862a39c (`.ci/run` in a fresh clone with an empty HOME and
+Every figure below is from one run: the CI job of revision a324cbe (`.ci/run` in a fresh clone with an empty HOME and
 a copy of the shared folder beside it, which calls `make test` and so `signoff run` on the five configurations in
-`signoff/`, side by side; 38 min 6 s on 8 cores, 261 minutes of user CPU time). The tables were written from that
+`signoff/`, side by side; 39 min 41 s on 8 cores, 262 minutes of user CPU time). The tables were written from that
 run's `spec/values.csv` files by `tools/results_table.py`, and the datasheet's tables, records, curves and pin map
 come from the same run. The macro's models configuration ends SIGNOFF OPEN, with everything that fails listed in
 `signoff/pending`, and the drawn array, bias, readout and whole macro each end SIGNOFF PASS (zero DRC errors in
 KLayout and Magic, an LVS match, and their row on the extraction; the whole macro also passes the LEF check).
-Summed from the run folders, the simulations of the models configuration took about 257 core-minutes, the whole
-macro's 96, the bias's 12.5, the readout's 12 and the array's 1. The wall time is set by the whole macro's scan on
-its full extraction, 32 minutes on one core while the machine is full (18 minutes alone), which starts after the
+Summed from the run folders, the simulations of the models configuration took about 263 core-minutes, the whole
+macro's 97, the bias's 14.5, the readout's 14 and the array's 1. The wall time is set by the whole macro's scan on
+its full extraction, 33 minutes on one core while the machine is full (18 minutes alone), which starts after the
 build (about 4 minutes, the scanner flow included) and the macro's extraction; the models configuration's scan and
-active benches take about 23 minutes each. The job is 8 minutes over the 30-minute aim.
+active benches take about 24 minutes each. The job is 10 minutes over the 30-minute aim. The run of revision
+862a39c, before the array's well and implant were taken to the macro's side edges, gave the same figures in 38 min
+6 s.
 
 The source column says what each figure is simulated on. "extracted" is the whole macro with the array and the
 bias from their extractions (Magic, capacitance only) and the readout and scanner from their netlists, which
