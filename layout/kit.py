@@ -70,6 +70,12 @@ def via(cell, x, y):
     square(cell, "met2", x, y, PAD)
 
 
+def via2(cell, x, y):
+    square(cell, "met2", x, y, 400)
+    square(cell, "via2", x, y, 200)
+    square(cell, "met3", x, y, 500)
+
+
 def stack(cell, x, y):
     """li to met1 at one spot; the li must already be there."""
     square(cell, "mcon", x, y, CUT)

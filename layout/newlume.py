@@ -2,7 +2,7 @@ import sys
 
 import klayout.db as db
 
-from kit import LAYERS, TAP, IMPLANT, cut_row, label, rect, square, write_gds
+from kit import IMPLANT, LAYERS, TAP, cut_row, label, put, rect, square, via, via2, write_gds
 
 BLOCKS = {
     "array": "build/gds/newlume_array.gds",
@@ -64,18 +64,6 @@ def vwire(cell, layer, x, y1, y2, width, edge=None):
     return rect(cell, layer, x - width // 2, low, x + width // 2, high)
 
 
-def via1(cell, x, y):
-    square(cell, "met1", x, y, 320)
-    square(cell, "via", x, y, 150)
-    square(cell, "met2", x, y, 320)
-
-
-def via2(cell, x, y):
-    square(cell, "met2", x, y, 400)
-    square(cell, "via2", x, y, 200)
-    square(cell, "met3", x, y, 500)
-
-
 def via3(cell, x, y):
     square(cell, "met3", x, y, 500)
     square(cell, "via3", x, y, 200)
@@ -84,14 +72,10 @@ def via3(cell, x, y):
 
 def pin(cell, name, layer, box):
     """A pin: its metal, the same shape on the pin layer, and its label on the pin layer."""
-    put_box(cell, layer, box)
-    put_box(cell, layer + "_pin", box)
+    put(cell, layer, box)
+    put(cell, layer + "_pin", box)
     center = box.center()
     label(cell, name, layer + "_pin", center.x, center.y)
-
-
-def put_box(cell, layer, box):
-    cell.shapes(cell.layout().layer(*LAYERS[layer])).insert(box)
 
 
 def ring(cell, box):
@@ -305,7 +289,7 @@ def newlume(layout):
 
     # ring to VSS
     ring_y = scanner_at.bottom - RING_GAP - TAP // 2
-    for stack in (via1, via2, via3):
+    for stack in (via, via2, via3):
         stack(top, vss_strap, ring_y)
 
     # bias supplies
@@ -325,7 +309,7 @@ def newlume(layout):
         via3(top, x, y)
         end = point.x + 500 if net == "vdd" else point.x
         hwire(top, "met2", x, end, y, MET2)
-        via1(top, end, y)
+        via(top, end, y)
 
     # array supplies: the vdd bus, and the vss link at the array's left end
     via2(top, VDD_X, array["vdd"].y)
@@ -334,7 +318,7 @@ def newlume(layout):
     via3(top, VSS_X, ground.y)
     hwire(top, "met3", ground.x, VSS_X, ground.y, MET3)
     via2(top, ground.x, ground.y)
-    via1(top, ground.x, ground.y)
+    via(top, ground.x, ground.y)
 
     # OUTLINE
     rect(top, "boundary", 0, 0, width, height)

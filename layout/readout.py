@@ -3,7 +3,7 @@ import sys
 import klayout.db as db
 
 from kit import (CONTACT_GAP, CUT, CUT_PITCH, DIFF_SPACE, ENDCAP, IMPLANT, REACH, SOURCE, TAP, TAP_GAP, center,
-                 cut_row, label, nm, rect, square, stack, tap_strip, via, write_gds)
+                 cut_row, label, nm, rect, square, stack, tap_strip, via, via2, write_gds)
 from newlume_array import PITCH
 
 PIXELS = 16
@@ -132,12 +132,6 @@ def gate_contact(cell, x, y):
     cut = square(cell, "licon", x, y, CUT)
     rect(cell, "npc", cut.left - 100, cut.bottom - 100, cut.right + 100, cut.top + 100)
     return rect(cell, "li", cut.left - 80, cut.bottom - 80, cut.right + 80, cut.top + 80)
-
-
-def via2(cell, x, y):
-    square(cell, "met2", x, y, 400)
-    square(cell, "via2", x, y, 200)
-    square(cell, "met3", x, y, 500)
 
 
 def riser(cell, x, y):
