@@ -63,11 +63,73 @@ def laplacian():
     return matrix
 
 
+# STIMULI
+# Weights are photocurrents over the pattern's mean level. An edge runs through the array's centre, moved along its
+# normal to halfway between the two lattice lines of pixel centres nearest to the centre, so that no pixel lies on it.
+
+CENTRE = tuple(sum(position(k)[axis] for k in range(PIXELS)) / PIXELS for axis in (0, 1))
+ALONG = 1.75  # half length of the stretch of edge whose pixels are read, in pitches
+
+
+def _frame(angle):
+    """Distance of every pixel along the edge's normal and along the edge, measured from the centre."""
+    normal = (math.cos(math.radians(angle)), math.sin(math.radians(angle)))
+    across, along = [], []
+    for k in range(PIXELS):
+        x, y = position(k)
+        dx, dy = x - CENTRE[0], y - CENTRE[1]
+        across.append(round(dx * normal[0] + dy * normal[1], 9))
+        along.append(-dx * normal[1] + dy * normal[0])
+    return across, along
+
+
+def _edge_levels(angle):
+    """The nearest lattice lines on the dim and on the bright side of the edge, and the edge's offset between them."""
+    across, _ = _frame(angle)
+    levels = sorted(set(across))
+    below, above = min(zip(levels, levels[1:]), key=lambda pair: abs(pair[0] + pair[1]))
+    return below, above, (below + above) / 2
+
+
+def edge_weights(angle, contrast=2.0):
+    """A straight edge at `angle` degrees (its normal from the row direction), bright on the far side."""
+    across, _ = _frame(angle)
+    _, _, offset = _edge_levels(angle)
+    dim, bright = 2 / (1 + contrast), 2 * contrast / (1 + contrast)
+    return [bright if distance > offset else dim for distance in across]
+
+
+def beside(angle):
+    """The pixels on the nearest lattice line on each side of the edge, near the centre: (bright, dim)."""
+    across, along = _frame(angle)
+    below, above, _ = _edge_levels(angle)
+    bright = [k for k in range(PIXELS) if across[k] == above and abs(along[k]) <= ALONG]
+    dim = [k for k in range(PIXELS) if across[k] == below and abs(along[k]) <= ALONG]
+    return bright, dim
+
+
+def on_border(k):
+    row, column = divmod(k, COLUMNS)
+    return row in (0, ROWS - 1) or column in (0, COLUMNS - 1)
+
+
+def flat_pixels(angle=0, clearance=2.0):
+    """Pixels at least `clearance` pitches from the edge and off the array's border: (bright side, dim side)."""
+    across, _ = _frame(angle)
+    _, _, offset = _edge_levels(angle)
+    far = [k for k in range(PIXELS) if abs(across[k] - offset) >= clearance and not on_border(k)]
+    return [k for k in far if across[k] > offset], [k for k in far if across[k] < offset]
+
+
+SPOT = index(3, 3)  # pixel 27, half a pitch from the array's centre
+
+
 # NETLIST
 
 def netlist():
-    ports = [f"c{k}" for k in range(PIXELS)] + [f"out{k}" for k in range(PIXELS)]
-    ports += ["vr", "vu", "vg", "vh", "vt", "vcl", "hold", "vdd", "vss"]
+    # The supplies come first: ngspice read a node vdd far down a long instance line as the parameter vdd.
+    ports = ["vdd", "vss"] + [f"c{k}" for k in range(PIXELS)] + [f"out{k}" for k in range(PIXELS)]
+    ports += ["vr", "vu", "vg", "vh", "vt", "vcl", "hold"]
     lines = [
         "* HEXAGONAL PIXEL ARRAY",
         "* Written by tools/hex_lattice.py, which holds the lattice; edit that script rather than this file.",
@@ -75,9 +137,9 @@ def netlist():
         "* Each pixel owns an east, a north-east and a north-west diffusor in each network. The ones that would",
         "* leave the array are drawn as dummies tied to the substrate and are not listed here.",
         ".include pixel.spice",
-        ".subckt newlume_hex " + " ".join(ports[:PIXELS]),
-        "+ " + " ".join(ports[PIXELS:2 * PIXELS]),
-        "+ " + " ".join(ports[2 * PIXELS:]),
+        ".subckt newlume_hex " + " ".join(ports[:PIXELS + 2]),
+        "+ " + " ".join(ports[PIXELS + 2:2 * PIXELS + 2]),
+        "+ " + " ".join(ports[2 * PIXELS + 2:]),
         "",
         "* pixels",
     ]
