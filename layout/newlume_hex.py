@@ -41,18 +41,19 @@ TOP = Y_NMOS + height("XD") - 60 - CUT // 2
 
 # LINES
 # met2 tracks in the tile. c and h are each pixel's own bars; c.e and h.e carry the east diffusors' far ends
-# into the next tile. hold sits well above both bars.
+# into the next tile. hold sits well above both bars, and the track under the cone bar is left empty, which
+# takes 1 fF off the cone node.
 LINE = {
     "h": 1300,
     "vh": 2000,
     "h.e": 2700,
-    "vg": 3400,
     "c": 4100,
     "c.e": 4800,
     "vdd_n": 5500,  # XCAP's gate
     "vr": 6200,
     "vu": 6900,
     "hold": 7600,
+    "vg": 8300,
     "vcl": TOP,
 }
 GATE = {"XHD": "hold", "XCAP": "vdd_n", "XLK": "vu", "XCV": "vr", **{name: {"c": "vg", "h": "vh"}[name[0]] for name in DIFFUSORS}}
