@@ -49,7 +49,7 @@ include flow/flow.mk
 
 # ARRAY, BIAS AND READOUT LAYOUT
 .PHONY: layout
-layout: build/gds/newlume_array.gds build/gds/bias.gds build/gds/readout.gds
+layout: build/gds/newlume_array.gds build/gds/bias.gds build/gds/readout.gds build/gds/newlume_hex.gds
 
 build/gds/newlume_array.gds: layout/newlume_array.py layout/kit.py | setup
 	$(PYTHON) layout/newlume_array.py $@
@@ -60,6 +60,9 @@ build/gds/bias.gds: layout/bias.py layout/kit.py | setup
 build/gds/readout.gds: layout/readout.py layout/newlume_array.py layout/kit.py | setup
 	$(PYTHON) layout/readout.py $@
 
+build/gds/newlume_hex.gds: layout/newlume_hex.py layout/kit.py layout/newlume_array.py layout/newlume.py tools/hex_lattice.py | setup
+	$(PYTHON) layout/newlume_hex.py $@
+
 doc/array_layout.png: build/gds/newlume_array.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@ 1200
 
@@ -67,6 +70,9 @@ doc/bias_layout.png: build/gds/bias.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@ 800
 
 doc/readout_layout.png: build/gds/readout.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $< $@ 1200
+
+doc/hex_layout.png: build/gds/newlume_hex.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@ 1200
 
 # MACRO
