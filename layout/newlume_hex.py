@@ -3,10 +3,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kit import (CUT, DIFF_SPACE, PAD, REACH, TAP, TAP_GAP, WELL_GAP, center, put, rect, span, spot, stack, tap_strip, via,
-                 via2, write_gds)
+from kit import (CONTACT_GAP, CUT, DIFF_SPACE, PAD, REACH, TAP, TAP_GAP, WELL_GAP, center, put, rect, span, spot, stack,
+                 tap_strip, via, via2, write_gds)
 from newlume import hwire, pin, vwire
-from newlume_array import height, size, transistors
+from newlume_array import BUS_WIDTH, height, size, transistors
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 from hex_lattice import COLUMNS, DIRECTIONS, ROWS, index, neighbour  # noqa: E402
@@ -56,7 +56,8 @@ LINE = {
     "vg": 8300,
     "vcl": TOP,
 }
-GATE = {"XHD": "hold", "XCAP": "vdd_n", "XLK": "vu", "XCV": "vr", **{name: {"c": "vg", "h": "vh"}[name[0]] for name in DIFFUSORS}}
+GATE = {"XHD": "hold", "XCAP": "vdd_n", "XLK": "vu", "XCV": "vr"}
+GATE.update({name: "vg" if name[0] == "c" else "vh" for name in DIFFUSORS})
 CLAMP_GATE = LINE["h"]  # low, beside the cone rail that it joins
 
 # PMOS BAND
@@ -69,12 +70,13 @@ Y_CHAIN = Y_NTAP + TAP + TAP_GAP + REACH
 CHAIN = ("XPC4", "XPC3", "XPC2", "XPC1")  # bottom to top, turned so that the 20 um channels run along x
 CHAIN_TOP = Y_CHAIN + len(CHAIN) * size("XPC1")[0] + (len(CHAIN) - 1) * DIFF_SPACE
 WELL_TOP = CHAIN_TOP + WELL_GAP
-LINE["vt"] = Y_PMOS - 250 - CUT // 2
+LINE["vt"] = Y_PMOS - CONTACT_GAP - CUT // 2
 LINE["vdd"] = Y_NTAP + TAP // 2
 BUSES = ("vh", "vg", "vdd_n", "vr", "vu", "hold", "vcl", "vt", "vdd")
 
 X_TAIL = 400  # XTL, turned, source at the left end
-X_PAIR = X_TAIL + height("XTL") + 300
+TAIL_END = X_TAIL + height("XTL")
+X_PAIR = TAIL_END + DIFF_SPACE
 X_MIRROR = 12000
 MIRROR = ("XMI", "XMC1", "XMC2")
 CHAIN_END = 23210  # right end of the chain, over the pair's source
@@ -93,6 +95,7 @@ STRAP_PITCH = 800
 STRAP = 500
 LEFT = -PITCH - STRAP_PITCH * (len(STRAPS) + 1)
 RIGHT = COLUMNS * PITCH + PITCH + SHIFT + 3 * STRAP_PITCH
+X_ORIGIN = -LEFT  # the array's left edge at x = 0
 
 
 # CELLS
@@ -121,7 +124,7 @@ def devices(layout):
     pads.update(zip(MIRROR, columns))
     (pads["XPH"],), pads["XPH.gate"] = transistors(cell, "p", X_PAIR, Y_PMOS, ["XPH"], "right",
                                                    Y_PMOS + height("XPH") // 2)
-    (pads["XTL"],), pads["XTL.gate"] = turned(cell, "hex_tail", "p", ["XTL"], GATE_X["XTL"], X_PAIR - 300, Y_PMOS)
+    (pads["XTL"],), pads["XTL.gate"] = turned(cell, "hex_tail", "p", ["XTL"], GATE_X["XTL"], TAIL_END, Y_PMOS)
     columns, pads["chain.gate"] = turned(cell, "hex_chain", "p", CHAIN, GATE_X["chain"], CHAIN_END, Y_CHAIN)
     pads.update(zip(CHAIN, columns))
 
@@ -157,8 +160,9 @@ def pixel(layout, parts, pads):
     for name in DIFFUSORS:
         node, direction = name.split(".")
         x = column(name)
-        reach = LINE[node + ".e"] if direction == "nw" else LINE[node]
-        riser(cell, x, 0 if direction != "e" else BOTTOM - 160, reach + 160)
+        low = BOTTOM - PAD // 2 if direction == "e" else 0
+        high = LINE[node + ".e"] if direction == "nw" else LINE[node]
+        riser(cell, x, low, high + PAD // 2)
         via(cell, x, LINE[node])
 
     # clamp and hold
@@ -168,11 +172,9 @@ def pixel(layout, parts, pads):
         via(cell, x, y)
 
     # bias gates
-    for name in ("XHD", "XCAP", "XLK", "XCV"):
+    for name in ("XHD", "XCAP", "XLK", "XCV", "XTL"):
         stack(cell, *center(pads[name + ".gate"]))
         via(cell, *center(pads[name + ".gate"]))
-    stack(cell, *center(pads["XTL.gate"]))
-    via(cell, *center(pads["XTL.gate"]))
 
     # horizontal-cell node
     for name in ("XLK", "XCV"):
@@ -181,7 +183,7 @@ def pixel(layout, parts, pads):
         vwire(cell, "met1", x, BOTTOM, LINE["h"], RISER)
         via(cell, x, LINE["h"])
     gate = pads["XPH.gate"]
-    rect(cell, "li", gate.left, gate.bottom, H_SPINE + 165, gate.top)
+    rect(cell, "li", gate.left, gate.bottom, H_SPINE + gate.width() // 2, gate.top)
     via(cell, H_SPINE, LINE["h"])
     vwire(cell, "met1", H_SPINE, LINE["h"], center(gate)[1], RISER)
     stack(cell, H_SPINE, center(gate)[1])
@@ -206,8 +208,8 @@ def pixel(layout, parts, pads):
         stack(cell, x, y)
 
     # bars
-    hwire(cell, "met2", column("h.nw"), H_SPINE, LINE["h"], 320)
-    hwire(cell, "met2", column("XHD"), column("c.e"), LINE["c"], 320)
+    hwire(cell, "met2", column("h.nw"), H_SPINE, LINE["h"], BUS_WIDTH)
+    hwire(cell, "met2", column("XHD"), column("c.e"), LINE["c"], BUS_WIDTH)
 
     # supply, tail and pair
     sources = span(pads["XMI"][1], pads["XMC2"][1])
@@ -247,7 +249,7 @@ def dummy(layout, parts, pads):
 
 
 def origin(row, col):
-    return LEFT * -1 + col * PITCH + (row % 2) * SHIFT, (row + 1) * ROW_PITCH
+    return X_ORIGIN + col * PITCH + (row % 2) * SHIFT, (row + 1) * ROW_PITCH
 
 
 def array(layout):
@@ -291,12 +293,12 @@ def array(layout):
                     land = far_x + column(node + ".nw")
                     vwire(top, "met1", x, y0 + LINE[name], center(upper)[1], RISER)
                     via(top, x, y0 + LINE[name])
-                    hwire(top, "met2", x, land, y0 + LINE[name], 320)
+                    hwire(top, "met2", x, land, y0 + LINE[name], BUS_WIDTH)
                     via(top, land, y0 + LINE[name])
                 else:
                     twin = node + (".ne" if direction == "nw" else ".nw")
                     assert far_x + column(twin) == x, f"{name} of pixel {k} misses pixel {other}"
-                    riser(top, x, center(upper)[1] - 160, far_y + 300)
+                    riser(top, x, center(upper)[1] - PAD // 2, far_y + PAD)
 
     # ROWS
     for row in rows:
@@ -305,12 +307,12 @@ def array(layout):
         tap_strip(top, "p", left, right, y0 + Y_MID)
         rect(top, "nwell", left, y0 + Y_WELL, right, y0 + WELL_TOP)
         for line in BUSES:
-            hwire(top, "met2", left + 160, right - 160, y0 + LINE[line], 320)
+            hwire(top, "met2", left + BUS_WIDTH // 2, right - BUS_WIDTH // 2, y0 + LINE[line], BUS_WIDTH)
 
     # STRAPS
     # Every bias line and supply is one met1 strap at the left side; vss and vdd have a second at the right.
     low, high = 0, (ROWS + 2) * ROW_PITCH
-    straps = {line: -LEFT - PITCH - STRAP_PITCH * (k + 1) for k, line in enumerate(STRAPS)}
+    straps = {line: X_ORIGIN - PITCH - STRAP_PITCH * (k + 1) for k, line in enumerate(STRAPS)}
     sides = list(straps.items()) + [("vss", right - 2 * STRAP_PITCH), ("vdd", right - STRAP_PITCH)]
     for line, x in sides:
         rect(top, "met1", x - STRAP // 2, low, x + STRAP // 2, high)
@@ -327,7 +329,8 @@ def array(layout):
     y0 = ROW_PITCH
     for line in BUSES:
         if line != "vdd_n":
-            pin(top, line, "met2", db.Box(left + 100, y0 + LINE[line] - 160, left + 700, y0 + LINE[line] + 160))
+            y = y0 + LINE[line]
+            pin(top, line, "met2", db.Box(left + 100, y - BUS_WIDTH // 2, left + 700, y + BUS_WIDTH // 2))
     x = straps["vss"]
     pin(top, "vss", "met1", db.Box(x - STRAP // 2, y0, x + STRAP // 2, y0 + TAP))
     out = center(pads["XPC1"][0])
@@ -335,7 +338,7 @@ def array(layout):
         for col in range(COLUMNS):
             x0, y0 = origin(row, col)
             k = index(row, col)
-            pin(top, f"c{k}", "met2", spot(x0 + column("XCV"), y0 + LINE["c"], 320))
+            pin(top, f"c{k}", "met2", spot(x0 + column("XCV"), y0 + LINE["c"], BUS_WIDTH))
             pin(top, f"out{k}", "met3", spot(x0 + out[0], y0 + out[1], 500))
     return top
 
