@@ -9,5 +9,5 @@ from about 3.5 pitches, which is why the line's flat bench reads pixels 3 and 4 
 On the hexagonal lattice the same g and h give a surround about 1.22 times wider, so the dim side needs about 4.3
 pitches. In an 8 by 8 array with the step through the middle, no pixel off the border lies more than 2.75 pitches
 from the step, and half of the flat pixels lie 2.25 pitches from it. The code table holds no surround narrow
-enough (attempt 2), so the row is out of reach for an array of this size, at any code, and holds only in an array
-at least about 10 pixels wide on each side of a step.
+enough (attempt 2), so the row is out of reach for an array of this size at any code of the table. Pixels 4.3
+pitches from the step and off the border need an array of about 12 columns.
