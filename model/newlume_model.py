@@ -3,7 +3,7 @@
 Currents are written in the charge variables of subthreshold devices. For pixel j, q_j is the current the
 conveyor would carry in saturation (its source charge at C) and p_j the leak current (charge at H), so that
 the conveyor carries x_j = q_j - eps*p_j, where eps = exp(-kappa*(V_U - V_R)/U) is its drain term (about 1%
-at the default headroom). With L the Laplacian of an open-ended row:
+at the default headroom). With L the Laplacian of an open-ended row, or of a lattice given by its links:
 
     cone node   x_j + beta*p_j + g*(L q)_j - clamp(q_j) = I_j
     HC node     p_j + h*(L p)_j = x_j
@@ -13,10 +13,15 @@ clamp(q) = S * exp(kappa*v) * (1 - exp(-v)) is the diode from C to the clamp lin
 n*ln(q_cl/q), where q_cl is what a conveyor carries with its source on the clamp line. Mismatch enters as a gain on each device's current, exp(-kappa*dVT/U) in subthreshold.
 """
 
+import sys
 from dataclasses import dataclass, field, replace
+from pathlib import Path
 
 import numpy as np
 from scipy import optimize
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import hex_lattice  # noqa: E402
 
 PIXELS = 16
 LEFT = slice(0, PIXELS // 2)
@@ -59,15 +64,27 @@ class Mismatch:
     hc_diffusor: np.ndarray = field(default_factory=lambda: np.ones(PIXELS - 1))
 
 
-def laplacian(weights):
-    """Row Laplacian with one weight per link and open ends."""
-    size = len(weights) + 1
-    matrix = np.zeros((size, size))
-    for link, weight in enumerate(weights):
-        matrix[link, link] += weight
-        matrix[link + 1, link + 1] += weight
-        matrix[link, link + 1] -= weight
-        matrix[link + 1, link] -= weight
+def matched(pixels, links):
+    """Mismatch of a network whose devices are all matched."""
+    return Mismatch(*(np.ones(pixels) for _ in range(5)), np.ones(links), np.ones(links))
+
+
+def row_links(pixels=PIXELS):
+    return [(j, j + 1) for j in range(pixels - 1)]
+
+
+def laplacian(weights, links=None, pixels=None):
+    """Laplacian of a network with one weight per link and an open boundary, by default the row."""
+    pixels = len(weights) + 1 if pixels is None else pixels
+    links = row_links(pixels) if links is None else links
+    if len(links) != len(weights):
+        raise ModelError(f"{len(weights)} link weights for {len(links)} links")
+    matrix = np.zeros((pixels, pixels))
+    for (a, b), weight in zip(links, weights):
+        matrix[a, a] += weight
+        matrix[b, b] += weight
+        matrix[a, b] -= weight
+        matrix[b, a] -= weight
     return matrix
 
 
@@ -83,24 +100,43 @@ def clamp_slope(q, params):
     return -params.source_slope * params.clamp_scale * rise
 
 
-def linear_row(params, mm):
+def linear_row(params, mm, links=None):
     """The HC transfer T (P = T q) and the row's matrix from forward conveyor currents q to photocurrents, with
-    the clamp left out. The HC layer is linear in its charge P and driven by the conveyors' forward currents."""
-    cone_links = laplacian(params.g * mm.cone_diffusor)
-    hc_links = laplacian(params.h * mm.hc_diffusor)
+    the clamp left out. The HC layer is linear in its charge P and driven by the conveyors' forward currents.
+    links, pairs of pixels joined by a diffusor in each layer, make it a lattice in place of the row."""
+    pixels = len(mm.leak)
+    cone_links = laplacian(params.g * mm.cone_diffusor, links, pixels)
+    hc_links = laplacian(params.h * mm.hc_diffusor, links, pixels)
     hc_node = np.diag(mm.leak + params.eps) + hc_links
     transfer = np.linalg.solve(hc_node, np.diag(mm.conveyor))
     gain = np.diag(mm.conveyor) + cone_links + np.diag(params.beta * mm.mirror * mm.leak - params.eps) @ transfer
     return transfer, gain
 
 
-def solve(photocurrent, params, mismatch=None):
-    """Steady state of the row for a photocurrent profile (A). Returns q, p, x and out."""
+def network(photocurrent, links, mismatch):
+    """The photocurrents as an array, checked against the network's links and mismatch."""
     current = np.asarray(photocurrent, dtype=float)
-    if current.shape != (PIXELS,) or np.any(~np.isfinite(current)) or np.any(current <= 0):
-        raise ModelError("the photocurrent profile must hold 16 positive values")
-    mm = mismatch or Mismatch()
-    transfer, gain = linear_row(params, mm)
+    if links is None:
+        if current.shape != (PIXELS,):
+            raise ModelError("the photocurrent profile must hold 16 positive values")
+    elif current.ndim != 1 or any(not (0 <= a < current.size and 0 <= b < current.size and a != b)
+                                  for a, b in links):
+        raise ModelError(f"the links do not join pairs of the {current.size} pixels of the photocurrent profile")
+    if np.any(~np.isfinite(current)) or np.any(current <= 0):
+        raise ModelError(f"the photocurrent profile must hold {current.size} positive values")
+    count = len(row_links(current.size) if links is None else links)
+    mm = mismatch or matched(current.size, count)
+    sizes = [len(value) for value in vars(mm).values()]
+    if sizes != [current.size] * 5 + [count] * 2:
+        raise ModelError(f"the mismatch is drawn for another network ({sizes[0]} pixels, {sizes[-1]} links)")
+    return current, mm
+
+
+def solve(photocurrent, params, mismatch=None, links=None):
+    """Steady state of the row, or of the lattice that links gives, for a photocurrent profile (A). Returns q,
+    p, x and out."""
+    current, mm = network(photocurrent, links, mismatch)
+    transfer, gain = linear_row(params, mm, links)
 
     def residual(log_q):
         q = np.exp(log_q)
@@ -176,6 +212,32 @@ def impulse_response(params, mean=2e-9, centre=8, contrast=0.1):
     still = solve(base, params)
     moved = solve(lit, params)
     return {name: (moved[name] - still[name]) / (mean * contrast) for name in ("q", "p", "x", "y", "out")}
+
+
+# HEXAGONAL LATTICE
+# The same node equations on the 8 by 8 lattice of tools/hex_lattice.py, one diffusor per link in each layer.
+
+HEX_LINKS = [(a, b) for a, _, b in hex_lattice.links()]
+
+
+def hex_edge(angle=0, mean=2e-9, contrast=2.0):
+    """A straight edge across the lattice at `angle` degrees, bright on the far side, with the given mean."""
+    return mean * np.array(hex_lattice.edge_weights(angle, contrast))
+
+
+def hex_edge_ratio(params, angle=0, mean=2e-9, contrast=2.0, mismatch=None):
+    """Mean output of the pixels beside the edge on its bright side over that on its dim side."""
+    out = solve(hex_edge(angle, mean, contrast), params, mismatch, HEX_LINKS)["out"]
+    bright, dim = hex_lattice.beside(angle)
+    return out[bright].mean() / out[dim].mean()
+
+
+def spot_response(params, gain, mean=2e-9, spot=hex_lattice.SPOT):
+    """Change of every output of the uniformly lit lattice when one pixel gets `gain` times the light."""
+    uniform = np.full(hex_lattice.PIXELS, mean)
+    lit = uniform.copy()
+    lit[spot] *= gain
+    return solve(lit, params, links=HEX_LINKS)["out"] - solve(uniform, params, links=HEX_LINKS)["out"]
 
 
 # MISMATCH

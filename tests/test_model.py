@@ -8,9 +8,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tools"))
 import bench  # noqa: E402
 import blocks  # noqa: E402
+import hex_lattice  # noqa: E402
 import newlume_model as model  # noqa: E402
+import regularization  # noqa: E402
 import spice  # noqa: E402
 
 DEFAULT = model.Parameters(g=0.1, h=1.0, beta=2.0, iu=4e-9, slope=0.7, balance=4.0)
@@ -108,6 +111,77 @@ def test_cutoff_contrast_is_where_the_dim_conveyor_reaches_zero():
 
 def test_regularization_is_g_h_over_one_plus_beta():
     assert DEFAULT.regularization == pytest.approx(0.1 / 3)
+
+
+# HEXAGONAL LATTICE
+
+def test_lattice_laplacian_is_the_hex_graph():
+    links = model.HEX_LINKS
+    assert np.array_equal(model.laplacian(np.ones(len(links)), links, 64), np.array(hex_lattice.laplacian()))
+
+
+def test_uniform_light_gives_equal_outputs_on_the_lattice():
+    for level in (0.2e-9, 2e-9):
+        result = model.solve(np.full(64, level), DEFAULT, links=model.HEX_LINKS)
+        assert np.allclose(result["x"], level / 3, rtol=1e-9)
+        assert np.allclose(result["out"], 4e-9 / 5, rtol=1e-9)
+
+
+def test_one_row_lattice_is_the_line(monkeypatch):
+    monkeypatch.setattr(hex_lattice, "ROWS", 1)
+    monkeypatch.setattr(hex_lattice, "COLUMNS", 16)
+    monkeypatch.setattr(hex_lattice, "PIXELS", 16)
+    links = [(a, b) for a, _, b in hex_lattice.links()]
+    assert len(links) == 15
+    for light in (model.edge(2e-9), model.edge(2e-9, contrast=4.0)[::-1]):
+        row, lattice = model.solve(light, DEFAULT), model.solve(light, DEFAULT, links=links)
+        for name in ("q", "p", "x", "y", "out"):
+            assert np.array_equal(row[name], lattice[name])
+
+
+def test_hex_edge_ratio_lies_between_one_and_the_contrast():
+    for angle in (0, 30, 60):
+        assert 1 < model.hex_edge_ratio(DEFAULT, angle) < 2
+    assert model.hex_edge_ratio(DEFAULT, mean=0.2e-9) == pytest.approx(model.hex_edge_ratio(DEFAULT), rel=1e-9)
+    # six neighbours widen the surround, which the line's edge ratio does not see
+    assert model.hex_edge_ratio(DEFAULT) != pytest.approx(model.edge_ratio(DEFAULT), rel=1e-3)
+
+
+def test_hex_edge_reads_the_pixels_beside_the_edge():
+    light = model.hex_edge()
+    bright, dim = hex_lattice.beside(0)
+    assert np.allclose(light[bright], 2e-9 * 4 / 3) and np.allclose(light[dim], 2e-9 * 2 / 3)
+    assert light.mean() == pytest.approx(2e-9)
+    out = model.solve(light, DEFAULT, links=model.HEX_LINKS)["out"]
+    assert model.hex_edge_ratio(DEFAULT) == pytest.approx(out[bright].mean() / out[dim].mean(), rel=1e-12)
+
+
+def test_spot_response_is_a_centre_with_a_surround():
+    response = model.spot_response(DEFAULT, 1.5)
+    assert response.shape == (64,)
+    assert np.argmax(response) == hex_lattice.SPOT
+    assert np.all(response[hex_lattice.neighbours(hex_lattice.SPOT)] < 0)
+    assert np.all(model.spot_response(DEFAULT, 1.0) == 0)
+
+
+@pytest.mark.parametrize("g, h", [(0.1, 1.0), (0.2, 0.7), (0.05, 1.2)])
+def test_spot_response_gives_back_lambda(g, h):
+    params = replace(DEFAULT, g=g, h=h)
+    fitted, _ = regularization.fit_lattice(model.spot_response(params, 1.05), lit=hex_lattice.SPOT, general=True,
+                                           output=True)
+    assert fitted == pytest.approx(params.regularization, rel=0.05)
+
+
+@pytest.mark.parametrize("light, links, mismatch", [
+    (np.full(63, 1e-9), model.HEX_LINKS, None),
+    (np.full(64, -1e-9), model.HEX_LINKS, None),
+    (np.full(64, 1e-9), model.HEX_LINKS, model.Mismatch()),
+    (np.full(16, 1e-9), [(0, 1), (1, 16)], None),
+    (np.full(16, 1e-9), [(0, 0)], None),
+])
+def test_light_that_does_not_fit_the_lattice_fails(light, links, mismatch):
+    with pytest.raises(model.ModelError):
+        model.solve(light, DEFAULT, mismatch, links)
 
 
 # PIXEL FITS

@@ -43,10 +43,13 @@ def fourier(x, lam, mu):
     return quad(spectrum, 0, np.inf, weight="cos", wvar=abs(x))[0] / np.pi
 
 
-def node_row(g, h, beta, lit, background=0.5, light=2.0, count=PIXELS):
-    """HC signal y of the node equations with open ends, solved as one linear system."""
-    difference = 2 * np.eye(count) - np.eye(count, k=1) - np.eye(count, k=-1)
-    difference[0, 0] = difference[-1, -1] = 1
+def node_row(g, h, beta, lit, background=0.5, light=2.0, count=PIXELS, difference=None):
+    """HC signal y of the node equations with open ends, solved as one linear system. difference is the
+    network's Laplacian, by default that of a row."""
+    if difference is None:
+        difference = 2 * np.eye(count) - np.eye(count, k=1) - np.eye(count, k=-1)
+        difference[0, 0] = difference[-1, -1] = 1
+    count = len(difference)
     unit = np.eye(count)
     system = np.block([[unit + g * difference, beta * unit], [-unit, unit + h * difference]])
     photocurrent = np.full(count, background)
@@ -184,6 +187,90 @@ def test_continuum_row_fit():
     assert continuum < 0.5 * lam
 
 
+# HEXAGONAL LATTICE
+
+SPOT = 27
+HEX = regularization.hex_laplacian()
+
+
+def spot(lam, mu=0.0, output=False, amplitude=3e-9, offset=1e-9, noise=0.0, seed=5):
+    values = offset + amplitude * regularization.lattice_response(HEX, SPOT, lam, mu, output)
+    return values + np.random.default_rng(seed).normal(0, noise * np.ptp(values), values.size)
+
+
+def test_lattice_response_of_a_row_is_the_row():
+    for lam, mu in ((0.5, 0.2), (8.0, 0.0)):
+        row = regularization.lattice_response(regularization.row_laplacian(PIXELS), 5, lam, mu)
+        assert np.array_equal(row, regularization.row_lattice(PIXELS, 5, lam, mu))
+
+
+def test_hex_laplacian_is_the_lattice_graph():
+    assert HEX.shape == (64, 64)
+    assert np.array_equal(HEX, HEX.T)
+    assert np.allclose(HEX.sum(axis=1), 0)
+    assert HEX[SPOT, SPOT] == 6 and HEX[0, 0] == 2
+    # light is conserved in the HC signal, and a uniform shift leaves the outputs alone
+    assert np.sum(regularization.lattice_response(HEX, SPOT, 0.5, 0.3)) == pytest.approx(1.0, rel=1e-12)
+    assert np.sum(regularization.lattice_response(HEX, SPOT, 0.5, 0.3, output=True)) == pytest.approx(0, abs=1e-12)
+
+
+def test_hex_node_equations_reduce_to_lambda_and_mu():
+    g, h, beta = 0.1, 1.3, 2.05
+    lit = node_row(g, h, beta, SPOT, background=0.0, light=1.0, difference=HEX)
+    reduced = regularization.lattice_response(HEX, SPOT, g * h / (1 + beta), (g + h) / (1 + beta)) / (1 + beta)
+    assert np.max(np.abs(lit - reduced)) < 1e-15
+
+
+@pytest.mark.parametrize("output", [False, True], ids=["hc", "output"])
+@pytest.mark.parametrize("lam, mu", [(0.1 / 3, 1.1 / 3), (0.5, 1.0), (2.0, 0.5), (8.0, 3.0)])
+def test_lattice_recovers_lambda_and_mu(lam, mu, output):
+    fitted_lambda, fitted_mu = regularization.fit_lattice(spot(lam, mu, output), general=True, output=output)
+    assert within(fitted_lambda, lam) and within(fitted_mu, mu)
+    assert not within(regularization.fit_lattice(spot(2 * lam, mu, output), general=True, output=output)[0], lam)
+
+
+@pytest.mark.parametrize("output", [False, True], ids=["hc", "output"])
+@pytest.mark.parametrize("lam", [0.1 / 3, 0.5, 2.0])
+def test_lattice_fit_without_mu(lam, output):
+    assert within(regularization.fit_lattice(spot(lam, output=output), output=output), lam)
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+@pytest.mark.parametrize("lam, mu", [(0.1 / 3, 1.1 / 3), (0.5, 1.0), (2.0, 0.5)])
+def test_lattice_fit_with_mild_noise(lam, mu, seed):
+    # with both lambda and mu free, the output form takes about ten times its noise (as a share of the swing)
+    # into lambda, so mild is 0.1% here
+    values = spot(lam, mu, output=True, noise=0.001, seed=seed)
+    fitted_lambda, _ = regularization.fit_lattice(values, lit=SPOT, general=True, output=True)
+    assert within(fitted_lambda, lam)
+
+
+def test_lattice_fit_of_the_wrong_form_fails():
+    # an output response read as HC signal
+    with pytest.raises(MeasureError, match="misses|edge"):
+        regularization.fit_lattice(spot(0.1 / 3, 1.1 / 3, output=True), general=True)
+
+
+def test_broken_lattice_inputs_fail():
+    values = spot(0.5, 1.0)
+    with pytest.raises(MeasureError, match="shape"):
+        regularization.fit_lattice(values[:-1])
+    with pytest.raises(MeasureError, match="shape"):
+        regularization.fit_lattice(np.append(values, 1e-9))
+    with pytest.raises(MeasureError, match="shape"):
+        regularization.fit_lattice(values.reshape(8, 8))
+    with pytest.raises(MeasureError, match="square"):
+        regularization.fit_lattice(values, laplacian=HEX[:, :-1])
+    with pytest.raises(MeasureError, match="outside"):
+        regularization.fit_lattice(values, lit=64)
+    with pytest.raises(MeasureError, match="NaN"):
+        regularization.fit_lattice(np.where(np.arange(64) == 9, np.nan, values))
+    with pytest.raises(MeasureError, match="flat"):
+        regularization.fit_lattice(np.full(64, 1e-9))
+    with pytest.raises(MeasureError, match="misses|edge"):
+        regularization.fit_lattice(np.random.default_rng(4).normal(0, 1, 64), general=True)
+
+
 # BROKEN INPUTS
 
 def broken_profiles():
@@ -255,6 +342,16 @@ def test_command_line_general_row(tmp_path, capsys):
     assert regularization.main([str(path), "--row", "--general"]) == 0
     printed = figures(subprocess.CompletedProcess([], 0, capsys.readouterr().out, ""))
     assert within(printed["lambda"], 0.2 * 1.2 / 3) and within(printed["mu"], 1.4 / 3)
+
+
+def test_command_line_hex_output(tmp_path, capsys):
+    path = write_profile(tmp_path / "spot.csv", np.arange(64), spot(0.5, 1.0, output=True))
+    assert regularization.main([str(path), "--hex", "--output", "--general"]) == 0
+    printed = figures(subprocess.CompletedProcess([], 0, capsys.readouterr().out, ""))
+    assert within(printed["lambda"], 0.5) and within(printed["mu"], 1.0)
+    short = write_profile(tmp_path / "short.csv", np.arange(63), spot(0.5, 1.0)[:63])
+    assert regularization.main([str(short), "--hex"]) == 1
+    assert "shape" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("text, message", [

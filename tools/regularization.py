@@ -8,6 +8,8 @@ import sys
 import numpy as np
 from scipy.optimize import least_squares
 
+import hex_lattice
+
 
 class MeasureError(ValueError):
     pass
@@ -79,16 +81,33 @@ def row_continuum(count, lit, lam, mu=0.0):
     return total
 
 
-def row_lattice(count, lit, lam, mu=0.0):
-    """Solution of (1 + mu*D + lam*D^2) y = delta at pixel lit, D the second difference with open ends."""
+def lattice_response(laplacian, lit, lam, mu=0.0, output=False):
+    """Solution of (1 + mu*L + lam*L^2) y = delta at pixel lit, L the graph Laplacian of a lattice with an open
+    boundary. With output, L y instead, the shape of the pixels' output change (see fit_lattice)."""
     if lam <= 0 or mu < 0:
         raise MeasureError(f"need lambda > 0 and mu >= 0, got {lam:g} and {mu:g}")
-    difference = 2 * np.eye(count) - np.eye(count, k=1) - np.eye(count, k=-1)
-    difference[0, 0] = difference[-1, -1] = 1
-    system = np.eye(count) + mu * difference + lam * difference @ difference
+    count = len(laplacian)
+    system = np.eye(count) + mu * laplacian + lam * laplacian @ laplacian
     impulse = np.zeros(count)
     impulse[lit] = 1
-    return np.linalg.solve(system, impulse)
+    response = np.linalg.solve(system, impulse)
+    return laplacian @ response if output else response
+
+
+def row_laplacian(count):
+    """The second difference of a row with open ends, as a graph Laplacian."""
+    difference = 2 * np.eye(count) - np.eye(count, k=1) - np.eye(count, k=-1)
+    difference[0, 0] = difference[-1, -1] = 1
+    return difference
+
+
+def row_lattice(count, lit, lam, mu=0.0):
+    """Solution of (1 + mu*D + lam*D^2) y = delta at pixel lit, D the second difference with open ends."""
+    return lattice_response(row_laplacian(count), lit, lam, mu)
+
+
+def hex_laplacian():
+    return np.array(hex_lattice.laplacian())
 
 
 # FITS
@@ -185,6 +204,34 @@ def fit_profile(positions, values, general=False, tolerance=0.02):
     return lam, float(fit.x[4])
 
 
+def _fit_lit(values, lit, general, tolerance, response, length, longest):
+    """lambda, or (lambda, mu), of values scaled by _checked against offset + amplitude * response(lam, mu), a
+    response to light on pixel lit. length is a first guess of lambda^(1/4), longest the largest lambda."""
+    shortest = 1e-4
+
+    def model(params):
+        amplitude, offset, log_lambda, *rest = params
+        return offset + amplitude * response(np.exp(log_lambda), rest[0] if general else 0.0)
+
+    offset = np.median(values)
+    starts = []
+    widest = 4.0 * np.sqrt(longest)
+    for lam, mu in _starts(length, general, shortest, longest, widest):
+        peak = response(lam, mu)[lit]
+        if peak > 0:
+            starts.append([max(values[lit] - offset, 1e-3) / peak, offset, np.log(lam)] + ([mu] if general else []))
+    lower = [0.0, -np.inf, np.log(shortest)] + ([0.0] if general else [])
+    upper = [np.inf, np.inf, np.log(longest)] + ([widest] if general else [])
+
+    fit = _best_fit(lambda params: model(params) - values, starts, lower, upper, values, tolerance)
+    _inside("lambda", fit.x[2], lower[2], upper[2], (shortest, longest))
+    lam = float(np.exp(fit.x[2]))
+    if not general:
+        return lam
+    _inside("mu", fit.x[3], -np.inf, upper[3], (0, upper[3]))
+    return lam, float(fit.x[3])
+
+
 def fit_row(values, lit=None, general=False, lattice=True, tolerance=0.02):
     """lambda, or (lambda, mu) when general, of the HC signal of a row of pixels with open ends lit on one pixel.
 
@@ -201,29 +248,52 @@ def fit_row(values, lit=None, general=False, lattice=True, tolerance=0.02):
     lit = int(np.argmax(values)) if lit is None else lit
     if not 0 <= lit < count:
         raise MeasureError(f"lit pixel {lit} lies outside the row of {count}")
-    shortest, longest = 1e-4, float(count) ** 4
-    response = row_lattice if lattice else row_continuum
+    row = row_lattice if lattice else row_continuum
+    length = _width(np.arange(count), values, np.median(values))
+    return _fit_lit(values, lit, general, tolerance, lambda lam, mu: row(count, lit, lam, mu), length,
+                    float(count) ** 4)
 
-    def model(params):
-        amplitude, offset, log_lambda, *rest = params
-        return offset + amplitude * response(count, lit, np.exp(log_lambda), rest[0] if general else 0.0)
 
+def _hops(laplacian, lit):
+    """Number of links from pixel lit to every pixel."""
+    joined = (np.asarray(laplacian) != 0) & ~np.eye(len(laplacian), dtype=bool)
+    hops = np.full(len(laplacian), np.inf)
+    hops[lit], ring, step = 0, [lit], 0
+    while ring:
+        step += 1
+        ring = [other for pixel in ring for other in np.flatnonzero(joined[pixel]) if hops[other] > step]
+        hops[ring] = step
+    return hops
+
+
+def fit_lattice(values, laplacian=None, lit=None, general=False, output=False, tolerance=0.02):
+    """lambda, or (lambda, mu) when general, of the response of a two-dimensional lattice to light on one pixel.
+
+    values[k] is pixel k, laplacian the lattice's graph Laplacian with an open boundary (by default the 8 by 8
+    hexagonal lattice of tools/hex_lattice.py), and lit defaults to the pixel with the largest value. The model is
+    offset + amplitude * y, y the solution of (1 + mu*L + lam*L^2) y = delta at the lit pixel, which is the HC
+    signal of the node equations on the lattice as it is on the row. With output the model is L y instead: a
+    pixel's output follows the ratio of its cone signal x to its HC signal y, and x - y = h*L y, so a small spot
+    moves the outputs in proportion to L y. Amplitude and offset are free, and the amplitude is held positive.
+    """
+    laplacian = hex_laplacian() if laplacian is None else np.asarray(laplacian, dtype=float)
+    if laplacian.ndim != 2 or laplacian.shape[0] != laplacian.shape[1]:
+        raise MeasureError(f"the Laplacian is not square ({laplacian.shape})")
+    if np.ndim(values) != 1 or np.size(values) != len(laplacian):
+        raise MeasureError(f"the values' shape {np.shape(values)} does not match the lattice of {len(laplacian)}"
+                           " pixels")
+    _, values = _checked(np.arange(np.size(values)), values, 4 if general else 3)
+    lit = int(np.argmax(values)) if lit is None else lit
+    if not 0 <= lit < values.size:
+        raise MeasureError(f"lit pixel {lit} lies outside the lattice of {values.size}")
+    hops = _hops(laplacian, lit)
     offset = np.median(values)
-    starts = []
-    widest = 4.0 * count ** 2
-    for lam, mu in _starts(_width(np.arange(count), values, offset), general, shortest, longest, widest):
-        amplitude = max(values[lit] - offset, 1e-3) / response(count, lit, lam, mu)[lit]
-        starts.append([amplitude, offset, np.log(lam)] + ([mu] if general else []))
-    lower = [0.0, -np.inf, np.log(shortest)] + ([0.0] if general else [])
-    upper = [np.inf, np.inf, np.log(longest)] + ([widest] if general else [])
+    length = max(np.max(hops[values - offset >= (values[lit] - offset) / 2]), 1.0) / 2
 
-    fit = _best_fit(lambda params: model(params) - values, starts, lower, upper, values, tolerance)
-    _inside("lambda", fit.x[2], lower[2], upper[2], (shortest, longest))
-    lam = float(np.exp(fit.x[2]))
-    if not general:
-        return lam
-    _inside("mu", fit.x[3], -np.inf, upper[3], (0, upper[3]))
-    return lam, float(fit.x[3])
+    def response(lam, mu):
+        return lattice_response(laplacian, lit, lam, mu, output)
+
+    return _fit_lit(values, lit, general, tolerance, response, length, float(values.size) ** 2)
 
 
 # COMMAND LINE
@@ -262,16 +332,23 @@ def main(argv=None):
     parser.add_argument("--row", action="store_true",
                         help="the values are the HC signal of pixels 0 to N-1 of a row with open ends, "
                              "fitted to the node equations")
-    parser.add_argument("--lit", type=int, help="row: the lit pixel (by default the largest value)")
+    parser.add_argument("--hex", action="store_true",
+                        help="the values are pixels 0 to 63 of the 8 by 8 hexagonal lattice, fitted to its "
+                             "Laplacian")
+    parser.add_argument("--output", action="store_true", help="hex: the values are output changes, not HC signal")
+    parser.add_argument("--lit", type=int, help="row or hex: the lit pixel (by default the largest value)")
     parser.add_argument("--continuum", action="store_true",
                         help="row: fit the continuum response with its mirror images instead")
     parser.add_argument("--tolerance", type=float, default=0.02, help="largest rms misfit as a share of the swing")
     options = parser.parse_args(argv)
     try:
         positions, values = read_profile(options.profile)
-        if options.row:
-            if not np.array_equal(positions, np.arange(positions.size)):
-                raise MeasureError("a row needs the positions 0, 1, 2 and so on in order")
+        if (options.row or options.hex) and not np.array_equal(positions, np.arange(positions.size)):
+            raise MeasureError("a row or a lattice needs the positions 0, 1, 2 and so on in order")
+        if options.hex:
+            result = fit_lattice(values, lit=options.lit, general=options.general, output=options.output,
+                                 tolerance=options.tolerance)
+        elif options.row:
             result = fit_row(values, options.lit, options.general, not options.continuum, options.tolerance)
         else:
             result = fit_profile(positions, values, options.general, options.tolerance)
