@@ -140,6 +140,9 @@ crossings: build
 SIGNOFF_RUN ?= build/signoff/newlume
 RUN_NAME ?= signoff run signoff/newlume.toml at revision $(shell git describe --always --dirty)
 MODEL_RECORDS = $(wildcard $(SIGNOFF_RUN)/spec/model/*/model.json)
+# The hexagonal array's spot plot is drawn from the run of signoff/newlume_hex.toml beside SIGNOFF_RUN when that
+# run holds the hex model bench's record. Naming HEX_RUN asks for the plot, which then fails without the record.
+HEX_RUN ?=
 
 .PHONY: records plots datasheet run-folder
 run-folder: setup
@@ -150,7 +153,7 @@ records: run-folder
 	$(PYTHON) model/records.py $(MODEL_RECORDS) --out doc/records --run "$(RUN_NAME)"
 
 plots: records
-	$(PYTHON) tools/datasheet_plots.py $(SIGNOFF_RUN) doc/records doc
+	$(PYTHON) tools/datasheet_plots.py $(SIGNOFF_RUN) doc/records doc $(if $(HEX_RUN),--hex-run $(HEX_RUN))
 
 datasheet: plots
 	$(PYTHON) tools/datasheet_tables.py $(SIGNOFF_RUN) doc/records doc/datasheet.rst --run-name "$(RUN_NAME)"

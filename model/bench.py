@@ -80,10 +80,16 @@ def transistor_edge(env, folder):
     return measure.edge_ratio(bright, dim)
 
 
-def block_runs(env, folder):
+def parameter_runs(env, folder):
+    """The bias's diffusivity codes and the pixel's forced-node sweep, which parameters() reads."""
     codes = spice.run(spice.bench_deck("benches/codes.sp", env), folder, "codes")
     body, count = blocks.pixel_deck()
     pixel = blocks.read_grid(spice.run(spice.block_deck("pixel block", body, env), folder, "pixel"), count)
+    return codes, pixel
+
+
+def block_runs(env, folder):
+    codes, pixel = parameter_runs(env, folder)
     operating = spice.run(spice.block_deck("pixel noise", blocks.noise_deck(), env), folder, "noise")
     noise = blocks.noise_figures(folder / "noise.raw")
     return codes, pixel, operating, noise

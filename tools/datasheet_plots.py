@@ -2,6 +2,7 @@
 """Curves of the datasheet, drawn from the raw files of a signoff run and the model's records."""
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -24,6 +25,7 @@ SWEEP = {0.2: (3.8e-3, 4e-3), 2.0: (5.8e-3, 6e-3), 20.0: (7.8e-3, 8e-3)}
 SWEEP_WIDE = {0.1: (4.8e-3, 5e-3), 0.5: (6.8e-3, 7e-3), 2.0: (8.8e-3, 9e-3), 10.0: (10.8e-3, 11e-3),
               50.0: (12.8e-3, 13e-3)}
 WAKE_RELEASE = 0.2e-3
+HEX_CORNER = "tt_1v80_27c"
 
 
 def raw(run, bench, corner):
@@ -112,19 +114,57 @@ def spatial(records, target):
     finish(fig, axis, "pixel", "output change / its peak", "Spatial response to light on pixel 8, model, tt", target)
 
 
+def hex_record(run):
+    return Path(run) / "spec" / "hex_model" / HEX_CORNER / "hex_model.json"
+
+
+def hex_run_to_draw(run, named=None):
+    """The hexagonal array's run to draw from: the named one, or else the one beside `run` if it holds the record."""
+    if named:
+        return Path(named)
+    beside = Path(run).parent / "newlume_hex"
+    return beside if hex_record(beside).exists() else None
+
+
+def hex_spot(run, target):
+    record = json.loads(hex_record(run).read_text())
+    positions = np.array(record["positions"])
+    distance = np.hypot(*(positions - positions[record["spot"]]).T)
+    fig, axis = figure()
+    curves = (("spot_transistor", "lambda_spot", "extracted array", "o"), ("spot_model", "lambda_model", "model", "x"))
+    for key, fitted, label, marker in curves:
+        axis.plot(distance, np.array(record[key]) * 1e12, marker=marker, markersize=4, linestyle="none",
+                  label=f"{label}, lambda {record['figures'][fitted]:.3g}")
+    axis.axhline(0, color="0.4", linewidth=0.8)
+    # The centre is about twenty times the surround, so the axis is linear only within 1 pA of zero.
+    axis.set_yscale("symlog", linthresh=1)
+    finish(fig, axis, f"distance from pixel {record['spot']} (pitches)", "output change (pA)",
+           f"Spot of {record['spot_gain']:g} times {record['mean_a'] * 1e9:g} nA on the hexagonal array, "
+           f"{record['corner']}", target)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="folder of a signoff run of signoff/newlume.toml")
     parser.add_argument("records", help="folder of the model records")
     parser.add_argument("out", help="folder for the PNG files")
+    parser.add_argument("--hex-run", metavar="FOLDER",
+                        help="folder of a run of signoff/newlume_hex.toml whose hex_model bench ran at tt, which "
+                             "must then hold its record; by default the run beside RUN, drawn only when it does")
     options = parser.parse_args(argv)
     out = Path(options.out)
+    hex_run = hex_run_to_draw(options.run, options.hex_run)
     try:
         edge_profiles(options.run, out / "edge_profiles.png")
         ratio_against_light(options.run, options.records, out / "edge_ratio_light.png")
         wake(options.run, out / "wake.png")
         spatial(options.records, out / "spatial_response.png")
-    except (measure.MeasureError, rawfile.RawFileError, OSError, KeyError) as error:
+        if hex_run:
+            hex_spot(hex_run, out / "hex_spot.png")
+        else:
+            print(f"datasheet_plots: note: the run beside {options.run} holds no hex_model record, so hex_spot.png"
+                  " is not drawn", file=sys.stderr)
+    except (measure.MeasureError, rawfile.RawFileError, OSError, KeyError, json.JSONDecodeError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
     return 0

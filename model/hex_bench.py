@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+"""Hex model bench: the node equations on the 8 by 8 lattice, with the parameters of the line's model bench, set
+beside the transistors' edge ratio and spot response from the spot deck run at the same corner."""
+
+import json
+import sys
+from dataclasses import asdict
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import bench  # noqa: E402
+import hex_benches  # noqa: E402
+import hex_lattice  # noqa: E402
+import measure  # noqa: E402
+import newlume_model as model  # noqa: E402
+import rawfile  # noqa: E402
+import regularization  # noqa: E402
+import spice  # noqa: E402
+
+WINDOWS = {"edge": (1.8e-3, 2e-3), "uniform": (2.8e-3, 3e-3), "spot": (3.8e-3, 4e-3)}
+MEAN = 1e-9 * hex_benches.EDGE_MEAN
+ANGLE = 0
+
+
+def transistor_outputs(env, folder):
+    """Every pixel's output in each window of the spot deck."""
+    spice.run(spice.bench_deck("benches/hex_spot.sp", env), folder, "hex_spot")
+    plot = rawfile.read(folder / "hex_spot.raw")
+    time = measure.signal(plot, "time")
+    return {name: np.array([measure.window_mean(time, measure.signal(plot, f"out{k}"), *window)
+                            for k in range(hex_lattice.PIXELS)])
+            for name, window in WINDOWS.items()}
+
+
+def lattice_lambda(response):
+    return regularization.fit_lattice(response, lit=hex_lattice.SPOT, general=True, output=True)
+
+
+def main():
+    env = spice.environment()
+    folder = Path(env["dir"])
+    temp_c = float(env["temp"])
+
+    # parameters, then the array
+    codes, pixel = bench.parameter_runs(env, folder)
+    params, _, _, _ = bench.parameters(codes, pixel, temp_c)
+    outputs = transistor_outputs(env, folder)
+
+    bright, dim = hex_lattice.beside(ANGLE)
+    transistor_edge = measure.edge_ratio(outputs["edge"][bright].mean(), outputs["edge"][dim].mean())
+    model_edge = model.hex_edge_ratio(params, ANGLE, MEAN)
+
+    transistor_spot = outputs["spot"] - outputs["uniform"]
+    model_spot = model.spot_response(params, hex_benches.SPOT_GAIN, MEAN)
+    lambda_spot, mu_spot = lattice_lambda(transistor_spot)
+    lambda_model, mu_model = lattice_lambda(model_spot)
+
+    figures = {
+        "hex_edge_transistor": transistor_edge,
+        "hex_edge_model": model_edge,
+        "edge_agreement_pct": 100 * abs(model_edge / transistor_edge - 1),
+        "lambda_spot": lambda_spot,
+        "lambda_model": lambda_model,
+        "lambda_agreement_pct": 100 * abs(lambda_model / lambda_spot - 1),
+        "lambda_code": params.regularization,
+        "mu_spot": mu_spot,
+        "mu_model": mu_model,
+    }
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise spice.SimulationError(f"figure {name} is not a number")
+        print(f"{name} = {value:.6g}")
+
+    record = {
+        "corner": env["corner"], "temp_c": temp_c, "parameters": asdict(params),
+        "spot": hex_lattice.SPOT, "spot_gain": hex_benches.SPOT_GAIN, "mean_a": MEAN,
+        "positions": [hex_lattice.position(k) for k in range(hex_lattice.PIXELS)],
+        "spot_transistor": transistor_spot.tolist(), "spot_model": model_spot.tolist(),
+        "uniform_transistor": outputs["uniform"].tolist(), "figures": figures,
+    }
+    (folder / "hex_model.json").write_text(json.dumps(record, indent=1, default=float))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, model.ModelError, ValueError, OSError) as error:
+        print(f"hex model: {error}", file=sys.stderr)
+        sys.exit(1)
