@@ -150,20 +150,31 @@ def main():
     }
     figures.update({f"g_code{code}": value for code, value in enumerate(g_codes)})
     figures.update({f"h_code{code}": value for code, value in enumerate(h_codes)})
+    record = {"corner": env["corner"], "temp_c": temp_c, "parameters": asdict(params),
+              "g_codes": g_codes, "h_codes": h_codes, "fit": fit}
+    publish(figures, record, folder / "model.json")
+    return 0
+
+
+# FIGURES AND RECORD
+
+def publish(figures, record, path):
+    """Prints every figure as name = value and writes the record with them. A figure that is not a number fails."""
     for name, value in figures.items():
         if not np.isfinite(value):
             raise spice.SimulationError(f"figure {name} is not a number")
         print(f"{name} = {value:.6g}")
-
-    record = {"corner": env["corner"], "temp_c": temp_c, "parameters": asdict(params),
-              "g_codes": g_codes, "h_codes": h_codes, "fit": fit, "figures": figures}
-    (folder / "model.json").write_text(json.dumps(record, indent=1, default=float))
-    return 0
+    Path(path).write_text(json.dumps({**record, "figures": figures}, indent=1, default=float))
 
 
-if __name__ == "__main__":
+def run(main, name):
+    """Exits with main's status, or with 1 and the reason when a simulation, the model or a fit fails."""
     try:
         sys.exit(main())
     except (spice.SimulationError, model.ModelError, ValueError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run(main, "model")

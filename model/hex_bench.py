@@ -2,7 +2,6 @@
 """Hex model bench: the node equations on the 8 by 8 lattice, with the parameters of the line's model bench, set
 beside the transistors' edge ratio and spot response from the spot deck run at the same corner."""
 
-import json
 import sys
 from dataclasses import asdict
 from pathlib import Path
@@ -69,25 +68,16 @@ def main():
         "mu_spot": mu_spot,
         "mu_model": mu_model,
     }
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise spice.SimulationError(f"figure {name} is not a number")
-        print(f"{name} = {value:.6g}")
-
     record = {
         "corner": env["corner"], "temp_c": temp_c, "parameters": asdict(params),
         "spot": hex_lattice.SPOT, "spot_gain": hex_benches.SPOT_GAIN, "mean_a": MEAN,
         "positions": [hex_lattice.position(k) for k in range(hex_lattice.PIXELS)],
         "spot_transistor": transistor_spot.tolist(), "spot_model": model_spot.tolist(),
-        "uniform_transistor": outputs["uniform"].tolist(), "figures": figures,
+        "uniform_transistor": outputs["uniform"].tolist(),
     }
-    (folder / "hex_model.json").write_text(json.dumps(record, indent=1, default=float))
+    bench.publish(figures, record, folder / "hex_model.json")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, model.ModelError, ValueError, OSError) as error:
-        print(f"hex model: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run(main, "hex model")

@@ -44,11 +44,11 @@ def figure(width=5.0, height=3.2):
     return fig, axis
 
 
-def finish(fig, axis, xlabel, ylabel, title, target, legend=8):
+def finish(fig, axis, xlabel, ylabel, title, target, legend=8, place="best"):
     axis.set_xlabel(xlabel)
     axis.set_ylabel(ylabel)
     axis.set_title(title, fontsize=9)
-    axis.legend(fontsize=legend, ncol=2 if legend < 8 else 1)
+    axis.legend(fontsize=legend, ncol=2 if legend < 8 else 1, loc=place)
     fig.tight_layout()
     fig.savefig(target)
     plt.close(fig)
@@ -138,9 +138,10 @@ def hex_spot(run, target):
     axis.axhline(0, color="0.4", linewidth=0.8)
     # The centre is about twenty times the surround, so the axis is linear only within 1 pA of zero.
     axis.set_yscale("symlog", linthresh=1)
+    axis.set_ylim(top=3e12 * max(max(record["spot_transistor"]), max(record["spot_model"])))
     finish(fig, axis, f"distance from pixel {record['spot']} (pitches)", "output change (pA)",
            f"Spot of {record['spot_gain']:g} times {record['mean_a'] * 1e9:g} nA on the hexagonal array, "
-           f"{record['corner']}", target)
+           f"{record['corner']}", target, place="center right")
 
 
 def main(argv=None):
