@@ -1,4 +1,7 @@
+import json
+import os
 import re
+import subprocess
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -319,3 +322,27 @@ def test_inline_expands_includes_and_drops_listed_cells(tmp_path):
 def test_run_fails_on_a_spice_error(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run("* broken\nR1 a 0\n.end\n", tmp_path, "broken", minutes=1)
+
+
+# BENCH RECORD
+
+def test_publish_prints_figures_and_writes_the_record(tmp_path, capsys):
+    bench.publish({"ratio": 1.5, "lambda_spot": 0.05}, {"corner": "tt_1v80_27c"}, tmp_path / "hex_model.json")
+    assert capsys.readouterr().out.splitlines() == ["ratio = 1.5", "lambda_spot = 0.05"]
+    record = json.loads((tmp_path / "hex_model.json").read_text())
+    assert record == {"corner": "tt_1v80_27c", "figures": {"ratio": 1.5, "lambda_spot": 0.05}}
+
+
+def test_publish_refuses_a_figure_that_is_not_a_number(tmp_path):
+    with pytest.raises(spice.SimulationError, match="lambda_spot"):
+        bench.publish({"lambda_spot": float("nan")}, {}, tmp_path / "hex_model.json")
+    assert not (tmp_path / "hex_model.json").exists()
+
+
+@pytest.mark.parametrize("script", ["model/bench.py", "model/hex_bench.py"])
+def test_model_benches_fail_outside_signoff(script):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(ROOT / script)], capture_output=True, text=True, env=environment,
+                          cwd=ROOT)
+    assert done.returncode == 1
+    assert "not run by signoff" in done.stderr and " = " not in done.stdout
