@@ -275,6 +275,8 @@ def fit_lattice(values, laplacian=None, lit=None, general=False, output=False, t
     signal of the node equations on the lattice as it is on the row. With output the model is L y instead: a
     pixel's output follows the ratio of its cone signal x to its HC signal y, and x - y = h*L y, so a small spot
     moves the outputs in proportion to L y. Amplitude and offset are free, and the amplitude is held positive.
+    lambda is that of the graph Laplacian, g*h/(1+beta) for the node equations. On the hexagonal lattice L is
+    about 1.5 a^2 times the continuum Laplacian, so a continuum lambda would read about 2.25 times larger.
     """
     laplacian = hex_laplacian() if laplacian is None else np.asarray(laplacian, dtype=float)
     if laplacian.ndim != 2 or laplacian.shape[0] != laplacian.shape[1]:
