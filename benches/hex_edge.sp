@@ -7,29 +7,29 @@ VSUP vdd 0 {vdd}
 .include hex_harness.spice
 
 * STIMULUS
-* 0 degrees until 2 ms, then 30 degrees until 3 ms, then 60 degrees
+* 0 degrees until 0.5 ms, then 30 degrees until 1.1 ms, then 60 degrees
 VW0 w0 0 1.33333
 VW1 w1 0 1.33333
 VW2 w2 0 1.33333
 VW3 w3 0 1.33333
-VW4 w4 0 PWL(0 2.66667 0.002 2.66667 0.002001 1.33333 0.003 1.33333 0.003001 1.33333)
-VW5 w5 0 PWL(0 2.66667 0.002 2.66667 0.002001 1.33333 0.003 1.33333 0.003001 1.33333)
-VW6 w6 0 PWL(0 2.66667 0.002 2.66667 0.002001 2.66667 0.003 2.66667 0.003001 1.33333)
-VW7 w7 0 PWL(0 2.66667 0.002 2.66667 0.002001 2.66667 0.003 2.66667 0.003001 1.33333)
+VW4 w4 0 PWL(0 2.66667 0.0005 2.66667 0.000501 1.33333 0.0011 1.33333 0.001101 1.33333)
+VW5 w5 0 PWL(0 2.66667 0.0005 2.66667 0.000501 1.33333 0.0011 1.33333 0.001101 1.33333)
+VW6 w6 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2.66667 0.0011 2.66667 0.001101 1.33333)
+VW7 w7 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2.66667 0.0011 2.66667 0.001101 1.33333)
 VW8 w8 0 1.33333
 VW9 w9 0 1.33333
 VW10 w10 0 1.33333
 VW11 w11 0 1.33333
-VW12 w12 0 PWL(0 2.66667 0.002 2.66667 0.002001 1.33333 0.003 1.33333 0.003001 1.33333)
-VW13 w13 0 PWL(0 2.66667 0.002 2.66667 0.002001 2.66667 0.003 2.66667 0.003001 1.33333)
-VW14 w14 0 PWL(0 2.66667 0.002 2.66667 0.002001 2.66667 0.003 2.66667 0.003001 1.33333)
+VW12 w12 0 PWL(0 2.66667 0.0005 2.66667 0.000501 1.33333 0.0011 1.33333 0.001101 1.33333)
+VW13 w13 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2.66667 0.0011 2.66667 0.001101 1.33333)
+VW14 w14 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2.66667 0.0011 2.66667 0.001101 1.33333)
 VW15 w15 0 2.66667
 VW16 w16 0 1.33333
 VW17 w17 0 1.33333
 VW18 w18 0 1.33333
 VW19 w19 0 1.33333
-VW20 w20 0 PWL(0 2.66667 0.002 2.66667 0.002001 1.33333 0.003 1.33333 0.003001 1.33333)
-VW21 w21 0 PWL(0 2.66667 0.002 2.66667 0.002001 2.66667 0.003 2.66667 0.003001 1.33333)
+VW20 w20 0 PWL(0 2.66667 0.0005 2.66667 0.000501 1.33333 0.0011 1.33333 0.001101 1.33333)
+VW21 w21 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2.66667 0.0011 2.66667 0.001101 1.33333)
 VW22 w22 0 2.66667
 VW23 w23 0 2.66667
 VW24 w24 0 1.33333
@@ -43,31 +43,31 @@ VW31 w31 0 2.66667
 VW32 w32 0 1.33333
 VW33 w33 0 1.33333
 VW34 w34 0 1.33333
-VW35 w35 0 PWL(0 1.33333 0.002 1.33333 0.002001 1.33333 0.003 1.33333 0.003001 2.66667)
+VW35 w35 0 PWL(0 1.33333 0.0005 1.33333 0.000501 1.33333 0.0011 1.33333 0.001101 2.66667)
 VW36 w36 0 2.66667
 VW37 w37 0 2.66667
 VW38 w38 0 2.66667
 VW39 w39 0 2.66667
 VW40 w40 0 1.33333
-VW41 w41 0 PWL(0 1.33333 0.002 1.33333 0.002001 1.33333 0.003 1.33333 0.003001 2.66667)
-VW42 w42 0 PWL(0 1.33333 0.002 1.33333 0.002001 1.33333 0.003 1.33333 0.003001 2.66667)
-VW43 w43 0 PWL(0 1.33333 0.002 1.33333 0.002001 2.66667 0.003 2.66667 0.003001 2.66667)
+VW41 w41 0 PWL(0 1.33333 0.0005 1.33333 0.000501 1.33333 0.0011 1.33333 0.001101 2.66667)
+VW42 w42 0 PWL(0 1.33333 0.0005 1.33333 0.000501 1.33333 0.0011 1.33333 0.001101 2.66667)
+VW43 w43 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2.66667 0.0011 2.66667 0.001101 2.66667)
 VW44 w44 0 2.66667
 VW45 w45 0 2.66667
 VW46 w46 0 2.66667
 VW47 w47 0 2.66667
-VW48 w48 0 PWL(0 1.33333 0.002 1.33333 0.002001 1.33333 0.003 1.33333 0.003001 2.66667)
-VW49 w49 0 PWL(0 1.33333 0.002 1.33333 0.002001 1.33333 0.003 1.33333 0.003001 2.66667)
-VW50 w50 0 PWL(0 1.33333 0.002 1.33333 0.002001 1.33333 0.003 1.33333 0.003001 2.66667)
-VW51 w51 0 PWL(0 1.33333 0.002 1.33333 0.002001 2.66667 0.003 2.66667 0.003001 2.66667)
+VW48 w48 0 PWL(0 1.33333 0.0005 1.33333 0.000501 1.33333 0.0011 1.33333 0.001101 2.66667)
+VW49 w49 0 PWL(0 1.33333 0.0005 1.33333 0.000501 1.33333 0.0011 1.33333 0.001101 2.66667)
+VW50 w50 0 PWL(0 1.33333 0.0005 1.33333 0.000501 1.33333 0.0011 1.33333 0.001101 2.66667)
+VW51 w51 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2.66667 0.0011 2.66667 0.001101 2.66667)
 VW52 w52 0 2.66667
 VW53 w53 0 2.66667
 VW54 w54 0 2.66667
 VW55 w55 0 2.66667
-VW56 w56 0 PWL(0 1.33333 0.002 1.33333 0.002001 1.33333 0.003 1.33333 0.003001 2.66667)
-VW57 w57 0 PWL(0 1.33333 0.002 1.33333 0.002001 1.33333 0.003 1.33333 0.003001 2.66667)
-VW58 w58 0 PWL(0 1.33333 0.002 1.33333 0.002001 2.66667 0.003 2.66667 0.003001 2.66667)
-VW59 w59 0 PWL(0 1.33333 0.002 1.33333 0.002001 2.66667 0.003 2.66667 0.003001 2.66667)
+VW56 w56 0 PWL(0 1.33333 0.0005 1.33333 0.000501 1.33333 0.0011 1.33333 0.001101 2.66667)
+VW57 w57 0 PWL(0 1.33333 0.0005 1.33333 0.000501 1.33333 0.0011 1.33333 0.001101 2.66667)
+VW58 w58 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2.66667 0.0011 2.66667 0.001101 2.66667)
+VW59 w59 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2.66667 0.0011 2.66667 0.001101 2.66667)
 VW60 w60 0 2.66667
 VW61 w61 0 2.66667
 VW62 w62 0 2.66667
@@ -84,7 +84,7 @@ foreach r 0 1 2 3
     save @m.xro{$r}.xsel{$j}.msky130_fd_pr__nfet_01v8[id] @m.xro{$r}.xdmp{$j}.msky130_fd_pr__nfet_01v8[id]
   end
 end
-tran 10u 4m
+tran 10u 1.7m
 let k = 0
 foreach r 0 1 2 3
   foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -99,9 +99,10 @@ let bright30 = (out28 + out36 + out43) / 3
 let dim30 = (out20 + out27 + out35 + out42) / 4
 let bright60 = (out28 + out35) / 2
 let dim60 = (out21 + out27 + out34) / 3
-let first = time lt 2m
-let second = (time ge 2m) * (time lt 3m)
-let third = time ge 3m
+* each pattern's pixels from 50 us after its light changes, so that no window ends on a switch
+let first = time lt 0.55m
+let second = (time ge 0.55m) * (time lt 1.15m)
+let third = time ge 1.15m
 let bright = bright0 * first + bright30 * second + bright60 * third
 let dim = dim0 * first + dim30 * second + dim60 * third
 write hex_edge.raw bright dim out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14

@@ -83,7 +83,7 @@ foreach r 0 1 2 3
     save @m.xro{$r}.xsel{$j}.msky130_fd_pr__nfet_01v8[id] @m.xro{$r}.xdmp{$j}.msky130_fd_pr__nfet_01v8[id]
   end
 end
-tran 10u 1.5m
+tran 10u 0.5m
 let k = 0
 foreach r 0 1 2 3
   foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -7,71 +7,71 @@ VSUP vdd 0 {vdd}
 .include hex_harness.spice
 
 * STIMULUS
-* edge at 0 degrees until 2 ms, uniform 2 nA until 3 ms, then the spot
-VW0 w0 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW1 w1 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW2 w2 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW3 w3 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW4 w4 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW5 w5 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW6 w6 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW7 w7 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW8 w8 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW9 w9 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW10 w10 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW11 w11 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW12 w12 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW13 w13 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW14 w14 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW15 w15 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW16 w16 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW17 w17 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW18 w18 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW19 w19 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW20 w20 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW21 w21 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW22 w22 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW23 w23 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW24 w24 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW25 w25 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW26 w26 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW27 w27 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 3)
-VW28 w28 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW29 w29 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW30 w30 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW31 w31 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW32 w32 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW33 w33 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW34 w34 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW35 w35 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW36 w36 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW37 w37 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW38 w38 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW39 w39 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW40 w40 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW41 w41 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW42 w42 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW43 w43 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW44 w44 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW45 w45 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW46 w46 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW47 w47 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW48 w48 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW49 w49 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW50 w50 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW51 w51 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW52 w52 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW53 w53 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW54 w54 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW55 w55 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW56 w56 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW57 w57 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW58 w58 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW59 w59 0 PWL(0 1.33333 0.002 1.33333 0.002001 2 0.003 2 0.003001 2)
-VW60 w60 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW61 w61 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW62 w62 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
-VW63 w63 0 PWL(0 2.66667 0.002 2.66667 0.002001 2 0.003 2 0.003001 2)
+* edge at 0 degrees until 0.5 ms, uniform 2 nA until 1.1 ms, then the spot
+VW0 w0 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW1 w1 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW2 w2 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW3 w3 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW4 w4 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW5 w5 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW6 w6 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW7 w7 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW8 w8 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW9 w9 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW10 w10 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW11 w11 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW12 w12 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW13 w13 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW14 w14 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW15 w15 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW16 w16 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW17 w17 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW18 w18 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW19 w19 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW20 w20 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW21 w21 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW22 w22 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW23 w23 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW24 w24 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW25 w25 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW26 w26 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW27 w27 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 3)
+VW28 w28 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW29 w29 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW30 w30 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW31 w31 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW32 w32 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW33 w33 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW34 w34 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW35 w35 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW36 w36 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW37 w37 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW38 w38 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW39 w39 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW40 w40 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW41 w41 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW42 w42 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW43 w43 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW44 w44 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW45 w45 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW46 w46 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW47 w47 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW48 w48 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW49 w49 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW50 w50 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW51 w51 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW52 w52 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW53 w53 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW54 w54 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW55 w55 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW56 w56 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW57 w57 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW58 w58 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW59 w59 0 PWL(0 1.33333 0.0005 1.33333 0.000501 2 0.0011 2 0.001101 2)
+VW60 w60 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW61 w61 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW62 w62 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
+VW63 w63 0 PWL(0 2.66667 0.0005 2.66667 0.000501 2 0.0011 2 0.001101 2)
 
 * DIGITAL INPUTS
 VPD pds 0 0
@@ -84,7 +84,7 @@ foreach r 0 1 2 3
     save @m.xro{$r}.xsel{$j}.msky130_fd_pr__nfet_01v8[id] @m.xro{$r}.xdmp{$j}.msky130_fd_pr__nfet_01v8[id]
   end
 end
-tran 10u 4m
+tran 10u 1.7m
 let k = 0
 foreach r 0 1 2 3
   foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -19,7 +19,7 @@ import rawfile  # noqa: E402
 import regularization  # noqa: E402
 import spice  # noqa: E402
 
-WINDOWS = {"edge": (1.8e-3, 2e-3), "uniform": (2.8e-3, 3e-3), "spot": (3.8e-3, 4e-3)}
+WINDOWS = {"edge": (0.3e-3, 0.5e-3), "uniform": (0.9e-3, 1.1e-3), "spot": (1.5e-3, 1.7e-3)}
 MEAN = 1e-9 * hex_benches.EDGE_MEAN
 ANGLE = 0
 

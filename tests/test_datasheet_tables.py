@@ -117,6 +117,11 @@ def test_loop_table_fails_without_a_run(tmp_path):
         datasheet_tables.loop_table(tmp_path / "newlume")
 
 
+def test_hex_tables_fail_without_the_tile_run(tmp_path):
+    with pytest.raises(datasheet_tables.TableError):
+        datasheet_tables.hex_tables(tmp_path / "newlume")
+
+
 # PIN MAP
 
 LEF = """MACRO newlume

@@ -76,6 +76,11 @@ def code_table(records, codes_csv):
 DRAWN = ("newlume_array", "newlume_bias", "newlume_readout", "newlume_macro")
 DRAWN_CELLS = ("newlume_array", "bias", "readout", "newlume")
 SETTLING_LEVELS = ("0p05", "0p10", "0p24", "0p50", "1p00")
+HEX = "newlume_hex"
+HEX_EDGE_FIGURES = (("edge ratio, 0 degrees", "angle_ratio0", "{:.3f}"),
+                    ("edge ratio, 30 degrees", "angle_ratio1", "{:.3f}"),
+                    ("edge ratio, 60 degrees", "angle_ratio2", "{:.3f}"),
+                    ("spread over the three angles (%)", "variation_pct", "{:.2f}"))
 
 
 def results_rst(name, run_folder):
@@ -190,9 +195,15 @@ def loop_table(run):
     return corner_table(run, "step", LOOP_FIGURES)
 
 
+def hex_tables(run):
+    """The hexagonal tile's results table and its edge ratio against angle, from its run folder beside the macro's."""
+    folder = Path(run).parent / HEX
+    return results_rst(HEX, folder), corner_table(folder, "hex_edge", HEX_EDGE_FIGURES)
+
+
 def area_table(run):
     rows = []
-    for name, cell in zip(DRAWN, DRAWN_CELLS):
+    for name, cell in zip((*DRAWN, HEX), (*DRAWN_CELLS, HEX)):
         try:
             figures = json.loads((Path(run).parent / name / "report.json").read_text())["figures"]
             rows.append([cell, f"{figures[f'{cell}.area_um2']:.1f}"])
@@ -263,6 +274,9 @@ def main(argv=None):
         text = replace_block(text, "wake-up", wake_corners, options.run_name)
         text = replace_block(text, "wake-up over mismatch", wake_spread, options.run_name)
         text = replace_block(text, "loop", loop_table(options.run), options.run_name)
+        hex_rows, hex_angles = hex_tables(options.run)
+        text = replace_block(text, "hexagonal tile", hex_rows, options.run_name)
+        text = replace_block(text, "hexagonal edge angle", hex_angles, options.run_name)
         Path(options.datasheet).write_text(text)
     except (TableError, OSError, KeyError) as error:
         print(f"datasheet_tables: {error}", file=sys.stderr)

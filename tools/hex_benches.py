@@ -15,6 +15,9 @@ EDGE_MEAN = 2.0  # nA
 STEP = (0.4, 4.0)  # nA, the two sides of the 10:1 step
 SPOT_GAIN = 1.5  # the lit pixel over the uniform level
 ANGLES = (0, 30, 60)
+# Every deck starts from the operating point, which is the settled state of its first pattern; a later pattern
+# settles within 0.3 ms at 2 nA, so each is held 0.6 ms and read over its last 0.2 ms.
+CHANGES = (0, 0.5e-3, 1.1e-3)
 
 
 def pixel_list(prefix, count=PIXELS):
@@ -169,19 +172,19 @@ def tail(raw, vectors=""):
 
 def hex_edge():
     """2:1 edges at 2 nA mean at 0, 30 and 60 degrees, one after the other."""
-    changes = (0, 2e-3, 3e-3)
     lines = head("edge ratio of 2:1 edges at 2 nA mean across the hexagonal array, at 0, 30 and 60 degrees",
-                 ["* 0 degrees until 2 ms, then 30 degrees until 3 ms, then 60 degrees"]
-                 + light([edge(angle) for angle in ANGLES], changes))
-    lines += read_outputs("tran 10u 4m")
+                 ["* 0 degrees until 0.5 ms, then 30 degrees until 1.1 ms, then 60 degrees"]
+                 + light([edge(angle) for angle in ANGLES], CHANGES))
+    lines += read_outputs("tran 10u 1.7m")
     lines.append("* pixels beside each edge, on the nearest lattice line either side and within 1.75 pitches of the centre")
     for angle in ANGLES:
         bright, dim = lattice.beside(angle)
         lines += [mean_of(f"bright{angle}", bright), mean_of(f"dim{angle}", dim)]
     lines += [
-        "let first = time lt 2m",
-        "let second = (time ge 2m) * (time lt 3m)",
-        "let third = time ge 3m",
+        "* each pattern's pixels from 50 us after its light changes, so that no window ends on a switch",
+        "let first = time lt 0.55m",
+        "let second = (time ge 0.55m) * (time lt 1.15m)",
+        "let third = time ge 1.15m",
         "let bright = bright0 * first + bright30 * second + bright60 * third",
         "let dim = dim0 * first + dim30 * second + dim60 * third",
     ]
@@ -192,16 +195,15 @@ def hex_step():
     low, high = STEP
     lines = head("flat difference of a 10:1 step, 0.4 to 4 nA, across the hexagonal array",
                  light([[high if weight > 1 else low for weight in lattice.edge_weights(0)]], (0,)))
-    lines += read_outputs("tran 10u 2m")
+    lines += read_outputs("tran 10u 1m")
     return lines + tail("hex_step.raw")
 
 
 def hex_spot():
-    changes = (0, 2e-3, 3e-3)
     lines = head(f"a 2:1 edge, uniform light and a bright spot on pixel {lattice.SPOT}, 2 nA, hexagonal array",
-                 ["* edge at 0 degrees until 2 ms, uniform 2 nA until 3 ms, then the spot"]
-                 + light([edge(0), uniform(EDGE_MEAN), spot()], changes))
-    lines += read_outputs("tran 10u 4m")
+                 ["* edge at 0 degrees until 0.5 ms, uniform 2 nA until 1.1 ms, then the spot"]
+                 + light([edge(0), uniform(EDGE_MEAN), spot()], CHANGES))
+    lines += read_outputs("tran 10u 1.7m")
     bright, dim = lattice.beside(0)
     lines += [mean_of("bright", bright), mean_of("dim", dim)]
     return lines + tail("hex_spot.raw", "bright dim")
@@ -209,7 +211,7 @@ def hex_spot():
 
 def hex_fpn():
     lines = head("fixed-pattern noise of the hexagonal array at uniform 1 nA", light([uniform(1.0)], (0,)))
-    lines += read_outputs("tran 10u 1.5m")
+    lines += read_outputs("tran 10u 0.5m")
     return lines + tail("hex_fpn.raw")
 
 
