@@ -370,12 +370,16 @@ Hexagonal tile
 - **Every output of the tile array at 60 fA.** The array's cone and HC nodes sat at -0.29 V and every pixel's
   mirror was off. The expanded netlist showed the pixels' supply as ``{vdd}``: ngspice read the node vdd, far down
   the 139-word instance line of the array, as the parameter vdd. With the supplies first in the array's port list
-  the 0-degree edge reads 1.613 at tt on the schematic.
+  the array works, with a 0-degree edge ratio of 1.62 at tt.
 - **Flat difference of a 10:1 step out of reach.** The dim side of a 0.4 to 4 nA step through the middle of the
   8 by 8 array stays suppressed: two columns are cut off and the flat pixels two pitches out read 0.03 to 0.17 nA
   against 0.21 to 0.24 nA on the bright side (557% at tt, extracted). The code with the narrowest surround gives
   160%. The line needs about 3.5 pitches between the step and a flat pixel, the lattice 1.22 times more, and the
   array has at most 2.75 off its border. The row stands out of reach with its three attempts in ``doc/attempts``.
+- **Edge ratio read on the wrong pixels at the end of a window.** The edge deck runs its three angles one after
+  another and picks each angle's pixels by time, switching exactly when the light changes. Each window ended on
+  that point, which the trapezoid mean took from the next angle's pixels, so the 0-degree ratio read 1.613 against
+  1.623 on every other point of the window. The pixel sets now switch 50 us after the light.
 - **Benches shortened to their operating point.** The tile's decks first ran 2 ms per pattern like the line's.
   Every output already sits at its final value from the operating point, and a later pattern settles within
   0.3 ms at 2 nA, so the edge, spot, step and fixed-pattern-noise decks now hold each pattern 0.5 or 0.6 ms and
