@@ -33,7 +33,8 @@ sky130_fd_sc_hd cells, and the measurement scripts and the model are Python with
 | scanner | `rtl/scanner.sv` | 4-bit counter, one-hot select, frame strobe, one blank frame after power-down |
 | array | `cells/newlume_array.spice`, `layout/newlume_array.py` | the 16 pixels and both networks, a met1 link from pixel 0's cone node to CL and one more diffusor in each layer from pixel 15 to CR and HR; drawn by a klayout.db script with a dummy pixel at each end, and simulated from its extraction in every bench |
 | macro | `cells/newlume.spice`, `layout/newlume.py`, `cells/newlume.v` | the top level that joins the array, bias, readout and scanner, with wire estimates of its routes for the benches that simulate the blocks one by one; drawn whole by a klayout.db script with the routed scanner, signed off on its full extraction, with a LEF abstract from Magic and a blackbox Verilog view |
-| model | `model/` | the node equations of the row with the clamp and the output law (numpy, scipy), the block simulations that give its parameters at each corner, and its long records |
+| hexagonal tile | `cells/newlume_hex.spice`, `layout/newlume_hex.py`, `tools/hex_lattice.py` | the same pixel with an east, a north-east and a north-west diffusor in each network, arrayed 8 by 8 on a hexagonal lattice (rows offset by half a pitch) with a ring of dummy pixels; the netlist is written from the lattice, drawn by a klayout.db script and signed off on its extraction in its own configuration |
+| model | `model/` | the node equations of the row or the lattice with the clamp and the output law (numpy, scipy), the block simulations that give its parameters at each corner, and its long records |
 | scanner testbenches | `tb/`, `tools/logic_bench.py` | a self-checking testbench around a reference model and a reset test, in Icarus on the RTL and the gate netlist |
 | scanner flow | `flow/` | the scanner through the kit's stock OpenROAD flow, slow and fast corners with a 5% derate |
 
@@ -75,6 +76,11 @@ strips, and every replica drawn as the pixel device it copies. The readout is dr
 cascode pairs between dummy rows. The scanner is routed as a block of its own by the OpenROAD flow (60 um by
 60 um, `doc/scanner_layout.png`). `layout/newlume.py` assembles the macro from the drawn blocks and the routed
 scanner (237.44 um by 257.89 um), and Magic writes its LEF abstract.
+
+The hexagonal tile is drawn by `layout/newlume_hex.py` on a true hexagonal pitch of 25 um by 21.65 um (row pitch
+0.866 of the column pitch, 541 um2 per tile, reported only), with every diffusor in one orientation. The 8 by 8
+array with its ring of dummy pixels and side straps is 273.2 um by 216.65 um (59,189 um2, reported only,
+`doc/hex_layout.png`).
 
 ![macro layout](doc/newlume_layout.png)
 
