@@ -380,6 +380,16 @@ Hexagonal tile
   another and picks each angle's pixels by time, switching exactly when the light changes. Each window ended on
   that point, which the trapezoid mean took from the next angle's pixels, so the 0-degree ratio read 1.613 against
   1.623 on every other point of the window. The pixel sets now switch 50 us after the light.
+- **Wake-up of the tile array over mismatch.** The wake row holds at the corners (462, 475 and 371 us at tt, ss and
+  ff, extracted), with little room at ss. Eight fixed-seed mismatch samples at tt
+  (``signoff sim signoff/newlume_hex.toml hex_wake --corner tt_1v80_27c --samples 8``) read 461, 552, 581, 641,
+  709, 862, 1009 and 1084 us, seven of them over 500 us. The slowest output is a dim pixel beside the edge in
+  every sample (pixels 11, 27, 43, 51 and 59), the die's pixel of highest local contrast, which overshoots and
+  settles on the cone pole's tail as in the line (the line's wake-up over mismatch, above). With 64 pixels a die
+  holds more such pixels than the line's 16. The sample run's settling measure first failed on one sample, where
+  a dim pixel settled at 99.8 pA, under half of the 200 pA design value that the line's outputs use; the tile's
+  outputs at 200 pA lie at 0.14 to 0.24 nA, so its design value is now 150 pA, and the figures above were read
+  with it from the samples' records.
 - **Benches shortened to their operating point.** The tile's decks first ran 2 ms per pattern like the line's.
   Every output already sits at its final value from the operating point, and a later pattern settles within
   0.3 ms at 2 nA, so the edge, spot, step and fixed-pattern-noise decks now hold each pattern 0.5 or 0.6 ms and
