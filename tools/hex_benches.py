@@ -120,6 +120,9 @@ def head(title, stimulus, power_down="VPD pds 0 0"):
     return [
         f"* {title}",
         GENERATED,
+        "* KLU solves the 64-pixel array in half the time of the default solver, with the same figures.",
+        ".options klu",
+        "",
         "* SUPPLIES",
         "VSUP vdd 0 {vdd}",
         "",
