@@ -21,11 +21,17 @@ xdut vr vu vg vh vt vcl vcas hold pd dg0 dg1 dh0 dh1 vdd 0 bias
 
 .include reference_sense.spice
 
+* PAIR LEVELS
+* Each level is the listed one plus a shift, zero here, that the model sets to measure the same pairs over small
+* steps. The shift is added rather than the level made a parameter, because a level read from a .param can differ
+* from the literal in its last bit, and that alone moves the table's figures in the sixth digit.
+.param cone_a_shift=0 cone_b_shift=0 hc_a_shift=0 hc_b_shift=0
+
 * CONE PAIR
 * The copies sit at the level V0 of the bias, where a pixel carrying Ia sits, so that
 * every corner is measured at the operating point of the array and not at a fixed voltage.
-Bca ca 0 v = v(xdut.v0) - 0.01
-Bcb cb 0 v = v(xdut.v0) + 0.03
+Bca ca 0 v = v(xdut.v0) - 0.01 + {cone_a_shift}
+Bcb cb 0 v = v(xdut.v0) + 0.03 + {cone_b_shift}
 Vda da 0 0.6
 Vdb db 0 0.6
 Xconva da vr ca 0 sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -35,8 +41,8 @@ Vgb gb cb 0
 Xdiffg gb vg ga 0 sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * HORIZONTAL-CELL PAIR
-Bha ha 0 v = v(xdut.v0) + 0.16
-Bhb hb 0 v = v(xdut.v0) + 0.21
+Bha ha 0 v = v(xdut.v0) + 0.16 + {hc_a_shift}
+Bhb hb 0 v = v(xdut.v0) + 0.21 + {hc_b_shift}
 Vma ma 0 1.0
 Vmb mb 0 1.0
 Xleaka ma vu ha 0 sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -61,12 +61,15 @@ def inline(path, drop, seen=None):
     return lines
 
 
-def bench_deck(path, env, extra=()):
-    """A project bench deck as signoff would run it: title, kit header, cells, then the deck's own lines."""
+def bench_deck(path, env, extra=(), after=()):
+    """A project bench deck as signoff would run it: title, kit header, cells, then the deck's own lines.
+
+    extra goes ahead of the deck's lines and after behind them, where a .param of the same name wins."""
     drop = subckt_names(env["netlist"])
     body = inline(ROOT / path, drop)
     title, rest = body[0], body[1:]
-    return "\n".join([title, f".include {env['header']}", f".include {env['netlist']}", *extra, *rest, ".end", ""])
+    return "\n".join([title, f".include {env['header']}", f".include {env['netlist']}", *extra, *rest, *after, ".end",
+                      ""])
 
 
 def block_deck(title, body, env):
