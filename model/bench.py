@@ -24,6 +24,14 @@ STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_MISMATCH = "sky130A/libs.tech/combined/continuous/models_global.spice"
 FPN_SAMPLES, FPN_SEED = 20, 1
 EDGE_WINDOW = (1.8e-3, 2e-3)
+CODES_DECK = "benches/codes.sp"
+
+# The model's g and h are small-signal ratios, taken on the codes deck's pairs over a 4 mV step. The pairs are
+# centred on V(C) and V(H) of one pixel closed on itself at 2 nA (the noise deck's operating point). Every pixel of
+# the extracted hex array sits within 0.1 mV of them under uniform light at 2 nA, at tt and at ss, while levels
+# fixed above V0 would miss them by up to 32 mV at ss.
+STEP = 0.004
+LISTED_LEVELS = {"cone_a": -0.01, "cone_b": 0.03, "hc_a": 0.16, "hc_b": 0.21}  # as drawn in the codes deck
 
 
 # KIT AND SCHEMATIC DATA
@@ -80,27 +88,50 @@ def transistor_edge(env, folder):
     return measure.edge_ratio(bright, dim)
 
 
+def operating_levels(operating):
+    """V(C) and V(H) above V0 of the pixel in the noise deck's operating point."""
+    try:
+        return operating["vc_dc"] - operating["v0_dc"], operating["vh_dc"] - operating["v0_dc"]
+    except KeyError as error:
+        raise spice.SimulationError(f"noise: no figure {error}") from None
+
+
+def small_signal_lines(cone, hc):
+    """Lines behind the codes deck that centre its cone pair on cone and its HC pair on hc, both above V0."""
+    levels = {"cone_a": cone - STEP / 2, "cone_b": cone + STEP / 2, "hc_a": hc - STEP / 2, "hc_b": hc + STEP / 2}
+    shifts = " ".join(f"{name}_shift={levels[name] - listed:.6g}" for name, listed in LISTED_LEVELS.items())
+    # gmin puts 1 pS across the diffusor's drain junction, about 0.3 pA at V0. That is 3% of the diffusor current
+    # of a 4 mV step (0.3% of a 40 mV one), so it is lowered for this run.
+    return [f".param {shifts}", ".option gmin=1e-15"]
+
+
 def parameter_runs(env, folder):
-    """The bias's diffusivity codes and the pixel's forced-node sweep, which parameters() reads."""
-    codes = spice.run(spice.bench_deck("benches/codes.sp", env), folder, "codes")
+    """The pixel's operating point, the small-signal codes about it and the pixel's forced-node sweep."""
+    operating = spice.run(spice.block_deck("pixel noise", blocks.noise_deck(), env), folder, "noise")
+    levels = small_signal_lines(*operating_levels(operating))
+    codes = spice.run(spice.bench_deck(CODES_DECK, env, after=levels), folder, "codes_small_signal")
     body, count = blocks.pixel_deck()
     pixel = blocks.read_grid(spice.run(spice.block_deck("pixel block", body, env), folder, "pixel"), count)
-    return codes, pixel
+    return codes, pixel, operating
 
 
 def block_runs(env, folder):
-    codes, pixel = parameter_runs(env, folder)
-    operating = spice.run(spice.block_deck("pixel noise", blocks.noise_deck(), env), folder, "noise")
+    codes, pixel, operating = parameter_runs(env, folder)
+    table = spice.run(spice.bench_deck(CODES_DECK, env), folder, "codes")
     noise = blocks.noise_figures(folder / "noise.raw")
-    return codes, pixel, operating, noise
+    return codes, table, pixel, operating, noise
+
+
+def code_lists(codes):
+    """g and h of the four codes from a run of the codes deck."""
+    try:
+        return [codes[f"g_code{code}"] for code in range(4)], [codes[f"h_code{code}"] for code in range(4)]
+    except KeyError as error:
+        raise spice.SimulationError(f"codes: no figure {error}") from None
 
 
 def parameters(codes, pixel, temp_c):
-    try:
-        g = [codes[f"g_code{code}"] for code in range(4)]
-        h = [codes[f"h_code{code}"] for code in range(4)]
-    except KeyError as error:
-        raise spice.SimulationError(f"codes: no figure {error}") from None
+    g, h = code_lists(codes)
     fit = blocks.fit_pixel(pixel, temp_c)
     fields = {key: fit[key] for key in ("beta", "iu", "slope", "balance", "kappa", "eps", "source_slope",
                                         "clamp_scale", "clamp_level")}
@@ -115,10 +146,12 @@ def main():
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         edge_job = pool.submit(transistor_edge, env, folder)
-        codes, pixel, operating, noise = block_runs(env, folder)
+        codes, table, pixel, operating, noise = block_runs(env, folder)
         transistor_ratio = edge_job.result()
 
-    params, g_codes, h_codes, fit = parameters(codes, pixel, temp_c)
+    params, g_small, h_small, fit = parameters(codes, pixel, temp_c)
+    cone_level, hc_level = operating_levels(operating)
+    g_table, h_table = code_lists(table)
     model_ratio = model.edge_ratio(params)
     error_pct = 100 * abs(model_ratio / transistor_ratio - 1)
 
@@ -148,10 +181,13 @@ def main():
         "noise_estimate_pa": total_noise * 1e12,
         "noise_estimate_pct": 100 * total_noise / operating["out_dc"],
     }
-    figures.update({f"g_code{code}": value for code, value in enumerate(g_codes)})
-    figures.update({f"h_code{code}": value for code, value in enumerate(h_codes)})
+    figures.update({f"g_code{code}": value for code, value in enumerate(g_table)})
+    figures.update({f"h_code{code}": value for code, value in enumerate(h_table)})
+    figures.update({f"g_small_signal_code{code}": value for code, value in enumerate(g_small)})
+    figures.update({f"h_small_signal_code{code}": value for code, value in enumerate(h_small)})
     record = {"corner": env["corner"], "temp_c": temp_c, "parameters": asdict(params),
-              "g_codes": g_codes, "h_codes": h_codes, "fit": fit}
+              "g_codes": g_table, "h_codes": h_table, "g_small_signal": g_small, "h_small_signal": h_small,
+              "small_signal_levels": {"cone": cone_level, "hc": hc_level}, "fit": fit}
     publish(figures, record, folder / "model.json")
     return 0
 

@@ -254,9 +254,11 @@ op
 let out_dc = abs(i(vout))
 let vc_dc = v(c)
 let vh_dc = v(h)
+let v0_dc = v(xb.v0)
 echo "out_dc = $&out_dc"
 echo "vc_dc = $&vc_dc"
 echo "vh_dc = $&vh_dc"
+echo "v0_dc = $&v0_dc"
 noise v(sense) Iph dec 20 {low:g} {high:g}
 setplot noise1
 write noise.raw onoise_spectrum inoise_spectrum

@@ -44,7 +44,7 @@ def main():
     temp_c = float(env["temp"])
 
     # parameters, then the array
-    codes, pixel = bench.parameter_runs(env, folder)
+    codes, pixel, _ = bench.parameter_runs(env, folder)
     params, _, _, _ = bench.parameters(codes, pixel, temp_c)
     outputs = transistor_outputs(env, folder)
 

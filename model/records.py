@@ -22,7 +22,7 @@ LEVELS = np.logspace(np.log10(20e-12), np.log10(200e-9), 25)
 
 def load(path):
     record = json.loads(Path(path).read_text())
-    return model.Parameters(**record["parameters"]), record["g_codes"], record["h_codes"], record
+    return model.Parameters(**record["parameters"]), record["g_small_signal"], record["h_small_signal"], record
 
 
 def level_sweep(params):

@@ -16,6 +16,7 @@ import bench  # noqa: E402
 import blocks  # noqa: E402
 import hex_lattice  # noqa: E402
 import newlume_model as model  # noqa: E402
+import records  # noqa: E402
 import regularization  # noqa: E402
 import spice  # noqa: E402
 
@@ -302,6 +303,85 @@ def test_garbled_default_code_fails(tmp_path, text):
 def test_missing_default_code_fails(tmp_path):
     with pytest.raises(ValueError):
         blocks.code_pins(tmp_path / "code.spice")
+
+
+# SMALL-SIGNAL CODES
+
+def deck_levels():
+    """Listed level and shift parameter of each of the codes deck's four level sources, by node."""
+    found = {}
+    for line in (ROOT / "benches" / "codes.sp").read_text().splitlines():
+        match = re.fullmatch(r"B\w+ (\w+) 0 v = v\(xdut\.v0\) ([-+]) ([0-9.]+) \+ \{(\w+)_shift\}", line.strip())
+        if match:
+            node, sign, value, name = match.groups()
+            found[node] = (name, float(sign + value))
+    return found
+
+
+def test_model_knows_the_codes_deck_levels():
+    levels = deck_levels()
+    assert sorted(levels) == ["ca", "cb", "ha", "hb"]
+    assert {name: value for name, value in levels.values()} == bench.LISTED_LEVELS
+
+
+def test_codes_deck_shifts_default_to_zero():
+    text = (ROOT / "benches" / "codes.sp").read_text()
+    shifts = dict(re.findall(r"(\w+_shift)=(\S+)", text))
+    assert shifts == {f"{name}_shift": "0" for name in bench.LISTED_LEVELS}
+
+
+def test_small_signal_pairs_are_centred_on_the_levels():
+    lines = bench.small_signal_lines(0.003, 0.145)
+    shifts = {name: float(value) for name, value in re.findall(r"(\w+)_shift=(\S+)", lines[0])}
+    levels = {name: bench.LISTED_LEVELS[name] + shift for name, shift in shifts.items()}
+    assert (levels["cone_a"] + levels["cone_b"]) / 2 == pytest.approx(0.003, abs=1e-9)
+    assert (levels["hc_a"] + levels["hc_b"]) / 2 == pytest.approx(0.145, abs=1e-9)
+    assert levels["cone_b"] - levels["cone_a"] == pytest.approx(bench.STEP, abs=1e-9)
+    assert levels["hc_b"] - levels["hc_a"] == pytest.approx(bench.STEP, abs=1e-9)
+    assert ".option gmin=1e-15" in lines
+
+
+def test_operating_levels_are_taken_above_v0():
+    levels = bench.operating_levels({"vc_dc": 0.29, "vh_dc": 0.43, "v0_dc": 0.288, "out_dc": 2e-10})
+    assert levels == pytest.approx((0.002, 0.142))
+    with pytest.raises(spice.SimulationError, match="v0_dc"):
+        bench.operating_levels({"vc_dc": 0.29, "vh_dc": 0.43})
+
+
+def test_noise_deck_reports_the_levels_it_is_read_for():
+    deck = blocks.noise_deck()
+    for name in ("vc_dc", "vh_dc", "v0_dc"):
+        assert f'echo "{name} = $&{name}"' in deck
+
+
+def test_missing_code_figure_fails():
+    codes = {f"g_code{code}": 0.1 for code in range(4)}
+    codes.update({f"h_code{code}": 1.0 for code in range(3)})
+    with pytest.raises(spice.SimulationError, match="h_code3"):
+        bench.code_lists(codes)
+
+
+def test_parameters_behind_the_deck_win(tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* level\n.param shift=0\nV1 a 0 {0.3 + shift}\nR1 a 0 1k\n.control\nop\n"
+                    "echo \"level = $&v(a)\"\n.endc\n.end\n")
+    env = {"header": str(tmp_path / "header.spice"), "netlist": str(tmp_path / "cells.spice")}
+    text = spice.bench_deck(deck, env, extra=[".param shift=0.2"], after=[".param shift=0.1"])
+    assert text.splitlines()[-2] == ".param shift=0.1"
+    assert spice.run(text, tmp_path, "level", minutes=1)["level"] == pytest.approx(0.4)
+
+
+def test_records_sweep_the_small_signal_codes(tmp_path):
+    record = {"corner": "tt_1v80_27c", "parameters": {"g": 0.1, "h": 1.4, "beta": 2.0, "iu": 4e-9, "slope": 0.7,
+                                                      "balance": 4.0},
+              "g_codes": [0.02, 0.06, 0.10, 0.14], "h_codes": [1.1, 1.2, 1.3, 1.4],
+              "g_small_signal": [0.021, 0.064, 0.106, 0.147], "h_small_signal": [1.21, 1.31, 1.42, 1.52]}
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(record))
+    _, g, h, _ = records.load(path)
+    assert (g, h) == (record["g_small_signal"], record["h_small_signal"])
 
 
 # DECK ASSEMBLY
