@@ -329,6 +329,24 @@ Model
   figure at another code. The default code is now one include (``benches/default_code.spice``) that the bench
   harness and the model both read, with a test that they agree. At tt on the circuits of that time the model read
   1.458 against 1.476, an error of 1.2% in place of 2.0%.
+- **Hex model's lambda 17.6% off at tt (now met).** The lattice model's spot response fitted lambda = 0.0424
+  against 0.0515 for the extracted array at tt (25.7% off at ss, 8.7% at ff). The model took g and h from the codes
+  bench, whose pairs step by 40 mV (cone) and 50 mV (HC). That large-signal ratio reads g = 0.0996 and h = 1.298 at
+  the default code, while a fit of the node equations to the array's V(C) and V(H) under the spot gives g = 0.109
+  and h = 1.42. The model bench now runs the codes deck again with its levels shifted to 4 mV pairs centred on V(C)
+  and V(H) of one pixel at 2 nA, which every pixel of the array matches within 0.1 mV under uniform light
+  (V0 + 3.0 and V0 + 145.3 mV at tt, V0 - 11.3 and V0 + 113.4 mV at ss). gmin is lowered to 1e-15 S in that run,
+  because its 1 pS across the diffusor's drain junction adds about 0.3 pA (g at code 0 read 0.024 with a 4 mV step
+  and 0.027 with 2 mV, and 0.0215 and 0.0214 with gmin lowered). The default code now reads g = 0.1056 and
+  h = 1.418 at tt. The code table keeps the codes bench's own figures, which the zero shifts leave unchanged to the
+  last digit. The lambda row reads 5.1, 9.9 and 0.5% (tt, ss, ff), the hex edge row 1.4, 2.8 and 1.2%, and the line
+  model's edge ratio at tt 1.505 against the transistors' 1.519 (1.486 before). Little room is left at ss, and the
+  gap there lies in the networks rather than the output law. The array's node voltages put through the model's
+  output law give the transistors' lambda within 0.4%, and the array's HC layer alone fits lambda = 0.0548 against
+  the model's 0.0494. The rows are from ``signoff sim signoff/newlume_hex.toml hex_model --corner CORNER`` and
+  ``signoff sim signoff/newlume.toml model --corner tt_1v80_27c`` on revision 7e683b8 and with the change. The node
+  voltages come from copies of those runs' hex_spot decks that save V(C), V(H) and V0, and the gmin figures from
+  their codes deck at tt.
 
 Scanner flow
 ------------
