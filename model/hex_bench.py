@@ -34,6 +34,19 @@ def transistor_outputs(env, folder):
             for name, window in WINDOWS.items()}
 
 
+def with_fixture(env, folder):
+    """The cell netlist with the pixel and readout schematics behind it.
+
+    Neither is a cell of the tile's configuration, where the array comes flat from its extraction, but the block
+    simulations run one pixel and the spot deck loads the outputs with the readout."""
+    netlist = Path(folder) / "cells_with_fixture.spice"
+    parts = [Path(env["netlist"]).read_text()] + [(spice.ROOT / "cells" / name).read_text()
+                                                  for name in ("pixel.spice", "readout.spice")]
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text("\n".join(parts))
+    return {**env, "netlist": str(netlist)}
+
+
 def lattice_lambda(response):
     return regularization.fit_lattice(response, lit=hex_lattice.SPOT, general=True, output=True)
 
@@ -41,6 +54,7 @@ def lattice_lambda(response):
 def main():
     env = spice.environment()
     folder = Path(env["dir"])
+    env = with_fixture(env, folder)
     temp_c = float(env["temp"])
 
     # parameters, then the array
