@@ -408,6 +408,13 @@ Hexagonal tile
   a dim pixel settled at 99.8 pA, under half of the 200 pA design value that the line's outputs use; the tile's
   outputs at 200 pA lie at 0.14 to 0.24 nA, so its design value is now 150 pA, and the figures above were read
   with it from the samples' records.
+- **Model against the tile array, little room at ss.** The lambda row reads 5.1, 9.9 and 0.5% at tt, ss and ff
+  (``signoff sim signoff/newlume_hex.toml hex_model`` at each corner). Over eight fixed-seed mismatch samples at
+  tt (``--samples 8``) the transistors' lambda stays within 0.047 to 0.054 (sigma 4%), since the array averages
+  161 links of each network, while the model's lambda spreads from 0.022 to 0.133 and its agreement from 1.2 to
+  152%. The model's block simulations run one pixel and one diffusor pair of the sampled die, so each sample
+  gives the model one device pair's mismatch where the array has the mean of many; the row compares the model at
+  the corner and is judged there. The edge agreement reads 1.8 to 16.5% over the same samples.
 - **Benches shortened to their operating point.** The tile's decks first ran 2 ms per pattern like the line's.
   Every output already sits at its final value from the operating point, and a later pattern settles within
   0.3 ms at 2 nA, so the edge, spot, step and fixed-pattern-noise decks now hold each pattern 0.5 or 0.6 ms and
