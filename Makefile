@@ -103,14 +103,22 @@ doc/newlume_layout.png: build/gds/newlume.gds layout/plot_layout.py
 unit: setup build/scanner.spice scanner-test
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs whole and side by side, each into its own log, which is printed once all have ended.
+# Every configuration runs whole, each into its own log, which is printed once all have ended. All but the
+# hexagonal tile run side by side. Each of the tile's ngspice runs holds 2.3 GB, and eight of them beside the
+# other configurations' runs took the machine past its memory, so the tile runs alone once the others have ended.
 # A SIGNOFF FAIL of any of them fails the target.
+ALONE := signoff/newlume_hex.toml
+
 signoff: build
 	@mkdir -p build/logs
-	@for config in $(CONFIGS); do \
+	@for config in $(filter-out $(ALONE),$(CONFIGS)); do \
 		( signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1; \
 		  echo $$? > build/logs/$$(basename $$config .toml).status ) & \
 	done; wait
+	@for config in $(filter $(ALONE),$(CONFIGS)); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1; \
+		echo $$? > build/logs/$$(basename $$config .toml).status; \
+	done
 	@status=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; cat build/logs/$$name.log; \
