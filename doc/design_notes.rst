@@ -415,6 +415,12 @@ Hexagonal tile
   152%. The model's block simulations run one pixel and one diffusor pair of the sampled die, so each sample
   gives the model one device pair's mismatch where the array has the mean of many; the row compares the model at
   the corner and is judged there. The edge agreement reads 1.8 to 16.5% over the same samples.
+- **Tile runs killed for memory in CI.** In the first whole CI run with the tile (revision 02e9602, fresh clone),
+  every run of the tile's decks was killed by the kernel's out-of-memory handler within seconds of its start
+  (ngspice exit code -9, 13 kills), and the configuration ended SIGNOFF FAIL. Each of the tile's runs holds
+  2.3 GB, since every one of its 1,300 kit devices carries its own copies of the binned models, and signoff starts
+  up to eight runs of a configuration beside the other configurations' runs of about 1 GB each. ``make signoff``
+  now runs the tile's configuration alone after the others have ended.
 - **Benches shortened to their operating point.** The tile's decks first ran 2 ms per pattern like the line's.
   Every output already sits at its final value from the operating point, and a later pattern settles within
   0.3 ms at 2 nA, so the edge, spot, step and fixed-pattern-noise decks now hold each pattern 0.5 or 0.6 ms and
