@@ -257,9 +257,10 @@ covering bench or test exists in the project, met or listed in ``signoff/pending
        scan, the hexagonal tile and the three small blocks past 31 minutes, and a 20-sample row in a configuration
        runs in every whole signoff run, so it can't also be a make target.
      - medium
-     - ``make signoff`` runs every configuration side by side, each into its own log; the rows with samples stay in
-       CI; the clocked decks use ngspice's KLU solver.
-     - CI time and the core-minutes of each configuration in the README, CI run of revision a324cbe.
+     - ``make signoff`` runs every configuration side by side, each into its own log, except the hexagonal tile's,
+       which runs alone afterwards because its runs hold 2.3 GB each; the rows with samples stay in CI; the clocked
+       decks and the tile's decks use ngspice's KLU solver.
+     - CI time and the core-minutes of each configuration in the README, CI run of revision 1797d07.
    * - 33
      - Abutted macros would put the seam pixels 3.4 pitches apart (a dummy pixel at each array end), so a uniform
        line of photodiodes could not sit on the PH pins across a seam.
@@ -267,4 +268,4 @@ covering bench or test exists in the project, met or listed in ``signoff/pending
      - PH[15:0] on a uniform pitch of the macro width over 16 (14.84 um) with short fan-in wires to the cone nodes;
        CL, HL, CR and HR join the networks across the seam.
      - Project rows ``abut_seam_edge`` and ``abut_seam_step`` on two abutted macros and the pin map in the datasheet,
-       CI run of revision a324cbe.
+       CI run of revision 1797d07.

@@ -90,20 +90,21 @@ array with its ring of dummy pixels and side straps is 273.2 um by 216.65 um (59
 
 ## Results
 
-Every figure below is from one run: the CI job of revision a324cbe (`.ci/run` in a fresh clone with an empty HOME and
-a copy of the shared folder beside it, which calls `make test` and so `signoff run` on the five configurations in
-`signoff/`, side by side; 39 min 41 s on 8 cores, 262 minutes of user CPU time). The tables were written from that
-run's `spec/values.csv` files by `tools/results_table.py`, and the datasheet's tables, records, curves and pin map
-come from the same run. The macro's models configuration ends SIGNOFF OPEN, with everything that fails listed in
-`signoff/pending`, and the drawn array, bias, readout and whole macro each end SIGNOFF PASS (zero DRC errors in
-KLayout and Magic, an LVS match, and their row on the extraction; the whole macro also passes the LEF check).
-Summed from the run folders, the simulations of the models configuration took about 263 core-minutes, the whole
-macro's 97, the bias's 14.5, the readout's 14 and the array's 1. The wall time is set by the whole macro's scan on
-its full extraction, 33 minutes on one core while the machine is full (18 minutes alone), which starts after the
-build (about 4 minutes, the scanner flow included) and the macro's extraction; the models configuration's scan and
-active benches take about 24 minutes each. The job is 10 minutes over the 30-minute aim. The run of revision
-862a39c, before the array's well and implant were taken to the macro's side edges, gave the same figures in 38 min
-6 s.
+Every figure below is from one run: the CI job of revision 1797d07 (`.ci/run` in a fresh clone with an empty HOME and
+a copy of the shared folder beside it, which calls `make test` and so `signoff run` on the six configurations in
+`signoff/`, five side by side and then the hexagonal tile's alone; 51 min 25 s on 8 cores, 280 minutes of user CPU
+time). The tables were written from that run's `spec/values.csv` files by `tools/results_table.py`, and the
+datasheet's tables, records, curves and pin map come from the same run. The macro's models configuration and the
+tile's configuration end SIGNOFF OPEN, with everything that fails listed in `signoff/pending`, and the drawn array,
+bias, readout and whole macro each end SIGNOFF PASS (zero DRC errors in KLayout and Magic, an LVS match, and their
+row on the extraction; the whole macro also passes the LEF check). The tile's configuration passes DRC in both
+tools, LVS and its locked row, and is open only on its out-of-reach flat-difference row. Summed from the run
+folders, the simulations of the models configuration took about 240 core-minutes, the whole macro's 86, the tile's
+37, the readout's 13, the bias's 12 and the array's 1. The five configurations side by side end 35.5 minutes into
+the job, set by the whole macro's scan on its full extraction, which starts after the build (about 4 minutes, the
+scanner flow included) and the macro's extraction. The tile's configuration then takes 16 minutes alone, because
+each of its runs holds 2.3 GB and eight of them beside the other configurations ran the machine out of memory (in
+the CI run of revision 02e9602). The job is 21 minutes over the 30-minute aim.
 
 The source column says what each figure is simulated on. "extracted" is the whole macro with the array and the
 bias from their extractions (Magic, capacitance only) and the readout and scanner from their netlists, which
@@ -114,12 +115,13 @@ row is on that block's extraction, and the whole macro's row is on the full extr
 scanner included. The scanner is simulated as synthesised sky130_fd_sc_hd cells in the other macro benches. The
 rows with samples are fixed-seed mismatch samples at tt. Benches run at the default code, DG = 2 and DH = 2.
 
-All seven planted faults are caught: the cone diffusor gates tied to the HC line at the macro top fail the edge row;
+All eight planted faults are caught: the cone diffusor gates tied to the HC line at the macro top fail the edge row;
 the bias replica leg of the default HC code sized at the width of the DH = 0 leg, in the schematic and the drawing,
 fails the code row (and moves the model's h at that code); FRAME registered one clock late fails the scanner's
 testbench; one HC diffusor of the array drawn with its gate on the cone line, the bias resistor string's jumper
 drawn at the wrong end, and the OUT lines of pixels 7 and 8 crossed at the readout each fail LVS of their block; and
-the select bus taken in reverse order where the macro joins the scanner to the readout fails LVS of the whole macro.
+the select bus taken in reverse order where the macro joins the scanner to the readout fails LVS of the whole macro;
+and the north-east cone diffusor of pixel 27 of the tile array drawn to pixel 35 fails LVS of the tile array.
 
 | Row | Limit | Unit | Source | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | Status |
 |---|---|---|---|---|---|---|---|
@@ -136,7 +138,7 @@ the select bus taken in reverse order where the macro joins the scanner to the r
 | Scanned frame at 2 nA, 100 us per pixel: largest error of the pin current against each pixel's own output | at most 5 | % | extracted | 0.7968 | 0.1805 | 0.8378 | met |
 | Stability of the cone, horizontal-cell and mirror loop: overshoot of V(C) of pixel 8 after a 20% uniform light step at 2 nA | at most 25 | % | extracted | 21.22 | 23.91 | 19.64 | met |
 | Start-up of the self-biased current reference after a 1 ms supply ramp and after power-down release | at most 100 | us | bias extracted | 3.777 | 5.34 | 2.905 | met |
-| Model against transistors, edge contrast ratio, same corner | at most 10 | % | model | 2.231 | 3.638 | 0.5055 | met |
+| Model against transistors, edge contrast ratio, same corner | at most 10 | % | model | 0.9711 | 2.734 | 1.879 | met |
 | Scanner self-checking bench failures | at most 0 |  | logic | 0 |  |  | met |
 | Scanner outputs unknown after reset | at most 0 |  | logic | 0 |  |  | met |
 | Scanner worst setup slack, slow and fast corners | at least 0 | ns | logic | 6.868 |  |  | met |
@@ -172,13 +174,31 @@ The drawn blocks and the whole macro, each in its own configuration:
 | Extracted readout with the bias block, pin at 0.9 V through 10 kOhm, inputs at the outputs of the 2:1 frame at 2 nA in scan order: largest error of the pin current at the end of each 100 us slot against the selected input | at most 5 | % | extracted | 0.2062 | 0.1543 | 0.2439 | met |
 | Whole macro drawn and extracted, woken from power-down and scanned: edge contrast ratio read from the output pin alone, 2:1 step at 2 nA mean | at least 1.3 |  | extracted | 1.514 | 1.512 | 1.51 | met |
 
+The hexagonal tile's 8 by 8 array, in its own configuration (every row on the extraction; the two model rows set
+the node-equation model on the lattice beside it):
+
+| Row | Limit | Unit | Source | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | Status |
+|---|---|---|---|---|---|---|---|
+| Edge contrast ratio of the extracted hexagonal array, bright-side over dim-side pixel beside a straight 2:1 edge at 2 nA mean | at least 1.3 |  | extracted | 1.623 | 1.608 | 1.624 | met |
+| Spread of the edge ratio over edges at 0, 30 and 60 degrees, 2:1 at 2 nA mean | at most 10 | % | extracted | 3.116 | 2.839 | 3.231 | met |
+| Flat difference of a 0.4 to 4 nA step, pixels at least two pitches from the step and off the array's border | at most 15 | % | extracted | 556.9 | 723.1 | 348.5 | pending |
+| Fixed-pattern noise, rms over the 64 outputs as a share of their mean, uniform 1 nA, every one of 20 mismatch samples | at most 10 | % | extracted | worst 7.762 of 20 |  |  | met |
+| Power-down release until every one of the 64 outputs is within 5% of its final value, 2:1 edge at 200 pA mean | at most 500 | us | extracted | 463.1 | 473.8 | 381.5 | met |
+| Model against the extracted array on the 0-degree edge ratio of the hex_spot deck, 2:1 at 2 nA mean, same pixels | at most 10 | % | extracted | 1.366 | 2.845 | 1.214 | met |
+| Model against the extracted array on lambda fitted on the lattice to the output change for 1.5 times the light on pixel 27 at 2 nA | at most 10 | % | extracted | 5.124 | 9.914 | 0.5318 | met |
+
 Other figures of the same run, each at tt, ss and ff:
 
-- Model (parameters from block simulations at each corner, at the benches' default code): edge ratio 1.486, 1.461
-  and 1.523 against 1.519, 1.516 and 1.516 on the extracted array; fixed-pattern noise at 1 nA from the kit's
-  mismatch coefficients, worst of 20 rows, 6.20, 6.66 and 5.64% (the transistors' fpn bench, worst of 20 at tt,
-  7.10%); output noise of one pixel, an estimate from .noise over 1 Hz to 10 kHz with the photocurrent's shot noise,
-  0.73 pA rms at tt (0.35% of the output).
+- Model (parameters from block simulations at each corner, at the benches' default code, with g and h as
+  small-signal ratios): edge ratio 1.505, 1.474 and 1.544 against 1.519, 1.516 and 1.516 on the extracted array;
+  fixed-pattern noise at 1 nA from the kit's mismatch coefficients, worst of 20 rows, 6.21, 6.65 and 5.66% (the
+  transistors' fpn bench, worst of 20 at tt, 7.10%); output noise of one pixel, an estimate from .noise over 1 Hz
+  to 10 kHz with the photocurrent's shot noise, 0.73 pA rms at tt (0.35% of the output).
+- Hexagonal tile array: edge ratio 1.623, 1.608 and 1.624 at 0 degrees, 1.586, 1.576 and 1.584 at 30 and 1.635,
+  1.621 and 1.635 at 60; lambda fitted to the spot response 0.0515, 0.0545 and 0.0502 against 0.0488, 0.0491 and
+  0.0504 from the model on the lattice; fixed-pattern noise at 1 nA 5.00 to 7.76% over 20 samples at tt. Over eight
+  mismatch samples at tt, in a single-bench run outside CI (design notes), the wake-up read 461 to 1084 us, seven
+  over 500 us.
 - Loop of one pixel at 133 pA, three real poles fitted to the AC loop gain: DC gain 2.04, 2.03 and 2.04; slow pole
   (C) 209, 190 and 209 us; the M and H poles fit as a pair at 26, 25 and 26 us. From the operating point, tau_M is
   23.8, 21.8 and 24.5 us and tau_H 14.7, 14.0 and 14.4 us.
@@ -197,7 +217,7 @@ Other figures of the same run, each at tt, ss and ff:
 - Scanner's share of the power-down current 0.35, 0.25 and 1.52 nA. Settling of the pin after the select edge of
   pixel 8: 19.3, 13.6 and 17.4 us. Scanner flow: setup slack 6.87 ns, hold slack 0.28 ns, no violation.
 - Area, reported only: array 9,196.9 um2, bias 21,221.5 um2, readout 1,451.9 um2, whole macro 61,233 um2 (237.44 um
-  by 257.89 um).
+  by 257.89 um), hexagonal tile array 59,189 um2 (273.2 um by 216.65 um, 541 um2 per tile).
 
 ## How to run
 
