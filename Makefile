@@ -100,7 +100,8 @@ build/lvs/newlume.spice: cells/newlume.spice build/scanner_routed.spice tools/lv
 doc/newlume_layout.png: build/gds/newlume.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@ 900
 
-unit: setup build/scanner.spice scanner-test
+# The Verilog view's tests read the LEF abstract and the LVS reference, so the macro is built first.
+unit: setup build/scanner.spice scanner-test build/lef/newlume.lef build/lvs/newlume.spice
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs whole, each into its own log, which is printed once all have ended. All but the

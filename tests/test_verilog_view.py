@@ -1,4 +1,5 @@
 import json
+import re
 import shutil
 import subprocess
 import sys
@@ -8,6 +9,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 VIEW = ROOT / "cells" / "newlume.v"
+ABSTRACT = ROOT / "build" / "lef" / "newlume.lef"
+LVS_REFERENCE = ROOT / "build" / "lvs" / "newlume.spice"
 sys.path.insert(0, str(ROOT / "tools"))
 
 from spice_ports import spice_ports  # noqa: E402
@@ -75,3 +78,35 @@ def test_every_schematic_port_is_a_pin():
     pins = {f"ph{bit}" for bit in range(16)} | {name.lower() for name in SIGNALS | POWER if name != "PH"}
     assert set(ports) <= pins, sorted(set(ports) - pins)
 
+
+
+# AGREEMENT WITH THE ABSTRACT AND THE LVS REFERENCE
+# An integrator links the view against the abstract by name, bit by bit, so a bus of the view matches only pins
+# named with the abstract's bus characters. SPICE names carry no case.
+
+def view_pins(tmp_path):
+    pins = set()
+    for name, (_, width) in yosys_ports(tmp_path, "-DUSE_POWER_PINS").items():
+        pins |= {name} if width == 1 else {f"{name}[{bit}]" for bit in range(width)}
+    return pins
+
+
+def abstract_pins():
+    assert ABSTRACT.is_file(), f"no LEF abstract at {ABSTRACT}; make build/lef/newlume.lef writes it"
+    pins = re.findall(r"^\s*PIN\s+(\S+)\s*$", ABSTRACT.read_text(), re.M)
+    assert pins, f"{ABSTRACT} has no PIN"
+    assert len(pins) == len(set(pins)), f"{ABSTRACT} names a pin twice"
+    return set(pins)
+
+
+def test_view_names_the_pins_of_the_abstract(tmp_path):
+    view, abstract = view_pins(tmp_path), abstract_pins()
+    assert view == abstract, f"view only: {sorted(view - abstract)}, abstract only: {sorted(abstract - view)}"
+
+
+def test_view_names_the_ports_of_the_lvs_reference(tmp_path):
+    assert LVS_REFERENCE.is_file(), f"no LVS reference at {LVS_REFERENCE}; make build/lvs/newlume.spice writes it"
+    ports = spice_ports(LVS_REFERENCE).get("newlume")
+    assert ports, f"{LVS_REFERENCE} has no subcircuit newlume"
+    view, netlist = {name.lower() for name in view_pins(tmp_path)}, {name.lower() for name in ports}
+    assert view == netlist, f"view only: {sorted(view - netlist)}, netlist only: {sorted(netlist - view)}"
