@@ -10,7 +10,7 @@ that follows the specification (code table, readout bias, drawn bias and readout
 three corners and the flat bench at tt, which gave rows 18 to 24. The drawn bias and readout, the code table and a
 fresh-clone CI run were read again with the wake bench run over eight mismatch samples at tt, and the plan's answer
 was checked by reading and arithmetic, which gave rows 25 to 31. The plan for the whole macro and for abutted
-macros was read for CI time and for the photodiode pitch across a seam, which gave rows 32 and 33. Every fix below is in the circuits, and every
+macros was read for CI time and for the photodiode pitch across a seam, which gave rows 32 and 33. Every fix below is in the circuits or their views, and every
 covering bench or test exists in the project, met or listed in ``signoff/pending``.
 
 .. list-table::
@@ -265,7 +265,13 @@ covering bench or test exists in the project, met or listed in ``signoff/pending
      - Abutted macros would put the seam pixels 3.4 pitches apart (a dummy pixel at each array end), so a uniform
        line of photodiodes could not sit on the PH pins across a seam.
      - medium
-     - PH[15:0] on a uniform pitch of the macro width over 16 (14.84 um) with short fan-in wires to the cone nodes;
+     - PH0 to PH15 on a uniform pitch of the macro width over 16 (14.84 um) with short fan-in wires to the cone nodes;
        CL, HL, CR and HR join the networks across the seam.
      - Project rows ``abut_seam_edge`` and ``abut_seam_step`` on two abutted macros and the pin map in the datasheet,
        CI run of revision 1797d07.
+   * - 34
+     - The blackbox view declared PH as a 16-bit bus where the abstract has PH0 to PH15, so a linked macro left
+       every photodiode open.
+     - high
+     - Sixteen scalar PH pins in the view.
+     - ``tests/test_verilog_view.py``.

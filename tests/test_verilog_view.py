@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 from spice_ports import spice_ports  # noqa: E402
 
-SIGNALS = {"PH": ("inout", 16), "IOUT": ("inout", 1), "CL": ("inout", 1), "HL": ("inout", 1), "CR": ("inout", 1),
+SIGNALS = {f"PH{bit}": ("inout", 1) for bit in range(16)} | {"IOUT": ("inout", 1), "CL": ("inout", 1), "HL": ("inout", 1), "CR": ("inout", 1),
            "HR": ("inout", 1), "PD": ("input", 1), "CLK": ("input", 1), "RST_N": ("input", 1), "DG0": ("input", 1),
            "DG1": ("input", 1), "DH0": ("input", 1), "DH1": ("input", 1), "FRAME": ("output", 1)}
 POWER = {"VDD": ("inout", 1), "VSS": ("inout", 1)}
@@ -26,7 +26,9 @@ TOP = """module top (inout wire [15:0] ph, inout wire iout, output wire frame);
 `ifdef USE_POWER_PINS
         .VDD(vdd), .VSS(vss),
 `endif
-        .PH(ph), .IOUT(iout), .CL(cl), .HL(hl), .CR(cr), .HR(hr), .PD(1'b0), .CLK(1'b0), .RST_N(1'b1),
+        .PH0(ph[0]), .PH1(ph[1]), .PH2(ph[2]), .PH3(ph[3]), .PH4(ph[4]), .PH5(ph[5]), .PH6(ph[6]), .PH7(ph[7]),
+        .PH8(ph[8]), .PH9(ph[9]), .PH10(ph[10]), .PH11(ph[11]), .PH12(ph[12]), .PH13(ph[13]), .PH14(ph[14]),
+        .PH15(ph[15]), .IOUT(iout), .CL(cl), .HL(hl), .CR(cr), .HR(hr), .PD(1'b0), .CLK(1'b0), .RST_N(1'b1),
         .DG0(1'b0), .DG1(1'b1), .DH0(1'b0), .DH1(1'b1), .FRAME(frame)
     );
 endmodule
@@ -75,7 +77,7 @@ def test_yosys_reads_signals_only(tmp_path):
 
 def test_every_schematic_port_is_a_pin():
     ports = spice_ports(ROOT / "cells" / "newlume.spice")["newlume"]
-    pins = {f"ph{bit}" for bit in range(16)} | {name.lower() for name in SIGNALS | POWER if name != "PH"}
+    pins = {name.lower() for name in SIGNALS | POWER}
     assert set(ports) <= pins, sorted(set(ports) - pins)
 
 

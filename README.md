@@ -16,9 +16,9 @@ sky130_fd_sc_hd cells, and the measurement scripts and the model are Python with
 ## Block diagram
 
 ```
- PH[15:0] --> ARRAY (16 pixels, cone network, HC network) --OUT[15:0]--> READOUT --> IOUT
+ PH0..PH15 -> ARRAY (16 pixels, cone network, HC network) --OUT[15:0]--> READOUT --> IOUT
                  ^ VR VU VG VH VT VCL HOLD                                  ^ SEL[15:0]
- DG[1:0] DH[1:0] |                                                          |
+ DG0 DG1 DH0 DH1 |                                                          |
  PD ---------> BIAS (beta multiplier, start-up, power-down, replicas)     SCANNER <-- CLK RST_N PD
                                                                             +--> FRAME
 ```
@@ -43,11 +43,11 @@ sky130_fd_sc_hd cells, and the measurement scripts and the model are Python with
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, one domain |
-| PH[15:0] | analog in | photodiode cathodes, photocurrent sinks from here |
+| PH0 to PH15 | analog in | photodiode cathodes of pixels 0 to 15, photocurrent sinks from here |
 | IOUT | analog out | selected pixel's current, sunk from the pin, 0.3 to 1.2 V |
 | PD | in | power-down, high = off |
 | CLK, RST_N | in | scan clock (10 kHz for 100 us per pixel), asynchronous reset |
-| DG[1:0], DH[1:0] | in | cone and HC diffusivity codes, g = 0.02, 0.06, 0.10, 0.14 and h = 1.1, 1.2, 1.3, 1.4 (default DG = 2, DH = 2) |
+| DG0, DG1, DH0, DH1 | in | cone and HC diffusivity codes (DG1 and DH1 the high bits), g = 0.02, 0.06, 0.10, 0.14 and h = 1.1, 1.2, 1.3, 1.4 (default DG = 2, DH = 2) |
 | FRAME | out | high while pixel 0 is read |
 | CL, HL | analog | cone and HC nodes of pixel 0, joined to CR and HR of the macro on the left when macros abut, and left open at a row end |
 | CR, HR | analog | cone and HC nodes of pixel 15 through one more diffusor each (gates VG and VH), joined to CL and HL of the macro on the right, and left open at a row end |
