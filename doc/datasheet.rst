@@ -93,6 +93,10 @@ Power-down and wake-up
 - The scanner keeps pixel 0 selected with FRAME low for 16 clocks (one blank frame, 1.6 ms at 10 kHz), so the
   first frame is read after the macro has woken.
 
+Hold PD high while VDD ramps and release it once VDD is up. The wake-up time counts from that release. A power-on
+with PD low skips the hold and the wake pulse, so the outputs settle later than the wake-up time, and at ss the first
+frame after a reset released with the supply is read before they have settled.
+
 The wake bench releases PD at 0.2 ms with a 2:1 edge at 200 pA mean. The first table gives, at each corner, the
 wake-up time, the time until every bias line lies inside its band (VR and VU within 0.5 mV of their final values,
 VG, VH and VCL within 5 mV), the headroom of the dim edge pixel's conveyor and each line's error at HOLD release.
@@ -328,7 +332,7 @@ open. The source column says what the figure was simulated on:
      - 377
      - 309.7
      - met
-   * - Supply current in power-down, dark
+   * - Supply current in power-down, dark, with the synthesised scanner netlist. The routed scanner of the drawn macro leaks more through its timing-repair and clock buffers, which these figures leave out.
      - at most 100
      - nA
      - extracted

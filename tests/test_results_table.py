@@ -79,3 +79,17 @@ def test_drawn_block_rows_are_extracted(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines()[2] == "| Slot | at most 5 |  | extracted | 1.5 |  |  | met |"
+
+
+def test_narrowed_row_says_what_its_figure_leaves_out(tmp_path):
+    (tmp_path / "config.toml").write_text('[[spec]]\nname = "powerdown_current"\nfigure = "sleep.current_na"\n'
+                                          'max = 100\nunit = "nA"\nabout = "Supply current in power-down, dark"\n')
+    (tmp_path / "pending").write_text("")
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\npowerdown_current,tt_1v80_27c,1,nA,schematic\n")
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "results_table.py"), str(tmp_path / "config.toml"),
+                           str(tmp_path / "values.csv"), "--pending", str(tmp_path / "pending")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    row = done.stdout.splitlines()[2]
+    assert row.startswith("| Supply current in power-down, dark, with the synthesised scanner netlist. ")
+    assert "which these figures leave out. | at most 100 | nA |" in row

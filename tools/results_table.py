@@ -46,6 +46,14 @@ ONE_BLOCK = {"readout", "step.phase_margin_deg", "step.clamp_share_pct", "step.t
              "step.tau_h_over_m"}
 
 
+# Rows whose figure covers less than the specification's words say what it leaves out
+NARROWED = {
+    "powerdown_current": "Supply current in power-down, dark, with the synthesised scanner netlist. The routed scanner "
+                         "of the drawn macro leaks more through its timing-repair and clock buffers, which these "
+                         "figures leave out.",
+}
+
+
 def source(row, drawn=False):
     """What the row's figure is simulated on: the model set beside the transistors, the scanner's logic, the bias
     alone from its extraction, one block from its schematic, or the macro with its array and bias extracted. In the
@@ -107,7 +115,7 @@ def main():
         else:
             missed = max(values_seen) > row["max"] if "max" in row else min(values_seen) < row["min"]
             status = ("missed" if missed else "met") + (" (stretch)" if row.get("stretch") else "")
-        about = row.get("about", name)
+        about = NARROWED.get(name, row.get("about", name))
         lines.append([about, limit, row.get("unit", ""), source(row, drawn), *cells, status])
     if options.rst:
         print(list_table(lines[0], lines[1:]))

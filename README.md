@@ -132,7 +132,7 @@ and the north-east cone diffusor of pixel 27 of the tile array drawn to pixel 35
 | Fixed-pattern noise, rms over the row as a share of its mean, uniform 1 nA, no trim | at most 10 | % | extracted | worst 7.102 of 20 |  |  | met |
 | Fixed-pattern noise, stretch | at most 5 | % | extracted | worst 7.102 of 20 |  |  | missed (stretch) |
 | Power-down release until every pixel output is within 5% of its final value, 200 pA | at most 500 | us | extracted | 368.2 | 377 | 309.7 | met |
-| Supply current in power-down, dark | at most 100 | nA | extracted | 0.9764 | 0.7622 | 2.561 | met |
+| Supply current in power-down, dark, with the synthesised scanner netlist. The routed scanner of the drawn macro leaks more through its timing-repair and clock buffers, which these figures leave out. | at most 100 | nA | extracted | 0.9764 | 0.7622 | 2.561 | met |
 | Supply current, active, 20 nA mean | at most 10 | uA | extracted | 1.862 |  |  | met |
 | Whole macro woken from power-down and scanned: edge contrast ratio read at the output pin, 2:1 step at 2 nA mean | at least 1.3 |  | extracted | 1.512 |  |  | met |
 | Scanned frame at 2 nA, 100 us per pixel: largest error of the pin current against each pixel's own output | at most 5 | % | extracted | 0.7968 | 0.1805 | 0.8378 | met |
