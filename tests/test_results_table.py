@@ -5,15 +5,19 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
+def run_table(folder, *options):
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "results_table.py"), str(folder / "config.toml"),
+                           str(folder / "values.csv"), "--pending", str(folder / "pending"), *options],
+                          capture_output=True, text=True)
+
+
 def table(tmp_path, values):
     (tmp_path / "limits.toml").write_text('[[spec]]\nname = "gain"\nfigure = "ac.gain"\nmin = 2\nabout = "Gain"\n')
     (tmp_path / "config.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n'
                                           '[[spec]]\nname = "noise"\nfigure = "model.noise"\nmax = 5\nunit = "%"\nabout = "Noise"\n')
     (tmp_path / "pending").write_text("# open\nconfig:spec:noise  not built\nother:spec:gain  another configuration's row\n")
     (tmp_path / "values.csv").write_text(values)
-    return subprocess.run([sys.executable, str(ROOT / "tools" / "results_table.py"), str(tmp_path / "config.toml"),
-                           str(tmp_path / "values.csv"), "--pending", str(tmp_path / "pending")],
-                          capture_output=True, text=True)
+    return run_table(tmp_path)
 
 
 def test_worst_of_each_corner_and_status(tmp_path):
@@ -44,9 +48,7 @@ def test_empty_or_missing_values_fail(tmp_path):
 
 def test_rst_table_has_one_item_per_cell(tmp_path):
     assert table(tmp_path, "row,where,value,unit,netlist\ngain,tt_1v80_27c,2.5,,schematic\n").returncode == 0
-    done = subprocess.run([sys.executable, str(ROOT / "tools" / "results_table.py"), str(tmp_path / "config.toml"),
-                           str(tmp_path / "values.csv"), "--pending", str(tmp_path / "pending"), "--rst"],
-                          capture_output=True, text=True)
+    done = run_table(tmp_path, "--rst")
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
     assert lines[0] == ".. list-table::"
@@ -74,9 +76,7 @@ def test_drawn_block_rows_are_extracted(tmp_path):
     (tmp_path / "config.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n')
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nslot,tt_1v80_27c,1.5,,extracted\n")
     (tmp_path / "pending").write_text("")
-    done = subprocess.run([sys.executable, str(ROOT / "tools" / "results_table.py"), str(tmp_path / "config.toml"),
-                           str(tmp_path / "values.csv"), "--pending", str(tmp_path / "pending")],
-                          capture_output=True, text=True)
+    done = run_table(tmp_path)
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines()[2] == "| Slot | at most 5 |  | extracted | 1.5 |  |  | met |"
 
@@ -86,9 +86,7 @@ def test_narrowed_row_says_what_its_figure_leaves_out(tmp_path):
                                           'max = 100\nunit = "nA"\nabout = "Supply current in power-down, dark"\n')
     (tmp_path / "pending").write_text("")
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\npowerdown_current,tt_1v80_27c,1,nA,schematic\n")
-    done = subprocess.run([sys.executable, str(ROOT / "tools" / "results_table.py"), str(tmp_path / "config.toml"),
-                           str(tmp_path / "values.csv"), "--pending", str(tmp_path / "pending")],
-                          capture_output=True, text=True)
+    done = run_table(tmp_path)
     assert done.returncode == 0, done.stderr
     row = done.stdout.splitlines()[2]
     assert row.startswith("| Supply current in power-down, dark, with the synthesised scanner netlist. ")
