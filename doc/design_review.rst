@@ -10,8 +10,9 @@ that follows the specification (code table, readout bias, drawn bias and readout
 three corners and the flat bench at tt, which gave rows 18 to 24. The drawn bias and readout, the code table and a
 fresh-clone CI run were read again with the wake bench run over eight mismatch samples at tt, and the plan's answer
 was checked by reading and arithmetic, which gave rows 25 to 31. The plan for the whole macro and for abutted
-macros was read for CI time and for the photodiode pitch across a seam, which gave rows 32 and 33. Every fix below is in the circuits or their views, and every
-covering bench or test exists in the project, met or listed in ``signoff/pending``.
+macros was read for CI time and for the photodiode pitch across a seam, which gave rows 32 and 33. Every fix below
+is in the circuits or their views, and every covering bench or test exists in the project, met or listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -15,9 +15,10 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 from spice_ports import spice_ports  # noqa: E402
 
-SIGNALS = {f"PH{bit}": ("inout", 1) for bit in range(16)} | {"IOUT": ("inout", 1), "CL": ("inout", 1), "HL": ("inout", 1), "CR": ("inout", 1),
-           "HR": ("inout", 1), "PD": ("input", 1), "CLK": ("input", 1), "RST_N": ("input", 1), "DG0": ("input", 1),
-           "DG1": ("input", 1), "DH0": ("input", 1), "DH1": ("input", 1), "FRAME": ("output", 1)}
+SIGNALS = {f"PH{bit}": ("inout", 1) for bit in range(16)} | {
+    "IOUT": ("inout", 1), "CL": ("inout", 1), "HL": ("inout", 1), "CR": ("inout", 1), "HR": ("inout", 1),
+    "PD": ("input", 1), "CLK": ("input", 1), "RST_N": ("input", 1), "DG0": ("input", 1), "DG1": ("input", 1),
+    "DH0": ("input", 1), "DH1": ("input", 1), "FRAME": ("output", 1)}
 POWER = {"VDD": ("inout", 1), "VSS": ("inout", 1)}
 
 TOP = """module top (inout wire [15:0] ph, inout wire iout, output wire frame);
@@ -79,7 +80,6 @@ def test_every_schematic_port_is_a_pin():
     ports = spice_ports(ROOT / "cells" / "newlume.spice")["newlume"]
     pins = {name.lower() for name in SIGNALS | POWER}
     assert set(ports) <= pins, sorted(set(ports) - pins)
-
 
 
 # AGREEMENT WITH THE ABSTRACT AND THE LVS REFERENCE
